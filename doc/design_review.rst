@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan of SUBIN was reviewed before design work started, and a second
+reading of the plan and the specification added D11 and D12. Each finding
+below was worked as a concrete failing case by hand. The table keeps the
+failing case, its severity, the fix in the design and the test or run that
+covers it. Rows marked *pending* wait for a part that is not built yet and
+stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The folded cascode drove Rin = 1 kohm and Rf = 2 kohm directly, so the
+       DC loop gain was about 4.5 and the gain from the pads about 1.42.
+     - serious
+     - Rin and Rf raised to about 4 and 8.5 kohm with gm1 near 8 mS, for a
+       loop gain of 20 or more at ss_hot. A second stage was not taken,
+       because the input is specified as a folded cascode.
+     - ``sine.gain`` at every corner (rows gain_typ, gain), and
+       ``stability.loop_gain_db`` held to 26 dB or more by the project row
+       loop_gain.
+   * - D2
+     - An input pair sized at L of 0.5 um or more has 0.35 to 0.5 pF of
+       input capacitance, which puts the feedback pole near the crossover
+       (pm_dm 40 to 50 degrees at ff_cold) or holds the bandwidth to 250 to
+       310 MHz at ss_hot.
+     - serious
+     - Cf cancels the feedback pole, the input pair runs near L = 0.2 um, and
+       PMOS sources lift the summing nodes by about 0.2 V to keep the tail in
+       saturation.
+     - Rows bandwidth and pm_dm at every corner. The model's feedback-pole
+       term is pending with the model.
+   * - D3
+     - The line inductor keeps 1.57 ohm in series at low frequency, so the
+       line is 0.9695 of the pad voltage and the gain is at most 1.939 with
+       Rf/Rin = 2.
+     - serious
+     - The unit ratio Rf/Rin is centred for the line loss and the loop gain
+       at tt.
+     - ``sine.gain`` at tt (gain_typ) and at every corner (gain).
+   * - D4
+     - At 1 A the line node stands about 1.0 V above VDD, and a 7000 um
+       clamp holds the rail only to 1.85 to 2.0 V at ss_hot, so the input
+       gates see 2.5 to 2.6 V.
+     - serious
+     - Gate clamp of minimum sg13_hv diodes at each ota input, a clamp of
+       about 10,000 um for 1.7 V at 1 A, and the rail resistance modelled by
+       Rparasitic in ``subin``.
+     - The tlp bench in PS, PD, NS and ND at every corner, printing V_pad,
+       V_line and the amplifier's rail voltage beside ``lv_stress_v``.
+   * - D5
+     - The JUNCAP2 drop at 1 A depends on the finger count (1.06 V with 400
+       fingers, 1.4 V with 20, 6.5 V if the extraction merges them).
+     - serious
+     - esd_pad uses 200 fingers or more per device, and the extracted
+       netlist must keep each stage device's ng.
+     - The tlp bench's V_pad and V_line at ss_cold. The comparison of
+       extracted and schematic ng is *pending* until the stages are drawn.
+   * - D6
+     - A configuration of kind models runs no DRC, LVS or extraction, so
+       "extracted" rows would be judged on schematics and a layout fault
+       would pass.
+     - serious
+     - Each drawn leaf gets its layout key in ``signoff/subin.toml`` and a
+       configuration of kind analog of its own.
+     - *pending* until the blocks are drawn: ``signoff/rail_clamp.toml``
+       with the planted missing via.
+   * - D7
+     - With Rf returning to the output on the same side, OUTP moves against
+       PADP, and a bench that divides amplitudes never sees swapped outputs.
+     - minor
+     - OUTP moves with PADP, and the sine post-processing projects the output
+       fundamental onto the pad fundamental with its sign.
+     - ``tests/test_sine_fft.py``: swapped outputs give a gain of -2, which
+       fails the gain rows.
+   * - D8
+     - With rhigh the trigger time constant spreads by 2.6 over corners and
+       temperature, not 2.
+     - minor
+     - The trigger is sized for 0.5 to 1.3 us over the corners.
+     - Row ramp_current at every corner, and the tlp run at ff_hot with the
+       clamp still on at 110 ns.
+   * - D9
+     - A 20 to 30 pF clamp gate cannot turn on within a 200 ps edge, so the
+       1.4 A CDM-like pulse charges the VDD capacitance first.
+     - minor
+     - The gate clamp of D4 protects the ota gates. A tapered driver or
+       rail decoupling comes before the stretch row is attempted.
+     - The cdm bench at tt (stretch rows cdm_gate, cdm_current).
+   * - D10
+     - A failed operating point becomes a transient one in ngspice, and AC
+       figures are then taken around whatever state it left.
+     - minor
+     - Every small-signal bench prints the output common mode and the ota
+       branch currents.
+     - The project rows ``*_ocm``, ``*_pair`` and ``*_branch`` of
+       ``signoff/subin.toml``.
+   * - D11
+     - Only the rail resistance between blocks is modelled, and a C-only
+       extraction adds none inside rail_clamp and the stages. A drawn clamp
+       with 0.3 ohm in its buses puts 2.65 V on the amplifier while the tlp
+       bench still prints 2.35 V, and DRC and LVS pass.
+     - serious
+     - ``subin`` carries an estimated Rparasitic for the 1 A path inside the
+       clamp and the stages. Once they are drawn, that path's resistance is
+       extracted or calculated from the drawn metal and vias and goes into
+       the netlist that the tlp bench simulates.
+     - The tlp bench with the estimate now. *pending*: the value from the
+       drawn metal.
+   * - D12
+     - If only the leaf cells are drawn, the wiring that joins feedback, ota,
+       cmfb and the outputs is never extracted. 50 fF on each output costs
+       about 3 % of bandwidth, and 20 fF on each summing node about 4
+       degrees of pm_dm, while DRC and LVS see none of these connections.
+     - serious
+     - The Magic script places and routes the leaves as one input, which
+       gets DRC, LVS and an extracted simulation. The inter-block cparasitic
+       estimates stay in ``amplifier`` and ``subin`` until then.
+     - The estimates in every bench now. *pending*: the assembled layout.
