@@ -1,0 +1,486 @@
+#!/usr/bin/env python3
+"""TLP bench: every sg13_lv device of the whole input, unpowered, under a 1 A pulse in PS, PD, NS and ND."""
+
+import concurrent.futures
+import dataclasses
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+TOP = Path("spice/subin.sp")
+TOP_CELL = "subin"
+INSTANCE = "xdut"
+PORTS = ("padp", "padn", "outp", "outn", "vocm", "ibias", "vdd", "vss")
+LINE, SUPPLY, GROUND = "xdut.linep", "xdut.vdd_a", "xdut.vss_a"
+LV_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+# pad polarity and reference rail of each mode
+MODES = {"ps": (1, "vss"), "pd": (1, "vdd"), "ns": (-1, "vss"), "nd": (-1, "vdd")}
+
+# TLP source
+SOURCE_OHMS = 50.0
+DELAY, RISE, WIDTH, FALL = 5e-9, 10e-9, 100e-9, 10e-9
+STOP, STEP = 200e-9, 0.1e-9
+LOAD = "0.5p"
+FLOAT = "1G"
+
+# The plateau is averaged over 70 to 90 % of the width, as a TLP tester does.
+WINDOW = (DELAY + RISE + 0.7 * WIDTH, DELAY + RISE + 0.9 * WIDTH)
+# The rail is also read 5 ns before the fall, to show that the clamp is still on.
+LATE = DELAY + RISE + WIDTH - 5e-9
+
+# pulse sizing
+TARGET_AMPS = 1.02
+ACCEPT_AMPS = (1.0, 1.06)
+FIRST_DUT_VOLTS = 3.0
+RUNS = 3
+
+CARDS = {".param", ".params", ".model", ".option", ".options", ".func", ".temp", ".csparam", ".end", ".title",
+         ".save", ".ic", ".nodeset", ".probe", ".meas", ".measure", ".tran", ".ac", ".dc", ".op", ".print", ".endl"}
+IGNORED_ELEMENTS = "rclkvidefghb"
+LOG_ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|"
+                        r"unable to open|unknown subckt|could not find|no such vector|too (few|many) parameters")
+
+
+class TlpError(Exception):
+    pass
+
+
+@dataclasses.dataclass
+class Instance:
+    name: str
+    nodes: list
+    model: str
+    place: str
+
+
+@dataclasses.dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    instances: list = dataclasses.field(default_factory=list)
+    nets: set = dataclasses.field(default_factory=set)
+    place: str = ""
+
+
+@dataclasses.dataclass
+class Netlist:
+    subcircuits: dict = dataclasses.field(default_factory=dict)
+    globals: set = dataclasses.field(default_factory=set)
+
+
+@dataclasses.dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+
+
+@dataclasses.dataclass(frozen=True)
+class Stress:
+    volts: float
+    device: str
+    terminal: str
+    time: float
+
+
+# netlist reading
+
+def _is_kit(path):
+    root = os.environ.get("PDK_ROOT")
+    return "/libs.tech/" in str(path) or bool(root) and str(path).startswith(root.rstrip("/") + "/")
+
+
+def _unquote(word):
+    return os.path.expandvars(word.strip("'\""))
+
+
+def statements(path, follow_kit=False, parents=()):
+    """(place, text) of each statement of the file and of the files that it includes."""
+    path = Path(path)
+    if not path.is_file():
+        raise TlpError(f"{path}: no such file")
+    kept = []
+    for number, raw in enumerate(path.read_text(errors="replace").split("\n"), 1):
+        line = re.sub(r"\s\$(\s.*)?$|;.*", "", raw).strip()
+        if not line or line[0] == "*":
+            continue
+        if line[0] == "+" and kept:
+            kept[-1][1] += " " + line[1:].strip()
+        elif line[0] == "+":
+            raise TlpError(f"{path}:{number}: continuation line with nothing to continue")
+        else:
+            kept.append([f"{path}:{number}", line])
+
+    control = False
+    for place, line in kept:
+        first = line.split()[0].lower()
+        if first == ".control":
+            control = True
+        elif first == ".endc":
+            control = False
+        elif control:
+            continue
+        elif first in (".include", ".inc", ".lib"):
+            words = line.split()
+            if len(words) < 2:
+                raise TlpError(f"{place}: {line!r} names no file")
+            if first == ".lib" and len(words) == 2:
+                continue
+            other = Path(_unquote(words[1]))
+            other = other if other.is_absolute() else path.parent / other
+            if (follow_kit or not _is_kit(other)) and other.resolve() not in parents:
+                yield from statements(other, follow_kit, (*parents, path.resolve()))
+        else:
+            yield place, line
+
+
+def _words(place, line):
+    if line.count("{") != line.count("}") or line.count("'") % 2 or line.count('"') % 2:
+        raise TlpError(f"{place}: can't read {line!r}")
+    words = re.findall(r"""(?:'[^']*'|"[^"]*"|\{[^}]*\}|\S)+""", re.sub(r"\s*=\s*", "=", line))
+    return [word for word in words if word.lower() != "params:"]
+
+
+def _plain(words):
+    return [word for word in words if "=" not in word]
+
+
+def read_netlist(paths):
+    """The subcircuits of the files, each name as ngspice keeps it (lower case, first definition)."""
+    netlist, inside = Netlist(), None
+    for path in paths:
+        for place, line in statements(path):
+            words = _words(place, line)
+            first = words[0].lower()
+            if first == ".subckt":
+                names = _plain(words[1:])
+                if inside or not names:
+                    raise TlpError(f"{place}: can't read {line!r}" + (" inside .subckt " + inside.name if inside else ""))
+                inside = Subcircuit(names[0].lower(), [name.lower() for name in names[1:]], place=place)
+                inside.nets.update(inside.ports)
+            elif first == ".ends":
+                if not inside:
+                    raise TlpError(f"{place}: .ends with no .subckt")
+                netlist.subcircuits.setdefault(inside.name, inside)
+                inside = None
+            elif first == ".global":
+                netlist.globals.update(word.lower() for word in words[1:])
+            elif first[0] == ".":
+                if first not in CARDS:
+                    raise TlpError(f"{place}: can't read {line!r}")
+            elif first[0] == "x":
+                plain = [word.lower() for word in _plain(words)]
+                if len(plain) < 3 or not re.fullmatch(r"[a-z_]\w*", plain[-1]):
+                    raise TlpError(f"{place}: can't read {line!r}")
+                if inside:
+                    inside.instances.append(Instance(plain[0], plain[1:-1], plain[-1], place))
+                    inside.nets.update(plain[1:-1])
+            elif first[0] in IGNORED_ELEMENTS and re.fullmatch(r"[a-z]\w*", first):
+                if len(_plain(words)) < 3:
+                    raise TlpError(f"{place}: can't read {line!r}")
+                if inside:
+                    inside.nets.update(word.lower() for word in _plain(words)[1:3])
+            elif first[0] == "m":
+                raise TlpError(f"{place}: can't read {line!r}, since the kit's MOS devices are X instances")
+            else:
+                raise TlpError(f"{place}: can't read {line!r}")
+        if inside:
+            raise TlpError(f"{inside.place}: .subckt {inside.name} has no .ends")
+    return netlist
+
+
+def kit_devices(header):
+    """{name: port count} of every subcircuit in the model files that the header loads."""
+    found = {}
+    for place, line in statements(header, follow_kit=True):
+        if line.split()[0].lower() == ".subckt" and len(words := _words(place, line)) > 1:
+            found.setdefault(words[1].lower(), len(_plain(words[2:])))
+    return found
+
+
+def lv_devices(netlist, kit, top=TOP_CELL, instance=INSTANCE):
+    """Every sg13_lv device under the top cell, with its nodes as ngspice names them in an instance of it."""
+    if top not in netlist.subcircuits:
+        raise TlpError(f"no .subckt {top} in the netlist")
+    found = []
+
+    def net(node, path, ports):
+        if node in ("0", "gnd"):
+            return "0"
+        if node in netlist.globals:
+            return node
+        return ports.get(node, f"{path}.{node}")
+
+    def walk(name, path, ports, above):
+        for part in netlist.subcircuits[name].instances:
+            nodes = [net(node, path, ports) for node in part.nodes]
+            inner = netlist.subcircuits.get(part.model)
+            if part.model in LV_MODELS:
+                if len(nodes) != 4:
+                    raise TlpError(f"{part.place}: {part.name} is a {part.model} with {len(nodes)} nodes, not D G S B")
+                found.append(Device(f"{path}.{part.name}", part.model, *nodes))
+            elif inner:
+                if part.model in above:
+                    raise TlpError(f"{part.place}: {part.model} holds itself")
+                if len(nodes) != len(inner.ports):
+                    raise TlpError(f"{part.place}: {part.name} has {len(nodes)} nodes, but {part.model} has {len(inner.ports)} ports")
+                walk(part.model, f"{path}.{part.name}", dict(zip(inner.ports, nodes)), (*above, part.model))
+            elif part.model in kit:
+                if len(nodes) != kit[part.model]:
+                    raise TlpError(f"{part.place}: {part.name} has {len(nodes)} nodes, but {part.model} has {kit[part.model]}")
+            else:
+                raise TlpError(f"{part.place}: can't resolve subcircuit {part.model} of {part.name}")
+
+    cell = netlist.subcircuits[top]
+    walk(top, instance, {port: port for port in cell.ports}, (top,))
+    if not found:
+        raise TlpError(f"no sg13_lv device under {top}")
+    return found
+
+
+# waveforms
+
+def read_raw(path):
+    """{vector name: values} of an ngspice ASCII raw file: node voltages by node name, branch currents as i(source)."""
+    path = Path(path)
+    if not path.is_file():
+        raise TlpError(f"{path}: no such file")
+    text = path.read_text(errors="replace")
+    head, found, body = text.partition("\nValues:\n")
+    count = re.search(r"(?m)^No\. Variables:\s*(\d+)\s*$", head)
+    points = re.search(r"(?m)^No\. Points:\s*(\d+)\s*$", head)
+    listed = head.partition("\nVariables:\n")[2].split("\n")
+    if not (found and count and points) or re.search(r"(?m)^Flags:.*complex", head):
+        raise TlpError(f"{path}: not a real ASCII raw file")
+    count, points = int(count[1]), int(points[1])
+    names = []
+    for line in listed[:count]:
+        words = line.split()
+        if len(words) < 2 or words[0] != str(len(names)):
+            raise TlpError(f"{path}: can't read the variable {line!r}")
+        names.append(_vector(words[1]))
+    words = body.split()
+    if len(names) != count or points < 2 or len(words) != points * (count + 1):
+        raise TlpError(f"{path}: {len(words)} numbers for {points} points of {count} variables")
+    try:
+        table = np.array(words, dtype=float).reshape(points, count + 1)
+    except ValueError:
+        raise TlpError(f"{path}: garbled values") from None
+    if not np.array_equal(table[:, 0], np.arange(points)) or not np.all(np.isfinite(table)):
+        raise TlpError(f"{path}: garbled values")
+    return {name: table[:, index + 1] for index, name in enumerate(names)}
+
+
+def _vector(name):
+    name = name.lower()
+    if match := re.fullmatch(r"v\((.*)\)", name):
+        return match[1]
+    if match := re.fullmatch(r"(.*)#branch", name):
+        return f"i({match[1]})"
+    return name
+
+
+def wave(waves, node):
+    if node == "0":
+        return np.zeros_like(wave(waves, "time"))
+    if node not in waves:
+        raise TlpError(f"no vector {node} in the simulation's results")
+    return waves[node]
+
+
+def gate_stress(waves, device):
+    """The device's peak |Vg - Vs|, |Vg - Vd| or |Vg - Vb| over the run."""
+    time, gate, worst = wave(waves, "time"), wave(waves, device.gate), None
+    for terminal, node in (("source", device.source), ("drain", device.drain), ("bulk", device.bulk)):
+        difference = np.abs(gate - wave(waves, node))
+        index = int(np.argmax(difference))
+        if worst is None or difference[index] > worst.volts:
+            worst = Stress(float(difference[index]), device.name, terminal, float(time[index]))
+    return worst
+
+
+def worst_stress(stresses):
+    stresses = list(stresses)
+    if not stresses:
+        raise TlpError("no device to judge")
+    return max(stresses, key=lambda stress: stress.volts)
+
+
+def plateau_current(time, current, start, stop):
+    """Time average of |I| from start to stop."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise TlpError(f"fewer than two points between {start:g} and {stop:g} s")
+    time, current = time[inside], np.abs(current[inside])
+    return float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(time)) / (time[-1] - time[0]))
+
+
+def extreme(values):
+    """The value of largest magnitude, with its sign."""
+    if len(values) == 0:
+        raise TlpError("an empty waveform")
+    return float(values[int(np.argmax(np.abs(values)))])
+
+
+@dataclasses.dataclass
+class Result:
+    mode: str
+    stress: Stress
+    amps: float
+    pad: float
+    line: float
+    rail: float
+    rail_late: float
+    dut_volts: float
+    amplitude: float = 0.0
+    runs: int = 0
+
+
+def measure(waves, devices, mode, stop=STOP):
+    time = wave(waves, "time")
+    if time[-1] < stop * (1 - 1e-6):
+        raise TlpError(f"the transient stopped at {time[-1]:g} s, not {stop:g} s")
+    reference = wave(waves, MODES[mode][1])
+    pad = wave(waves, "padp") - reference
+    rail = wave(waves, SUPPLY) - wave(waves, GROUND)
+    inside = (time >= WINDOW[0]) & (time <= WINDOW[1])
+    return Result(
+        mode=mode,
+        stress=worst_stress(gate_stress(waves, device) for device in devices),
+        amps=plateau_current(time, wave(waves, "i(vtlp)"), *WINDOW),
+        pad=extreme(pad),
+        line=extreme(wave(waves, LINE) - reference),
+        rail=extreme(rail),
+        rail_late=float(np.interp(LATE, time, rail)),
+        dut_volts=float(np.mean(np.abs(pad[inside]))),
+    )
+
+
+# decks
+
+def saved_nodes(devices):
+    nodes = {"padp", LINE, "vdd", "vss", SUPPLY, GROUND}
+    nodes.update(node for device in devices for node in (device.drain, device.gate, device.source, device.bulk))
+    return sorted(nodes - {"0"})
+
+
+def deck(mode, amplitude, devices, header, netlist, top, raw):
+    sign, reference = MODES[mode]
+    floating = [port for port in PORTS if port not in ("padp", "outp", "outn", reference)]
+    saves = [f"v({node})" for node in saved_nodes(devices)] + ["i(vtlp)"]
+    lines = [
+        f"* SUBIN TLP {mode.upper()}, {sign * amplitude:+.3f} V behind {SOURCE_OHMS:g} ohm",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{top}"',
+        "",
+        f"{INSTANCE.upper()} {' '.join(PORTS).upper()} {TOP_CELL}",
+        "",
+        "* TLP source",
+        f"VTLP SRC 0 PULSE(0 {sign * amplitude:.6g} {DELAY:g} {RISE:g} {FALL:g} {WIDTH:g} 1)",
+        f"RTLP SRC PADP {SOURCE_OHMS:g}",
+        "",
+        "* reference, floating pins and loads",
+        "* A 0 V source ties the reference rail to ground, so that the node names are the same in every mode.",
+        f"VREF {reference.upper()} 0 0",
+        *(f"RF{port.upper()} {port.upper()} 0 {FLOAT}" for port in floating),
+        f"COUTP OUTP VSS {LOAD}",
+        f"COUTN OUTN VSS {LOAD}",
+        "",
+        *(".save " + " ".join(saves[start:start + 8]) for start in range(0, len(saves), 8)),
+        f".tran {STEP:g} {STOP:g} 0 {STEP:g}",
+        ".control",
+        "set filetype=ascii",
+        "run",
+        f"write {raw}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(mode, amplitude, devices, paths, folder, run):
+    stem = folder / f"tlp_{mode}_{run}"
+    raw, log = stem.with_suffix(".raw"), stem.with_suffix(".log")
+    raw.unlink(missing_ok=True)
+    stem.with_suffix(".sp").write_text(deck(mode, amplitude, devices, *paths, raw.name))
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", stem.with_suffix(".sp").name], cwd=folder, stdout=output,
+                              stderr=subprocess.STDOUT, check=False)
+    text = log.read_text(errors="replace")
+    if done.returncode or (error := LOG_ERRORS.search(text)):
+        cause = error[0].strip() if done.returncode == 0 else f"exit code {done.returncode}"
+        raise TlpError(f"ngspice failed in {mode.upper()} ({cause}); see {log}")
+    temperatures = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
+    if (wanted := os.environ.get("SIGNOFF_TEMP")) and temperatures != {float(wanted)}:
+        raise TlpError(f"{log} ran at {', '.join(map(str, temperatures)) or 'no temperature'}, not {wanted} C")
+    return measure(read_raw(raw), devices, mode)
+
+
+def run_mode(mode, devices, paths, folder):
+    """Run the mode, resizing the pulse from the DUT voltage until the plateau lands near 1 A."""
+    amplitude = SOURCE_OHMS * TARGET_AMPS + FIRST_DUT_VOLTS
+    for run in range(1, RUNS + 1):
+        result = simulate(mode, amplitude, devices, paths, folder, run)
+        result.amplitude, result.runs = amplitude, run
+        if ACCEPT_AMPS[0] <= result.amps <= ACCEPT_AMPS[1]:
+            break
+        amplitude = SOURCE_OHMS * TARGET_AMPS + result.dut_volts
+    return result
+
+
+def report(result):
+    stress = result.stress
+    return "\n".join([
+        f"lv_stress_v = {stress.volts:.4f}",
+        f"pulse_a = {result.amps:.4f}",
+        f"{result.mode}_vpad_v = {result.pad:.4f}",
+        f"{result.mode}_vline_v = {result.line:.4f}",
+        f"{result.mode}_rail_v = {result.rail:.4f}",
+        f"{result.mode}_rail_late_v = {result.rail_late:.4f}",
+        f"# {result.mode.upper()} worst device {stress.device}, gate to {stress.terminal}, {stress.volts:.3f} V "
+        f"at {stress.time * 1e9:.1f} ns (source {result.amplitude:.2f} V, run {result.runs} of at most {RUNS})",
+    ])
+
+
+def main():
+    try:
+        names = {key: os.environ.get(f"SIGNOFF_{key.upper()}") for key in ("header", "netlist", "dir")}
+        if missing := [f"SIGNOFF_{key.upper()}" for key, value in names.items() if not value]:
+            raise TlpError(f"{', '.join(missing)} not set")
+        header, netlist, folder = (Path(names[key]).resolve() for key in ("header", "netlist", "dir"))
+        top = TOP.resolve()
+
+        circuit = read_netlist([netlist, top])
+        devices = lv_devices(circuit, kit_devices(header))
+        cell = circuit.subcircuits[TOP_CELL]
+        if tuple(cell.ports) != PORTS:
+            raise TlpError(f"{TOP_CELL} has the ports {' '.join(cell.ports)}, not {' '.join(PORTS)}")
+        if absent := [node for node in (LINE, SUPPLY, GROUND) if node.split(".", 1)[1] not in cell.nets]:
+            raise TlpError(f"{TOP_CELL} has no net {', '.join(node.split('.', 1)[1] for node in absent)}")
+
+        # two modes at a time
+        paths = (header, netlist, top)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            jobs = [pool.submit(run_mode, mode, devices, paths, folder) for mode in MODES]
+            results = [job.result() for job in jobs]
+    except TlpError as error:
+        print(f"tlp: {error}", file=sys.stderr)
+        return 1
+
+    print(f"# {len(devices)} sg13_lv devices")
+    for result in results:
+        print(report(result))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

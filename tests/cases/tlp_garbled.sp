@@ -1,0 +1,4 @@
+* An unbalanced brace
+.subckt subin PADP PADN OUTP OUTN VOCM IBIAS VDD VSS
+XM1 OUTP PADP VSS VSS sg13_lv_nmos w={2u l=0.13u
+.ends subin

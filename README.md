@@ -1,0 +1,73 @@
+# SUBIN
+
+SUBIN is the protected 100 ohm differential input of an imaging readout chip
+in IHP SG13G2. Two bond pads take the sensor signal from a 100 ohm cable. Each
+pad feeds a two-stage distributed ESD network, in which a series inductor
+turns the capacitance of the two junction stages into a short matched line.
+The line ends in a 100 ohm termination and a gain-of-two fully differential
+folded-cascode amplifier, which drives the ADC's 0.5 pF sampling capacitor on
+each side with 300 MHz or more of closed-loop bandwidth. An RC-triggered rail
+clamp closes the discharge path between VDD and VSS. The supply is 1.2 V
+(1.08 to 1.32 V) and the range -20 to 85 C.
+
+```
+          bond_pad      line_inductor 2.5 nH                       feedback
+ PADP ──o────┬──────────────mmmm──────────┬──────────┬──── Rin ──┬── Rf || Cf ──┐
+             │                            │          │           │              │
+         [esd_pad]                   [esd_line] [termination] ┌──┴───┐          │
+          large stage                small stage  2 x 50 ohm  │ ota  ├── OUTN ──┘── 0.5 pF
+             │                            │       centre tap  │      ├── OUTP ───── 0.5 pF
+ PADN ──o────┴───────── mirror image ─────┴──── to VSS by C ──┤ gate │
+                                                              │ clamp│ ← cmfb ← VOCM
+                                                              └──────┘ ← IBIAS
+ VDD ──[rail_clamp: RC trigger, sg13_hv driver, sg13_hv_nmos]── VSS
+```
+
+OUTP is the output that moves with PADP. The protection stages are
+sg13_hv_nmos and sg13_hv_pmos devices used as junction diodes, with the larger
+stage at the pad, following the distributed protection of "On-Chip HBM and HMM
+ESD Protection Design for RF Applications in 40-nm CMOS Process" (Section II).
+
+## Ports
+
+| Port | Direction | Level | Notes |
+|---|---|---|---|
+| PADP, PADN | in | 0.6 V common mode, up to 0.3 Vppd | bond pads, 100 ohm differential source |
+| OUTP, OUTN | out | 0.6 V common mode, 0.6 Vppd differential | 0.5 pF each |
+| VOCM | in | 0.6 V | output common-mode reference, draws no DC current |
+| IBIAS | in | 50 uA into the pin | amplifier bias |
+| VDD, VSS | supply | 1.08 to 1.32 V | VSS is the substrate |
+
+## Results
+
+RESULTS_TABLE
+
+## Sources
+
+| Path | Contents |
+|---|---|
+| xschem/ | leaf cells: esd_pad, esd_line, termination, ota, cmfb, feedback, rail_clamp |
+| spice/ | amplifier, subin, line_inductor and bond_pad models |
+| benches/ | ngspice testbenches and their post-processing |
+| signoff/ | sign-off configuration, the specification's limits and the pending list |
+| tests/ | tests of the project's own measurement code, and the planted faults |
+| doc/ | design review and design notes |
+
+## Tools
+
+The project needs the chip machine's EDA set: xschem, ngspice, the IHP SG13G2
+kit under `$PDK_ROOT`, Python 3 with NumPy, and `signoff`, the sign-off
+command. `signoff run signoff/subin.toml` runs every bench at the five corners
+and compares each figure with the specification's limits. Only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss stands in
+`signoff/pending`.
+
+On a fresh machine two commands do all the set-up:
+
+```
+make typical   # netlists, then the whole input at tt: prints gain and hd3_dbc
+make test      # installs pytest if needed, then runs the project's own tests
+```
+
+`.ci/run` builds everything from source, runs `signoff run` on every
+configuration in `signoff/`, prints `signoff/pending` and runs `make test`.

@@ -1,0 +1,92 @@
+# Protection of the SUBIN input
+
+Each pad has two protection stages in the distributed arrangement of "On-Chip HBM and HMM ESD Protection Design for RF Applications in 40-nm CMOS Process" (Section II): a larger stage at the pad, the 2.5 nH line inductor, and a smaller stage at the line node, where the 100 ohm termination and the amplifier sit. Both stages are a gate-to-VDD sg13_hv_pmos and a gate-grounded sg13_hv_nmos used as diodes. An RC-triggered sg13_hv_nmos clamp closes the path between the rails.
+
+## Cells
+
+| Cell | Device | Size | Capacitance at 0.6 V, tt |
+|---|---|---|---|
+| esd_pad | MP, pad to VDD | 100 units of w = 7 um, ng = 2, l = 0.4 um (700 um, 200 fingers) | 0.23 pF |
+| esd_pad | MN, pad to VSS | 100 units of w = 11 um, ng = 2, l = 0.45 um (1100 um, 200 fingers) | 0.52 pF |
+| esd_line | MP, line to VDD | 50 units of w = 8 um, ng = 2 (400 um) | 0.13 pF |
+| esd_line | MN, line to VSS | 50 units of w = 16 um, ng = 2 (800 um) | 0.37 pF |
+| termination | RP, RN | rppd, w = 20 um, l = 3.63 um, 50.6 ohm each at tt | 4 fF |
+| termination | CT | cap_cmim 58 um x 58 um, about 5 pF | |
+| rail_clamp | RT | rhigh, w = 0.5 um, l = 62 um, about 200 kohm | |
+| rail_clamp | CT | cap_cmim 52 um x 52 um, 4.1 pF | |
+| rail_clamp | MDP, MDN | driver, 500 um PMOS and 20 um NMOS | |
+| rail_clamp | MC | 20,000 um, l = 0.45 um, 1000 fingers of 20 um | gate 37 pF when on |
+
+The stage devices are repeated two-finger units (kit device m = 100 or 50) and not one device with many fingers. The reason is in the next section.
+
+## Stage devices in the kit's model
+
+The kit gives each MOS instance a junction series resistance of rjundo = 5000 l/w ohm, and the PSP model applies it to the whole instance, with a further penalty for many fingers on one instance. A single 200 um device with ng = 200 therefore conducts far less than the same width as many small instances. At 2 V forward bias, ss, -20 C:
+
+| 200 um of sg13_hv_pmos | Junction alone | Junction and channel (gate at VDD) |
+|---|---|---|
+| one device, ng = 200 | 1.1 mA | 25 mA |
+| one device, ng = 2 | 44 mA | 66 mA |
+| 100 units of w = 2 um, ng = 2 | 50 mA | 75 mA |
+
+So the drop at 1 A falls with the number of instances (m or repeated lines), not with ng, and we use two-finger units with a shared drain. With 100 units per pad device, each finger carries 5 mA or less at 1 A. The kit computes the unit's drain area as w z2/2 (1.3 um2 for MP and 2.1 um2 for MN of esd_pad) from ng = 2. The layout and its extraction must keep the units as separate devices with ng = 2. A merged device with ng = 200 would raise the drop by several volts.
+
+Even so, the drop at 1 A is far above the 1 V that a junction diode would give, because the stages are limited by their capacitance budget. Our own TLP decks (the whole input, 50 ohm pulse of 55 V with 10 ns rise, 100 ns flat, averaged from 80 to 105 ns) gave:
+
+| Mode, corner | Pulse current | Pad | Line | VDD_A - VSS_A |
+|---|---|---|---|---|
+| PS, tt | 1.00 A | 3.56 V above VDD | 3.04 V above VDD | 1.33 V |
+| PS, ss_hot | 1.00 A | 3.76 V above VDD | 3.24 V above VDD | 1.47 V |
+| PD, ss_hot | 1.02 A | 3.85 V | 3.32 V | |
+| NS, ss_hot | 1.05 A | -2.69 V | -2.13 V | |
+| ND, ss_hot | 1.02 A | 2.64 V below VSS | 2.10 V below VSS | 1.48 V |
+
+These decks are for sizing only. The tlp bench is the one that judges the lv devices.
+
+## Match
+
+With L = 2.5 nH at Q = 10 and 50 ohm per side, an ideal C1 - L - C2 section stays near its best S11 for C2 from 0.4 to 0.65 pF at C1 = 0.87 pF. We spent that room on the stages, so C1 is 0.87 pF (bond pad 80 fF, wiring 40 fF, esd_pad 0.75 pF) and C2 is about 0.55 pF (esd_line 0.51 pF, wiring 30 fF, termination and the amplifier input). The legs are 50.6 ohm, so that each one in parallel with Rin gives 50 ohm.
+
+| Corner | s11_max_db | ocm_v | i_pair_ua | i_out_ua |
+|---|---|---|---|---|
+| tt | -19.4 | 0.596 | 705 | 275 |
+| ss_cold | -16.3 | 0.596 | 647 | 214 |
+| ss_hot | -15.8 | 0.595 | 682 | 231 |
+| ff_cold | -25.8 | 0.597 | 732 | 319 |
+| ff_hot | -24.9 | 0.596 | 764 | 333 |
+
+The slow corners are worst because the wcs capacitors are 10 % high and the rppd legs 10 % high.
+
+## Rail clamp
+
+The clamp holds 1.34 V at its own pins at 1 A at ss_hot and 1.29 V at ss_cold. The rail resistances of the top level add about 0.13 V, so the stages' VDD stands 1.47 V above VSS at ss_hot. We made the clamp 20,000 um rather than 10,000 um because the large stage drops push the ota's gate clamp hard, and every 0.1 V of rail voltage shows up in the ND stress. The driver takes the gate to the rail before the end of the 10 ns edge, and the peak during the edge is 1.42 V at ss_hot.
+
+The trigger time constant is about 0.84 us at tt. Over the corners it runs from 0.5 us (ff_hot) to 1.29 us (ss_cold), which we read from the trigger's lag at the end of the 10 us ramp (66 mV at ff_hot, 139 mV at ss_cold). At ff_hot the trigger node is only at 0.41 V after 105 ns of TLP, so the clamp stays fully on.
+
+| Corner | clamp_peak_ma |
+|---|---|
+| tt | 0.0030 |
+| ss_cold | 0.0032 |
+| ss_hot | 0.0025 |
+| ff_cold | 0.0035 |
+| ff_hot | 0.0029 |
+
+The ramp current is the charging current of the trigger capacitor and the gate, about 3 uA. With RT and CT exchanged, the clamp sits on after the ramp and draws 270 mA at tt and 148 mA at ss_cold.
+
+## CDM-like pulse
+
+The cdm bench drives PADP with 78 V behind 50 ohm (200 ps edges, 1 ns flat top), with VSS the reference and every other pin on 1 Gohm. The rail clamp is too slow for this edge, so VDD_A rises to about 3.8 V in the first 0.3 ns and then settles near 1.7 V. The line inductor holds the line node back, so the worst gate voltage comes after the edge.
+
+| Corner | gate_peak_v | pulse_a |
+|---|---|---|
+| tt | 2.61 | 1.43 |
+| ss_cold | 2.67 | 1.43 |
+| ss_hot | 2.87 | 1.42 |
+| ff_cold | 2.39 | 1.44 |
+| ff_hot | 2.63 | 1.44 |
+
+## Open items
+
+- In ND, the line node is about 2.1 V below VSS at 1 A, and the ota's gate clamp of w = 0.3 um lets SUMP fall 1.37 V below VSS_A. Our ND deck then reads 2.86 V from VDD_A to SUMP at ss_hot, 2.74 V at ss_cold and 2.65 V at tt. With a gate clamp of w = 10 um, ng = 2 (about 5 fF), the same deck reads 2.37 V at ss_hot. In PS the lift PMOS drain junction holds SUMP at 0.7 V above VDD_A, and SUMP to VSS_A is 2.17 V at ss_hot.
+- The ramp figure is about 0.003 mA, and the sign-off reads a figure that far under its limit as a missing unit prefix. The ramp bench needs `as_printed = ["clamp_peak_ma"]`.
+- The drawn stages must keep the two-finger units as separate devices in the extracted netlist, with drain areas close to the kit's w z2/2.

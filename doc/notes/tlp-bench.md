@@ -1,0 +1,48 @@
+# TLP bench
+
+The tlp bench (benches/tlp.py) puts the whole input, unpowered, under a 1 A transmission-line pulse and reports the worst gate voltage of any sg13_lv device. It reads $SIGNOFF_NETLIST together with spice/subin.sp and the files that subin includes, walks the hierarchy from subin down, and lists every sg13_lv_nmos and sg13_lv_pmos with its drain, gate, source and bulk nets as ngspice names them in the instance XDUT (for example xdut.xamp.xota.fp, or outp for a net that reaches a port). Extracted cells are flat subcircuits, so the same walk covers them. The bench stops with an error when it finds no sg13_lv device, a line it can't read, or a subcircuit that neither the netlist nor the kit's model files (those that $SIGNOFF_HEADER loads) define.
+
+## Modes
+
+Each mode is one transient of 200 ns with a 0.1 ns step limit. The pulse source is an ideal pulse behind 50 ohm with 10 ns edges and a 100 ns plateau. Each output carries 0.5 pF to VSS.
+
+| Mode | PADP | Reference (ground) | Through 1 Gohm to ground |
+|---|---|---|---|
+| PS | positive | VSS | VDD, PADN, VOCM, IBIAS |
+| PD | positive | VDD | VSS, PADN, VOCM, IBIAS |
+| NS | negative | VSS | VDD, PADN, VOCM, IBIAS |
+| ND | negative | VDD | VSS, PADN, VOCM, IBIAS |
+
+The first run uses 54 V. When the plateau current (the mean of |I| from 70 % to 90 % of the plateau) falls outside 1.00 to 1.06 A, the amplitude is set to 50 ohm x 1.02 A plus the measured DUT voltage and the mode is run again, three runs at most. Two modes run at once.
+
+## Figures
+
+For each mode, in the order PS, PD, NS, ND, the bench prints:
+
+| Figure | Meaning |
+|---|---|
+| lv_stress_v | peak over the run of \|Vg - Vs\|, \|Vg - Vd\| and \|Vg - Vb\|, worst over all sg13_lv devices |
+| pulse_a | plateau current |
+| MODE_vpad_v | PADP against the reference rail, the value of largest magnitude with its sign |
+| MODE_vline_v | LINEP against the reference rail, likewise |
+| MODE_rail_v | VDD_A - VSS_A at the amplifier's supply pins, likewise |
+| MODE_rail_late_v | VDD_A - VSS_A 5 ns before the fall, which shows whether the clamp is still on |
+
+A comment line after each mode names the worst device, its terminal pair and the time of the peak. The bench's decks, logs and ASCII raw files stay in the run folder as tlp_MODE_RUN.*.
+
+## First results
+
+These come from `signoff sim signoff/subin.toml tlp` at tt and ss_hot on the schematic netlists (first cuts of every cell, esd_pad at 100 x 2 fingers per device and the ota gate clamp at 0.3 um). No other corner was part of this check.
+
+| Mode | Corner | lv_stress_v | pulse_a | vpad_v | vline_v | rail_v | Worst device |
+|---|---|---|---|---|---|---|---|
+| PS | tt | 1.971 | 1.018 | 5.025 | 4.441 | 1.408 | xota.xm1p, gate to bulk |
+| PD | tt | 0.809 | 1.008 | 3.606 | 3.064 | 0.578 | xota.xm1p, gate to bulk |
+| NS | tt | 1.380 | 1.030 | -2.524 | -1.961 | -0.128 | xota.xm1p, gate to bulk |
+| ND | tt | 2.494 | 1.004 | -3.895 | -3.308 | 1.402 | xota.xmlp, gate to drain |
+| PS | ss_hot | 2.133 | 1.017 | 5.402 | 4.807 | 1.556 | xota.xm1p, gate to bulk |
+| PD | ss_hot | 0.891 | 1.004 | 3.824 | 3.273 | 0.673 | xota.xm1p, gate to bulk |
+| NS | ss_hot | 1.455 | 1.027 | -2.685 | -2.111 | -0.133 | xota.xm1p, gate to bulk |
+| ND | ss_hot | 2.716 | 1.019 | -4.240 | -3.631 | 1.558 | xota.xmlp, gate to drain |
+
+ND misses the 2.5 V limit at ss_hot. At the end of the rise (15 ns), VSS_A stands 1.57 V below VDD, the line node is 2.06 V below VSS_A, and the summing node SUMP is 1.31 V below VSS_A, well past the 0.55 V that the gate clamp is budgeted for. The lift source xmlp then has its gate (VBP, 0.16 V below VDD) 2.72 V above its drain (SUMP). The rail itself is within its 1.7 V budget, so the gate clamp at the ota inputs is the first place to look. At 1 A PADP stands 2.67 V below VSS_A in ND and 3.85 V above VDD_A in PS, far more than the 1.06 V stage drop of the ESD budget.
