@@ -1,0 +1,43 @@
+SUBIN closed-loop bandwidth from the pads
+
+.include ../spice/subin.sp
+
+* supply, bias and reference
+VDD VDD 0 {vdd}
+IB 0 IBIAS 50u
+RIB 0 IBIAS 10Meg
+VOC VOC 0 0.6
+ROC VOC VOCM 1k
+
+* 100 ohm differential source at 0.6 V common mode
+VSP SP 0 dc 0.6 ac 0.5
+VSN SN 0 dc 0.6 ac 0.5 180
+RSP SP PADP 50
+RSN SN PADN 50
+
+* ADC sampling capacitors
+CLP OUTP 0 0.5p
+CLN OUTN 0 0.5p
+
+XDUT PADP PADN OUTP OUTN VOCM IBIAS VDD 0 subin
+
+.save v(PADP) v(PADN) v(OUTP) v(OUTN)
+.save @n.xdut.xamp.xota.xm1p.nsg13_lv_nmos[ids] @n.xdut.xamp.xota.xmcpn.nsg13_lv_pmos[ids]
+
+.control
+op
+let ocm_v = (v(OUTP) + v(OUTN))/2
+let i_pair_ua = 1e6*@n.xdut.xamp.xota.xm1p.nsg13_lv_nmos[ids]
+let i_out_ua = 1e6*@n.xdut.xamp.xota.xmcpn.nsg13_lv_pmos[ids]
+print ocm_v i_pair_ua i_out_ua
+
+ac dec 40 1meg 10g
+let gain = mag(v(OUTP, OUTN)/v(PADP, PADN))
+let gain_db = db(gain)
+let edge = gain_db[0] - 3
+meas ac bw_hz when gain_db=edge fall=1
+let bw_mhz = bw_hz/1e6
+let gain_lf = gain[0]
+print bw_mhz gain_lf
+.endc
+.end

@@ -1,0 +1,35 @@
+SUBIN differential output offset
+
+.include ../spice/subin.sp
+
+* supply, bias and reference
+VDD VDD 0 {vdd}
+IB 0 IBIAS 50u
+RIB 0 IBIAS 10Meg
+VOC VOC 0 0.6
+ROC VOC VOCM 1k
+
+* 100 ohm differential source at 0.6 V common mode, no signal
+VSP SP 0 0.6
+VSN SN 0 0.6
+RSP SP PADP 50
+RSN SN PADN 50
+
+* ADC sampling capacitors
+CLP OUTP 0 0.5p
+CLN OUTN 0 0.5p
+
+XDUT PADP PADN OUTP OUTN VOCM IBIAS VDD 0 subin
+
+.save v(OUTP) v(OUTN)
+.save @n.xdut.xamp.xota.xm1p.nsg13_lv_nmos[ids] @n.xdut.xamp.xota.xmcpn.nsg13_lv_pmos[ids]
+
+.control
+op
+let ocm_v = (v(OUTP) + v(OUTN))/2
+let i_pair_ua = 1e6*@n.xdut.xamp.xota.xm1p.nsg13_lv_nmos[ids]
+let i_out_ua = 1e6*@n.xdut.xamp.xota.xmcpn.nsg13_lv_pmos[ids]
+let out_offset_mv = 1e3*(v(OUTP) - v(OUTN))
+print ocm_v i_pair_ua i_out_ua out_offset_mv
+.endc
+.end

@@ -1,0 +1,39 @@
+SUBIN 20 MHz distortion and signed gain from the pads
+
+.include ../spice/subin.sp
+
+* supply, bias and reference
+VDD VDD 0 {vdd}
+IB 0 IBIAS 50u
+RIB 0 IBIAS 10Meg
+VOC VOC 0 0.6
+ROC VOC VOCM 1k
+
+* 100 ohm differential source at 0.6 V common mode, 0.165 V peak per side
+* gives about 0.33 Vppd at the pads and 0.61 Vppd or more at the outputs
+VSP SP 0 dc 0.6 sin(0.6 0.165 20meg 0 0 0)
+VSN SN 0 dc 0.6 sin(0.6 0.165 20meg 0 0 180)
+RSP SP PADP 50
+RSN SN PADN 50
+
+* ADC sampling capacitors
+CLP OUTP 0 0.5p
+CLN OUTN 0 0.5p
+
+XDUT PADP PADN OUTP OUTN VOCM IBIAS VDD 0 subin
+
+.save v(PADP) v(PADN) v(OUTP) v(OUTN)
+
+* Four periods to settle, then eight periods on a uniform grid of 2048
+* points, so the record holds the tones on exact bins.
+.control
+tran 0.1953125n 600n 200n 0.1953125n
+linearize v(PADP) v(PADN) v(OUTP) v(OUTN)
+let pad = v(PADP) - v(PADN)
+let out = v(OUTP) - v(OUTN)
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+wrdata sine.txt pad out
+.endc
+.end
