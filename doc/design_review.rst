@@ -26,7 +26,9 @@ stand in ``signoff/pending``.
        because the input is specified as a folded cascode.
      - ``sine.gain`` at every corner (rows gain_typ, gain), and
        ``stability.loop_gain_db`` held to 26 dB or more by the project row
-       loop_gain.
+       loop_gain, which is unmet (22.8 dB at ss_hot after four recorded
+       attempts) and pending. The gain rows hold because the unit ratio is
+       centred for the loop gain that the folded cascode reaches.
    * - D2
      - An input pair sized at L of 0.5 um or more has 0.35 to 0.5 pF of
        input capacitance, which puts the feedback pole near the crossover
@@ -51,17 +53,21 @@ stand in ``signoff/pending``.
        clamp holds the rail only to 1.85 to 2.0 V at ss_hot, so the input
        gates see 2.5 to 2.6 V.
      - serious
-     - Gate clamp of minimum sg13_hv diodes at each ota input, a clamp of
-       about 10,000 um for 1.7 V at 1 A, and the rail resistance modelled by
-       Rparasitic in ``subin``.
+     - Gate clamp of sg13_hv diodes at each ota input, a rail clamp of
+       20,000 um for 1.7 V at 1 A, and the rail resistance modelled by
+       Rparasitic in ``subin``. Minimum gate-clamp devices let the gate go
+       1.3 V past VSS in ND (2.72 V of stress at ss_hot), so they are 10 um.
      - The tlp bench in PS, PD, NS and ND at every corner, printing V_pad,
        V_line and the amplifier's rail voltage beside ``lv_stress_v``.
    * - D5
      - The JUNCAP2 drop at 1 A depends on the finger count (1.06 V with 400
        fingers, 1.4 V with 20, 6.5 V if the extraction merges them).
      - serious
-     - esd_pad uses 200 fingers or more per device, and the extracted
-       netlist must keep each stage device's ng.
+     - esd_pad has 200 fingers per device. The kit's model puts its junction
+       series resistance on each instance, so the fingers are 100 two-finger
+       units (m = 100) rather than one device with ng = 200, which carries
+       about a third of the current at the same drop. The extracted netlist
+       must keep the units and their ng.
      - The tlp bench's V_pad and V_line at ss_cold. The comparison of
        extracted and schematic ng is *pending* until the stages are drawn.
    * - D6

@@ -144,26 +144,26 @@ C {lab_pin.sym} 800 750 0 1 {name=l85 lab=RN}
 C {lab_pin.sym} 760 780 0 0 {name=l86 lab=IBIAS}
 C {lab_pin.sym} 800 810 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 800 780 0 1 {name=l88 lab=VSS}
-T {gate clamp to VDD, minimum device as a diode} 1000 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 780 0 0 {name=DPP model=sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1 spiceprefix=X}
+T {gate clamp to VDD, 10 um so the gate stays near the rail at 1 A (a minimum device let it go 1.3 V past)} 1000 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 780 0 0 {name=DPP model=sg13_hv_pmos w=10u l=0.4u ng=2 m=1 spiceprefix=X}
 C {lab_pin.sym} 1060 810 0 1 {name=l89 lab=SUMP}
 C {lab_pin.sym} 1020 780 0 0 {name=l90 lab=VDD}
 C {lab_pin.sym} 1060 750 0 1 {name=l91 lab=VDD}
 C {lab_pin.sym} 1060 780 0 1 {name=l92 lab=VDD}
-T {gate clamp to VDD, minimum device as a diode} 1260 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 780 0 0 {name=DPN model=sg13_hv_pmos w=0.3u l=0.4u ng=1 m=1 spiceprefix=X}
+T {gate clamp to VDD, 10 um so the gate stays near the rail at 1 A (a minimum device let it go 1.3 V past)} 1260 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 780 0 0 {name=DPN model=sg13_hv_pmos w=10u l=0.4u ng=2 m=1 spiceprefix=X}
 C {lab_pin.sym} 1320 810 0 1 {name=l93 lab=SUMN}
 C {lab_pin.sym} 1280 780 0 0 {name=l94 lab=VDD}
 C {lab_pin.sym} 1320 750 0 1 {name=l95 lab=VDD}
 C {lab_pin.sym} 1320 780 0 1 {name=l96 lab=VDD}
-T {gate clamp to VSS, minimum device as a diode} -40 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1040 0 0 {name=DNP model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 spiceprefix=X}
+T {gate clamp to VSS, 10 um so the gate stays near the rail at 1 A (a minimum device let it go 1.3 V past)} -40 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1040 0 0 {name=DNP model=sg13_hv_nmos w=10u l=0.45u ng=2 m=1 spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 1 {name=l97 lab=SUMP}
 C {lab_pin.sym} -20 1040 0 0 {name=l98 lab=VSS}
 C {lab_pin.sym} 20 1070 0 1 {name=l99 lab=VSS}
 C {lab_pin.sym} 20 1040 0 1 {name=l100 lab=VSS}
-T {gate clamp to VSS, minimum device as a diode} 220 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 1040 0 0 {name=DNN model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 spiceprefix=X}
+T {gate clamp to VSS, 10 um so the gate stays near the rail at 1 A (a minimum device let it go 1.3 V past)} 220 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 1040 0 0 {name=DNN model=sg13_hv_nmos w=10u l=0.45u ng=2 m=1 spiceprefix=X}
 C {lab_pin.sym} 280 1010 0 1 {name=l101 lab=SUMN}
 C {lab_pin.sym} 240 1040 0 0 {name=l102 lab=VSS}
 C {lab_pin.sym} 280 1070 0 1 {name=l103 lab=VSS}

@@ -27,7 +27,7 @@ stacks set the cascode gates:
 
 The lift sources MLP and MLN push 67 uA into each summing node. Through
 Rin || Rf that raises the pair's gates to about 0.79 V, which keeps the tail
-at 0.21 V or more at ss_cold. The gate clamp is four minimum sg13_hv devices
+at 0.21 V or more at ss_cold. The gate clamp is four 10 um sg13_hv devices
 wired as diodes from each summing node to VDD and VSS.
 
 The feedback network uses one rppd unit (1 um by 15 um, 3.95 kohm at tt).
@@ -141,8 +141,9 @@ tail, so we did not use one.
 
 ## Open items
 
-- The gate clamp devices are minimum size (0.3 um). Their drop at the
-  summing-node current of a 1 A TLP has not been run here.
+- The gate clamp devices were minimum size (0.3 um) in this cut and failed
+  the tlp bench in ND. gate-clamp.md has the fix (10 um devices) and its
+  cost. The corner table above was run before that change.
 - The operating-point figures come from device parameters
   (@n.xdut.xamp.xota.xm1p.nsg13_lv_nmos[ids] and the cascode MCPN). They need
   the schematic device names, so they will not read an extracted ota.
