@@ -43,7 +43,7 @@ ESD Protection Design for RF Applications in 40-nm CMOS Process" (Section II).
 Figures from `signoff run signoff/subin.toml` (the run in `.ci/run`), all on
 the schematic netlists with estimated wire loads: no cell is drawn yet. Each
 row was run at tt, ss_cold, ss_hot, ff_cold and ff_hot unless the
-specification sets it at tt alone. The rows under the line are the
+specification sets it at tt alone. The last four rows are the
 project's own.
 
 | Row | Limit | tt | Worst, where | Status |
