@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan of SUBIN was reviewed before design work started, and a second
-reading of the plan and the specification added D11 and D12. Each finding
+reading of the plan and the specification added D11 and D12. The servo path
+that the first transistor cut added to cmfb changed the architecture, so it
+was reviewed in the same way, which gave D13 and D14. Each finding
 below was worked as a concrete failing case by hand. The table keeps the
 failing case, its severity, the fix in the design and the test or run that
 covers it. Rows marked *pending* wait for a part that is not built yet and
@@ -26,7 +28,7 @@ stand in ``signoff/pending``.
        because the input is specified as a folded cascode.
      - ``sine.gain`` at every corner (rows gain_typ, gain), and
        ``stability.loop_gain_db`` held to 26 dB or more by the project row
-       loop_gain, which is unmet (22.8 dB at ss_hot after four recorded
+       loop_gain, which is unmet (22.7 dB at ss_hot after four recorded
        attempts) and pending. The gain rows hold because the unit ratio is
        centred for the loop gain that the folded cascode reaches.
    * - D2
@@ -131,3 +133,21 @@ stand in ``signoff/pending``.
        gets DRC, LVS and an extracted simulation. The inter-block cparasitic
        estimates stay in ``amplifier`` and ``subin`` until then.
      - The estimates in every bench now. *pending*: the assembled layout.
+   * - D13
+     - The cmfb servo has a DC gain of only 17 to 27 and its trim device ran
+       at another current density than its mirror, so the output common
+       mode sat 4.5 to 9.3 mV under VOCM, and one of 30 mismatch samples
+       19 mV under it, against the 20 mV of the startup row.
+     - minor
+     - The trim device runs at the mirror's current density (L = 1 um).
+     - Row startup at every corner, and the project row offset_ocm over 30
+       mismatch samples at tt.
+   * - D14
+     - The servo's integrator capacitor returned to VSS while the trim
+       device's source is on VDD, so a 20 mV supply step moved the output
+       common mode by 19 mV for up to 300 ns.
+     - minor
+     - The capacitor returns to VDD.
+     - A supply-step deck run once during the review (under 3 mV after the
+       fix). No specification row covers supply rejection, so no bench in
+       CI repeats it.

@@ -99,12 +99,12 @@ C {lab_pin.sym} 800 550 0 1 {name=l53 lab=SRV}
 C {lab_pin.sym} 760 520 0 0 {name=l54 lab=DS}
 C {lab_pin.sym} 800 490 0 1 {name=l55 lab=VDD}
 C {lab_pin.sym} 800 520 0 1 {name=l56 lab=VDD}
-T {servo integrator, about 2 pF, puts the servo unity gain near 5 MHz, far below the fast loop} 1000 430 0 0 0.2 0.2 {}
+T {servo integrator, about 2 pF to VDD (PTR source rail, so supply steps do not move the trim), unity gain near 5 MHz} 1000 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 520 0 0 {name=CH model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 490 0 0 {name=l57 lab=SRV}
-C {lab_pin.sym} 1040 550 0 0 {name=l58 lab=VSS}
-T {servo trim into the control diode} 1260 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 520 0 0 {name=PTR model=sg13_lv_pmos w=5u l=0.3u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 550 0 0 {name=l58 lab=VDD}
+T {servo trim into the control diode, L of 1 um matches the PSD current density so SRV settles near its diode} 1260 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 520 0 0 {name=PTR model=sg13_lv_pmos w=5u l=1u ng=1 m=1 spiceprefix=X}
 C {lab_pin.sym} 1320 550 0 1 {name=l59 lab=CMC}
 C {lab_pin.sym} 1280 520 0 0 {name=l60 lab=SRV}
 C {lab_pin.sym} 1320 490 0 1 {name=l61 lab=VDD}

@@ -43,38 +43,41 @@ ESD Protection Design for RF Applications in 40-nm CMOS Process" (Section II).
 Figures from `signoff run signoff/subin.toml` (the run in `.ci/run`), all on
 the schematic netlists with estimated wire loads: no cell is drawn yet. Each
 row was run at tt, ss_cold, ss_hot, ff_cold and ff_hot unless the
-specification sets it at tt alone. The last four rows are the
+specification sets it at tt alone. The last five rows are the
 project's own.
 
 | Row | Limit | tt | Worst, where | Status |
 |---|---|---|---|---|
 | s11 | ≤ -12 dB | -19.4 | -15.8, ss_hot | met |
 | bandwidth | ≥ 300 MHz | 388 | 316, ss_hot | met |
-| pm_dm | ≥ 55 deg | 63.0 | 60.2, ff_cold | met |
-| pm_cm | ≥ 55 deg | 98.0 | 97.1, ff_cold | met |
-| hd3 | ≤ -50 dBc | -67.7 | -52.0, ss_hot | met |
+| pm_dm | ≥ 55 deg | 63.0 | 60.1, ff_cold | met |
+| pm_cm | ≥ 55 deg | 99.2 | 98.4, ff_cold | met |
+| hd3 | ≤ -50 dBc | -67.8 | -50.9, ss_hot | met |
 | hd3_swing | ≥ 0.6 Vppd | 0.678 | 0.635, ff_hot | met |
 | gain_typ | 1.96 to 2.04 | 2.014 | tt only | met |
-| gain | 1.9 to 2.1 | 2.014 | 1.972, ff_hot | met |
+| gain | 1.9 to 2.1 | 2.014 | 1.973, ff_hot | met |
 | power | ≤ 7 mW | 2.80 | tt only | met |
-| tlp_stress | ≤ 2.5 V | 2.05 (ND) | 2.22, ss_hot | met |
+| tlp_stress | ≤ 2.5 V | 2.05 (ND) | 2.23, ss_hot | met |
 | tlp_current | ≥ 1.0 A | 1.004 (least mode) | 1.002, ss_cold | met |
 | ramp_current | ≤ 1.0 mA | 0.0030 | 0.0035, ff_cold | met |
-| startup | ≤ 20 mV | 5.7 | 7.6, ss_hot | met |
+| startup | ≤ 20 mV | 0.11 | 0.64, ff_hot | met |
 | model_bandwidth | ≤ 10 % | not built | | pending |
-| cdm_gate (stretch) | ≤ 3.0 V | 2.59 | tt only | met |
+| cdm_gate (stretch) | ≤ 3.0 V | 2.62 | tt only | met |
 | cdm_current (stretch) | ≥ 1.4 A | 1.43 | tt only | met |
 | offset (reported) | none | 31.0 mV, 3 sigma of 30 samples | tt only | reported |
-| loop_gain | ≥ 26 dB | 24.6 | 22.8, ss_hot | missed, pending |
-| s11_ocm, ac_ocm, stability_ocm | 0.57 to 0.62 V | 0.594 | 0.592, ss_hot | met |
-| s11_pair, ac_pair, stability_pair | 550 to 900 uA | 712 | 654, ss_cold | met |
-| s11_branch, ac_branch, stability_branch | 120 to 400 uA | 230 | 180, ss_cold | met |
+| loop_gain | ≥ 26 dB | 24.6 | 22.7, ss_hot | missed, pending |
+| offset_ocm | 0.58 to 0.62 V | 0.611, worst of 30 samples | tt only | met |
+| s11_ocm, ac_ocm, stability_ocm | 0.57 to 0.62 V | 0.600 | 0.5995, ss_cold | met |
+| s11_pair, ac_pair, stability_pair | 550 to 900 uA | 713 | 655, ss_cold | met |
+| s11_branch, ac_branch, stability_branch | 120 to 400 uA | 229 | 179, ss_cold | met |
 
 The sign-off ends SIGNOFF OPEN: every miss and every part not built yet
 stands in `signoff/pending`. The loop gain stays under the project's 26 dB
 row after four recorded attempts (doc/notes/amplifier-design.md). The gain
 rows still hold, because the feedback ratio is centred for the loop gain
-that the folded cascode reaches.
+that the folded cascode reaches. The thinnest margins are HD3 at ss_hot
+(0.9 dB, set by the PMOS cascodes' room at the positive output peak) and the
+bandwidth at ss_hot (16 MHz). The drawn layout will take some of both.
 
 ## Sources
 

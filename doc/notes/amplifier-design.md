@@ -52,6 +52,9 @@ common-mode phase margin is set by the fast path alone.
 
 ## Results at the corners (schematic)
 
+This table was run before the gate clamp (gate-clamp.md) and the cmfb
+servo (cmfb-servo.md) were changed. The README holds the current figures.
+
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
 | bw_mhz | 390 | 362 | 317 | 467 | 409 | at least 300 |
@@ -101,8 +104,9 @@ mode sat 27 to 30 mV off VOCM. The sinks need a current that is the difference
 of two large currents (folding source minus pair), and it moves by about 20 %
 over the corners. Moving that much current took a 30 mV imbalance in the
 error pair. A starved diode load only moved the problem into the balance of
-its own currents. The servo integrator now takes the error below 8 mV at every
-corner and through start-up.
+its own currents. The servo integrator took the error below 8 mV at every
+corner and through start-up, and below 1 mV after the changes in
+cmfb-servo.md.
 
 **HD3 at ss_hot.** At 1.08 V and 85 C, HD3 was -46 dBc. The PMOS cascodes had
 only 0.05 to 0.1 V across them at the positive output peak, and each output
