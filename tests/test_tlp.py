@@ -155,13 +155,13 @@ def test_measure_against_vdd():
 
 
 def test_read_raw():
-    waves = tlp.read_raw(CASES / "tlp_small.raw")
+    waves = tlp.read_raw(CASES / "tlp_small_raw.txt")
     assert sorted(waves) == ["i(vtlp)", "time", "xdut.linep"]
     assert list(waves["xdut.linep"]) == [0.0, 2.5, -1.25]
     assert list(waves["i(vtlp)"]) == [0.0, -0.5, -1.0]
 
 
-@pytest.mark.parametrize("name", ["tlp_empty.raw", "tlp_garbled.raw", "tlp_truncated.raw", "tlp_absent.raw"])
+@pytest.mark.parametrize("name", ["tlp_empty_raw.txt", "tlp_garbled_raw.txt", "tlp_truncated_raw.txt", "tlp_absent_raw.txt"])
 def test_bad_raw_fails(name):
     with pytest.raises(tlp.TlpError):
         tlp.read_raw(CASES / name)
