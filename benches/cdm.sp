@@ -14,6 +14,10 @@ RVOCM VOCM 0 1g
 RIBIAS IBIAS 0 1g
 RVDD VDD 0 1g
 
+* ADC sampling capacitors
+CLP OUTP 0 0.5p
+CLN OUTN 0 0.5p
+
 XDUT PADP PADN OUTP OUTN VOCM IBIAS VDD 0 subin
 
 .save i(VPULSE) v(PADP) v(xdut.xamp.sump) v(xdut.vdd_a) v(xdut.vss_a)

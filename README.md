@@ -62,7 +62,7 @@ project's own.
 | ramp_current | ≤ 1.0 mA | 0.0030 | 0.0035, ff_cold | met |
 | startup | ≤ 20 mV | 0.11 | 0.64, ff_hot | met |
 | model_bandwidth | ≤ 10 % | not built | | pending |
-| cdm_gate (stretch) | ≤ 3.0 V | 2.62 | tt only | met |
+| cdm_gate (stretch) | ≤ 3.0 V | 2.55 | tt only | met |
 | cdm_current (stretch) | ≥ 1.4 A | 1.43 | tt only | met |
 | offset (reported) | none | 31.0 mV, 3 sigma of 30 samples | tt only | reported |
 | loop_gain | ≥ 26 dB | 24.6 | 22.7, ss_hot | missed, pending |

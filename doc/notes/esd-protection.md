@@ -75,7 +75,7 @@ The ramp current is the charging current of the trigger capacitor and the gate, 
 
 ## CDM-like pulse
 
-The cdm bench drives PADP with 78 V behind 50 ohm (200 ps edges, 1 ns flat top), with VSS the reference and every other pin on 1 Gohm. The rail clamp is too slow for this edge, so VDD_A rises to about 3.8 V in the first 0.3 ns and then settles near 1.7 V. The line inductor holds the line node back, so the worst gate voltage comes after the edge.
+The cdm bench drives PADP with 78 V behind 50 ohm (200 ps edges, 1 ns flat top), with VSS the reference, every other pin on 1 Gohm and 0.5 pF on each output. The rail clamp is too slow for this edge, so VDD_A rises to about 3.8 V in the first 0.3 ns and then settles near 1.7 V. The line inductor holds the line node back, so the worst gate voltage comes after the edge.
 
 | Corner | gate_peak_v | pulse_a |
 |---|---|---|
@@ -84,6 +84,10 @@ The cdm bench drives PADP with 78 V behind 50 ohm (200 ps edges, 1 ns flat top),
 | ss_hot | 2.87 | 1.42 |
 | ff_cold | 2.39 | 1.44 |
 | ff_hot | 2.63 | 1.44 |
+
+This table was run with the first gate clamp and without loads on the
+outputs. With the 10 um gate clamp (gate-clamp.md) and 0.5 pF on each output,
+`signoff sim signoff/subin.toml cdm --corner tt` reads 2.55 V and 1.43 A.
 
 ## Open items
 
