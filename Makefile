@@ -1,14 +1,16 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := esd_pad esd_line termination ota cmfb feedback rail_clamp
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
 # xschem needs a writable HOME with a .xschem folder
 ifeq ($(strip $(HOME)),)
 export HOME := $(CURDIR)/build/home
 endif
 
-.PHONY: all netlists typical signoff test clean
+.PHONY: all netlists layout typical signoff test clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(CELLS:%=build/netlist/%.spice)
 
@@ -17,11 +19,21 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/netlist $<
 	@test -s $@
 
+# Each script runs in build/gds and writes CELL.gds there. Magic leaves the
+# resistor marker layers out, so they are added to the GDS afterwards.
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl layout/resistor_layers.py
+	@mkdir -p build/gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 build/gds/$*.log; exit 1; }
+	python3 layout/resistor_layers.py $@
+
 # the whole input at the typical corner: gain and HD3
 typical: netlists
 	signoff sim signoff/subin.toml sine --corner tt --out build/typical
 
-signoff: netlists
+signoff: netlists layout
 	signoff run signoff/subin.toml
 
 test:
