@@ -4,7 +4,8 @@ SUBIN closed-loop bandwidth from the pads
 
 * supply, bias and reference
 VDD VDD 0 {vdd}
-IB 0 IBIAS 50u
+.param ibias=50u
+IB 0 IBIAS {ibias}
 RIB 0 IBIAS 10Meg
 VOC VOC 0 0.6
 ROC VOC VOCM 1k

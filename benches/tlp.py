@@ -16,7 +16,6 @@ TOP_CELL = "subin"
 INSTANCE = "xdut"
 PORTS = ("padp", "padn", "outp", "outn", "vocm", "ibias", "vdd", "vss")
 LINE, SUPPLY, GROUND = "xdut.linep", "xdut.vdd_a", "xdut.vss_a"
-LV_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 # pad polarity and reference rail of each mode
 MODES = {"ps": (1, "vss"), "pd": (1, "vdd"), "ns": (-1, "vss"), "nd": (-1, "vdd")}
@@ -39,38 +38,12 @@ ACCEPT_AMPS = (1.0, 1.06)
 FIRST_DUT_VOLTS = 3.0
 RUNS = 3
 
-CARDS = {".param", ".params", ".model", ".option", ".options", ".func", ".temp", ".csparam", ".end", ".title",
-         ".save", ".ic", ".nodeset", ".probe", ".meas", ".measure", ".tran", ".ac", ".dc", ".op", ".print", ".endl"}
-IGNORED_ELEMENTS = "rclkvidefghb"
 LOG_ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|"
                         r"unable to open|unknown subckt|could not find|no such vector|too (few|many) parameters")
 
 
 class TlpError(Exception):
     pass
-
-
-@dataclasses.dataclass
-class Instance:
-    name: str
-    nodes: list
-    model: str
-    place: str
-
-
-@dataclasses.dataclass
-class Subcircuit:
-    name: str
-    ports: list
-    instances: list = dataclasses.field(default_factory=list)
-    nets: set = dataclasses.field(default_factory=set)
-    place: str = ""
-
-
-@dataclasses.dataclass
-class Netlist:
-    subcircuits: dict = dataclasses.field(default_factory=dict)
-    globals: set = dataclasses.field(default_factory=set)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -91,159 +64,54 @@ class Stress:
     time: float
 
 
-# netlist reading
+# netlist listing
 
-def _is_kit(path):
-    root = os.environ.get("PDK_ROOT")
-    return "/libs.tech/" in str(path) or bool(root) and str(path).startswith(root.rstrip("/") + "/")
-
-
-def _unquote(word):
-    return os.path.expandvars(word.strip("'\""))
+# One device line of ngspice's expanded listing. The kit wraps each MOS in a
+# subcircuit around one PSP instance named nsg13_lv_nmos or nsg13_lv_pmos, so
+# the instance path is the text between "n." and that name.
+LISTED_DEVICE = re.compile(r"^\s*\d+\s*:\s*n\.(\S+)\.n(sg13_lv_[np]mos)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s", re.M)
 
 
-def statements(path, follow_kit=False, parents=()):
-    """(place, text) of each statement of the file and of the files that it includes."""
-    path = Path(path)
-    if not path.is_file():
-        raise TlpError(f"{path}: no such file")
-    kept = []
-    for number, raw in enumerate(path.read_text(errors="replace").split("\n"), 1):
-        line = re.sub(r"\s\$(\s.*)?$|;.*", "", raw).strip()
-        if not line or line[0] == "*":
-            continue
-        if line[0] == "+" and kept:
-            kept[-1][1] += " " + line[1:].strip()
-        elif line[0] == "+":
-            raise TlpError(f"{path}:{number}: continuation line with nothing to continue")
-        else:
-            kept.append([f"{path}:{number}", line])
-
-    control = False
-    for place, line in kept:
-        first = line.split()[0].lower()
-        if first == ".control":
-            control = True
-        elif first == ".endc":
-            control = False
-        elif control:
-            continue
-        elif first in (".include", ".inc", ".lib"):
-            words = line.split()
-            if len(words) < 2:
-                raise TlpError(f"{place}: {line!r} names no file")
-            if first == ".lib" and len(words) == 2:
-                continue
-            other = Path(_unquote(words[1]))
-            other = other if other.is_absolute() else path.parent / other
-            if (follow_kit or not _is_kit(other)) and other.resolve() not in parents:
-                yield from statements(other, follow_kit, (*parents, path.resolve()))
-        else:
-            yield place, line
+def listing_deck(header, netlist, top):
+    return "\n".join([
+        "* SUBIN TLP device listing",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{top}"',
+        f"{INSTANCE.upper()} {' '.join(PORTS).upper()} {TOP_CELL}",
+        ".control",
+        "listing expand",
+        "quit 0",
+        ".endc",
+        ".end",
+    ]) + "\n"
 
 
-def _words(place, line):
-    if line.count("{") != line.count("}") or line.count("'") % 2 or line.count('"') % 2:
-        raise TlpError(f"{place}: can't read {line!r}")
-    words = re.findall(r"""(?:'[^']*'|"[^"]*"|\{[^}]*\}|\S)+""", re.sub(r"\s*=\s*", "=", line))
-    return [word for word in words if word.lower() != "params:"]
+def flat_listing(header, netlist, top, folder):
+    """ngspice's own expansion of the whole input, as instance XDUT of the top cell."""
+    path = Path(folder) / "tlp_listing.sp"
+    path.write_text(listing_deck(header, netlist, top))
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, check=False)
+    text = done.stdout + done.stderr
+    if done.returncode or (error := LOG_ERRORS.search(text)):
+        cause = error[0].strip() if done.returncode == 0 else f"exit code {done.returncode}"
+        raise TlpError(f"ngspice could not expand the netlist ({cause})")
+    if not re.search(r"(?m)^\s*\d+\s*:\s*\.end\s*$", text):
+        raise TlpError("ngspice's listing of the netlist has no .end, so it is cut short")
+    return text
 
 
-def _plain(words):
-    return [word for word in words if "=" not in word]
-
-
-def read_netlist(paths):
-    """The subcircuits of the files, each name as ngspice keeps it (lower case, first definition)."""
-    netlist, inside = Netlist(), None
-    for path in paths:
-        for place, line in statements(path):
-            words = _words(place, line)
-            first = words[0].lower()
-            if first == ".subckt":
-                names = _plain(words[1:])
-                if inside or not names:
-                    raise TlpError(f"{place}: can't read {line!r}" + (" inside .subckt " + inside.name if inside else ""))
-                inside = Subcircuit(names[0].lower(), [name.lower() for name in names[1:]], place=place)
-                inside.nets.update(inside.ports)
-            elif first == ".ends":
-                if not inside:
-                    raise TlpError(f"{place}: .ends with no .subckt")
-                netlist.subcircuits.setdefault(inside.name, inside)
-                inside = None
-            elif first == ".global":
-                netlist.globals.update(word.lower() for word in words[1:])
-            elif first[0] == ".":
-                if first not in CARDS:
-                    raise TlpError(f"{place}: can't read {line!r}")
-            elif first[0] == "x":
-                plain = [word.lower() for word in _plain(words)]
-                if len(plain) < 3 or not re.fullmatch(r"[a-z_]\w*", plain[-1]):
-                    raise TlpError(f"{place}: can't read {line!r}")
-                if inside:
-                    inside.instances.append(Instance(plain[0], plain[1:-1], plain[-1], place))
-                    inside.nets.update(plain[1:-1])
-            elif first[0] in IGNORED_ELEMENTS and re.fullmatch(r"[a-z]\w*", first):
-                if len(_plain(words)) < 3:
-                    raise TlpError(f"{place}: can't read {line!r}")
-                if inside:
-                    inside.nets.update(word.lower() for word in _plain(words)[1:3])
-            elif first[0] == "m":
-                raise TlpError(f"{place}: can't read {line!r}, since the kit's MOS devices are X instances")
-            else:
-                raise TlpError(f"{place}: can't read {line!r}")
-        if inside:
-            raise TlpError(f"{inside.place}: .subckt {inside.name} has no .ends")
-    return netlist
-
-
-def kit_devices(header):
-    """{name: port count} of every subcircuit in the model files that the header loads."""
-    found = {}
-    for place, line in statements(header, follow_kit=True):
-        if line.split()[0].lower() == ".subckt" and len(words := _words(place, line)) > 1:
-            found.setdefault(words[1].lower(), len(_plain(words[2:])))
-    return found
-
-
-def lv_devices(netlist, kit, top=TOP_CELL, instance=INSTANCE):
-    """Every sg13_lv device under the top cell, with its nodes as ngspice names them in an instance of it."""
-    if top not in netlist.subcircuits:
-        raise TlpError(f"no .subckt {top} in the netlist")
-    found = []
-
-    def net(node, path, ports):
-        if node in ("0", "gnd"):
-            return "0"
-        if node in netlist.globals:
-            return node
-        return ports.get(node, f"{path}.{node}")
-
-    def walk(name, path, ports, above):
-        for part in netlist.subcircuits[name].instances:
-            nodes = [net(node, path, ports) for node in part.nodes]
-            inner = netlist.subcircuits.get(part.model)
-            if part.model in LV_MODELS:
-                if len(nodes) != 4:
-                    raise TlpError(f"{part.place}: {part.name} is a {part.model} with {len(nodes)} nodes, not D G S B")
-                found.append(Device(f"{path}.{part.name}", part.model, *nodes))
-            elif inner:
-                if part.model in above:
-                    raise TlpError(f"{part.place}: {part.model} holds itself")
-                if len(nodes) != len(inner.ports):
-                    raise TlpError(f"{part.place}: {part.name} has {len(nodes)} nodes, but {part.model} has {len(inner.ports)} ports")
-                walk(part.model, f"{path}.{part.name}", dict(zip(inner.ports, nodes)), (*above, part.model))
-            elif part.model in kit:
-                if len(nodes) != kit[part.model]:
-                    raise TlpError(f"{part.place}: {part.name} has {len(nodes)} nodes, but {part.model} has {kit[part.model]}")
-            else:
-                raise TlpError(f"{part.place}: can't resolve subcircuit {part.model} of {part.name}")
-
-    cell = netlist.subcircuits[top]
-    walk(top, instance, {port: port for port in cell.ports}, (top,))
+def lv_devices(listing):
+    """Every sg13_lv device of the listing, with its nodes as ngspice names them."""
+    found = [Device(path, model, drain, gate, source, bulk)
+             for path, model, drain, gate, source, bulk in LISTED_DEVICE.findall(listing)]
     if not found:
-        raise TlpError(f"no sg13_lv device under {top}")
+        raise TlpError("no sg13_lv device in the expanded netlist")
     return found
+
+
+def has_node(listing, node):
+    return re.search(rf"\s{re.escape(node)}(\s|$)", listing, re.M) is not None
 
 
 # waveforms
@@ -459,13 +327,10 @@ def main():
         header, netlist, folder = (Path(names[key]).resolve() for key in ("header", "netlist", "dir"))
         top = TOP.resolve()
 
-        circuit = read_netlist([netlist, top])
-        devices = lv_devices(circuit, kit_devices(header))
-        cell = circuit.subcircuits[TOP_CELL]
-        if tuple(cell.ports) != PORTS:
-            raise TlpError(f"{TOP_CELL} has the ports {' '.join(cell.ports)}, not {' '.join(PORTS)}")
-        if absent := [node for node in (LINE, SUPPLY, GROUND) if node.split(".", 1)[1] not in cell.nets]:
-            raise TlpError(f"{TOP_CELL} has no net {', '.join(node.split('.', 1)[1] for node in absent)}")
+        listing = flat_listing(header, netlist, top, folder)
+        devices = lv_devices(listing)
+        if absent := [node for node in (LINE, SUPPLY, GROUND) if not has_node(listing, node)]:
+            raise TlpError(f"the expanded netlist has no node {', '.join(absent)}")
 
         # two modes at a time
         paths = (header, netlist, top)

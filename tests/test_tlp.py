@@ -1,4 +1,5 @@
 import importlib.util
+import os
 import sys
 from pathlib import Path
 
@@ -13,21 +14,49 @@ tlp = importlib.util.module_from_spec(spec)
 sys.modules["tlp"] = tlp
 spec.loader.exec_module(tlp)
 
-KIT = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "sg13_hv_nmos": 4, "sg13_hv_pmos": 4, "rppd": 3, "cap_cmim": 2, "rparasitic": 2}
+KIT_LIBS = ("cornerMOSlv.lib mos_tt", "cornerMOShv.lib mos_tt", "cornerRES.lib res_typ", "cornerCAP.lib cap_typ")
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 
-def devices_of(*names, kit=KIT):
-    return tlp.lv_devices(tlp.read_netlist([CASES / name for name in names]), kit)
+def kit_folder(tmp_path):
+    """A run folder with the kit's start-up file and a typical-corner header, as signoff lays them out."""
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    (tmp_path / ".spiceinit").write_text("".join(f"osdi {kit / 'osdi' / name}\n" for name in OSDI))
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n" + "".join(f".lib {kit / 'models' / lib}\n" for lib in KIT_LIBS) + ".temp 27\n")
+    return header
 
 
-# netlist reader
+def devices_of(tmp_path, top, cells):
+    listing = tlp.flat_listing(kit_folder(tmp_path), CASES / cells, CASES / top, tmp_path)
+    return {device.name: device for device in tlp.lv_devices(listing)}, listing
 
-def test_kit_devices_from_header():
-    assert tlp.kit_devices(CASES / "tlp_header.spice") == KIT
+
+# device listing
+
+def test_devices_from_listing():
+    found = tlp.lv_devices((CASES / "tlp_listing.txt").read_text())
+    assert found == [
+        tlp.Device("xdut.xamp.xota.xm1p", "sg13_lv_nmos", "xdut.xamp.xota.fp", "xdut.xamp.sump", "xdut.xamp.xota.tail", "xdut.vss_a"),
+        tlp.Device("xdut.xamp.xota.xmtp", "sg13_lv_pmos", "xdut.xamp.xota.fp", "xdut.xamp.xota.vbp", "xdut.vdd_a", "xdut.vdd_a"),
+        tlp.Device("xdut.xcore.x12", "sg13_lv_nmos", "outp", "xdut.xcore.a_10_20#", "0", "xdut.vss_a"),
+    ]
 
 
-def test_hierarchical_names():
-    found = {device.name: device for device in devices_of("tlp_hier_top.sp")}
+def test_listing_nodes():
+    listing = (CASES / "tlp_listing.txt").read_text()
+    assert tlp.has_node(listing, "xdut.vdd_a") and tlp.has_node(listing, "linep")
+    assert not tlp.has_node(listing, "xdut.linep") and not tlp.has_node(listing, "xdut.vdd")
+
+
+def test_listing_without_lv_fails():
+    with pytest.raises(tlp.TlpError):
+        tlp.lv_devices("   512 : n.xdut.xesdpp.xmn.nsg13_hv_nmos padp vss vss vss xdut.xesdpp.xmn:sg13g2_hv_nmos_psp\n")
+
+
+@pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="needs the kit's models")
+def test_hierarchical_names(tmp_path):
+    found, listing = devices_of(tmp_path, "tlp_hier_top.sp", "tlp_hier_cells.sp")
     assert found == {
         "xdut.xs.xp.xm1": tlp.Device("xdut.xs.xp.xm1", "sg13_lv_nmos", "xdut.xs.mid", "xdut.linep", "xdut.xs.xp.tail", "xdut.vss_a"),
         "xdut.xs.xp.xm2": tlp.Device("xdut.xs.xp.xm2", "sg13_lv_nmos", "xdut.xs.xp.out2", "xdut.linen", "xdut.xs.xp.tail", "xdut.vss_a"),
@@ -35,10 +64,12 @@ def test_hierarchical_names():
         "xdut.xs.xm3": tlp.Device("xdut.xs.xm3", "sg13_lv_nmos", "outp", "xdut.xs.mid", "0", "xdut.vss_a"),
         "xdut.xm4": tlp.Device("xdut.xm4", "sg13_lv_pmos", "outn", "vocm", "gref", "xdut.vss_a"),
     }
+    assert tlp.has_node(listing, "xdut.linep")
 
 
-def test_flat_extracted_cell():
-    found = {device.name: device for device in devices_of("tlp_flat_ota.sp", "tlp_flat_top.sp")}
+@pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="needs the kit's models")
+def test_flat_extracted_cell(tmp_path):
+    found, _ = devices_of(tmp_path, "tlp_flat_top.sp", "tlp_flat_ota.sp")
     assert found == {
         "xdut.xota.x0": tlp.Device("xdut.xota.x0", "sg13_lv_nmos", "xdut.xota.a_10_20#", "xdut.linep", "xdut.xota.tail", "xdut.vss_a"),
         "xdut.xota.x1": tlp.Device("xdut.xota.x1", "sg13_lv_nmos", "outp", "xdut.linen", "xdut.xota.tail", "xdut.vss_a"),
@@ -47,25 +78,11 @@ def test_flat_extracted_cell():
     }
 
 
+@pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="needs the kit's models")
 @pytest.mark.parametrize("name", ["tlp_garbled.sp", "tlp_unknown.sp", "tlp_no_lv.sp"])
-def test_bad_netlist_fails(name):
+def test_bad_netlist_fails(tmp_path, name):
     with pytest.raises(tlp.TlpError):
-        devices_of(name)
-
-
-@pytest.mark.parametrize("line", [
-    "XM1 OUTP PADP VSS sg13_lv_nmos w=2u l=0.13u",
-    "XA PADN OUTN VDD cap_cmim w=5u l=5u",
-    "@ OUTP PADP VSS VSS sg13_lv_nmos",
-    "MM1 OUTP PADP VSS VSS sg13_lv_nmos w=2u l=0.13u",
-    ".subkt other A B",
-])
-def test_bad_line_fails(tmp_path, line):
-    path = tmp_path / "bad.sp"
-    path.write_text(f"* bad\n.subckt subin PADP PADN OUTP OUTN VOCM IBIAS VDD VSS\n"
-                    f"XM0 OUTP PADP VSS VSS sg13_lv_nmos w=2u l=0.13u\n{line}\n.ends subin\n")
-    with pytest.raises(tlp.TlpError):
-        tlp.lv_devices(tlp.read_netlist([path]), KIT)
+        devices_of(tmp_path, name, "tlp_hier_cells.sp")
 
 
 # measurement

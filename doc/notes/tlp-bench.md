@@ -1,6 +1,6 @@
 # TLP bench
 
-The tlp bench (benches/tlp.py) puts the whole input, unpowered, under a 1 A transmission-line pulse and reports the worst gate voltage of any sg13_lv device. It reads $SIGNOFF_NETLIST together with spice/subin.sp and the files that subin includes, walks the hierarchy from subin down, and lists every sg13_lv_nmos and sg13_lv_pmos with its drain, gate, source and bulk nets as ngspice names them in the instance XDUT (for example xdut.xamp.xota.fp, or outp for a net that reaches a port). Extracted cells are flat subcircuits, so the same walk covers them. The bench stops with an error when it finds no sg13_lv device, a line it can't read, or a subcircuit that neither the netlist nor the kit's model files (those that $SIGNOFF_HEADER loads) define.
+The tlp bench (benches/tlp.py) puts the whole input, unpowered, under a 1 A transmission-line pulse and reports the worst gate voltage of any sg13_lv device. It asks ngspice for its own expanded listing of the whole input (the header, $SIGNOFF_NETLIST and spice/subin.sp, with subin instantiated as XDUT) and takes every sg13_lv_nmos and sg13_lv_pmos from it, with its drain, gate, source and bulk nodes as ngspice names them (for example xdut.xamp.xota.fp, or outp for a net that reaches a port). Schematic cells and flat extracted cells come out of the same expansion, so the bench no longer reads the netlist itself. It stops with an error when ngspice reports an error or an unknown subcircuit, when the listing is cut short (no .end), or when it holds no sg13_lv device.
 
 ## Modes
 
