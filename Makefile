@@ -8,7 +8,7 @@ ifeq ($(strip $(HOME)),)
 export HOME := $(CURDIR)/build/home
 endif
 
-.PHONY: all netlists layout typical signoff test clean
+.PHONY: all netlists layout typical signoff test clean crossings
 
 all: netlists layout
 
@@ -42,3 +42,8 @@ test:
 
 clean:
 	rm -rf build
+
+# Crossings outside the sign-off corners, run once and recorded in
+# doc/notes/crossings.md (not part of CI)
+crossings: netlists layout
+	signoff sim benches/crossings.toml s11 ramp tlp cdm ac stability sine startup --out build/crossings | tee build/crossings.log
