@@ -32,12 +32,13 @@ foreach centre {15.1 47.1} {
 
 # legs above the capacitor, mirrored about the centre line
 set half 10.56
+set leg 3.62
 set middle [expr {$span / 2.0}]
 set legy 68.805
 set legs [list RP [expr {$middle - 16.54}] RN [expr {$middle + 16.54}]]
 foreach {name x} $legs {
-    box [expr {$x - $half}]um [expr {$legy - 2.805}]um [expr {$x - $half}]um [expr {$legy - 2.805}]um
-    magic::gencell sg13g2::rppd $name w 20 l 3.63 bar 0
+    box [expr {$x - $half}]um [expr {$legy - $leg / 2.0 - 0.99}]um [expr {$x - $half}]um [expr {$legy - $leg / 2.0 - 0.99}]um
+    magic::gencell sg13g2::rppd $name w 20 l $leg bar 0
 }
 
 foreach {name x} $legs {
@@ -45,7 +46,7 @@ foreach {name x} $legs {
     set x2 [expr {$x + 9.93}]
 
     # CT end down to the capacitor top plates
-    rect metal2 $x1 63.0 $x2 [expr {$legy - 1.87}]
+    rect metal2 $x1 63.0 $x2 [expr {$legy - $leg / 2.0 - 0.055}]
     rect via2 $x1 63.0 $x2 65.4
     rect via3 $x1 63.0 $x2 65.4
     rect via4 $x1 63.0 $x2 65.4
@@ -53,7 +54,7 @@ foreach {name x} $legs {
     rect metal6 [expr {$x1 - 0.5}] 44.0 [expr {$x2 + 0.5}] 65.9
 
     # line end up to TopMetal1
-    rect metal2 $x1 [expr {$legy + 1.87}] $x2 75.0
+    rect metal2 $x1 [expr {$legy + $leg / 2.0 + 0.055}] $x2 75.0
     rect via2 $x1 72.4 $x2 75.0
     rect via3 $x1 72.4 $x2 75.0
     rect via4 $x1 72.4 $x2 75.0

@@ -24,15 +24,15 @@ N 120 30 160 30 {lab=VSS}
 N 100 30 100 80 {lab=VSS}
 N -160 80 100 80 {lab=VSS}
 C {lab_wire.sym} 120 -70 0 0 {name=l1 sig_type=std_logic lab=CT}
-C {iopin.sym} -160 -160 0 1 {name=p1 lab=INP}
-C {iopin.sym} 360 -160 0 0 {name=p2 lab=INN}
-C {iopin.sym} -160 80 0 1 {name=p3 lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=RP w=20u l=3.63u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 200 -100 0 0 {name=RN w=20u l=3.63u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {iopin.sym} -160 -160 0 0 {name=p1 lab=INP}
+C {iopin.sym} 360 -160 0 1 {name=p2 lab=INN}
+C {iopin.sym} -160 80 0 0 {name=p3 lab=VSS}
+C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=RP w=20u l=3.62u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -100 0 0 {name=RN w=20u l=3.62u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 40 0 0 0 {name=CB1 model=cap_cmim w=29u l=29u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 80 0 0 0 {name=CB2 model=cap_cmim w=29u l=29u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 120 0 0 0 {name=CB3 model=cap_cmim w=29u l=29u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 160 0 0 0 {name=CB4 model=cap_cmim w=29u l=29u m=1 spiceprefix=X}
-T {50.6 ohm, with Rin 50 ohm per side} -120 -230 0 0 0.2 0.2 {}
+T {50.5 ohm, with Rin 50 ohm per side, l centred in the kit's spread} -120 -230 0 0 0.2 0.2 {}
 T {as RP} 220 -230 0 0 0.2 0.2 {}
 T {centre-tap bypass, 4 x 29 um units, about 5 pF} 30 130 0 0 0.2 0.2 {}
