@@ -4,31 +4,63 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -300 -100 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -300 -70 0 0 {name=p2 lab=VSS}
-T {trigger R, about 200 kohm for 0.8 us with CT at tt} -40 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 -100 0 0 {name=RT w=0.5u l=62u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -130 0 0 {name=l1 lab=VDD}
-C {lab_pin.sym} 0 -70 0 0 {name=l2 lab=TRIG}
-T {trigger C, about 4 pF} -40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 100 0 0 {name=CT model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 70 0 0 {name=l3 lab=TRIG}
-C {lab_pin.sym} 0 130 0 0 {name=l4 lab=VSS}
-T {driver pull-up, charges the 37 pF clamp gate within the 10 ns edge} 160 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -100 0 0 {name=MDP model=sg13_hv_pmos w=500u l=0.4u ng=50 m=1 spiceprefix=X}
-C {lab_pin.sym} 180 -100 0 0 {name=l5 lab=TRIG}
-C {lab_pin.sym} 220 -130 0 0 {name=l6 lab=VDD}
-C {lab_pin.sym} 220 -100 0 0 {name=l7 lab=VDD}
-C {lab_pin.sym} 220 -70 0 0 {name=l8 lab=GATE}
-T {driver pull-down, small so the trip point sits high} 160 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 100 0 0 {name=MDN model=sg13_hv_nmos w=20u l=0.45u ng=2 m=1 spiceprefix=X}
-C {lab_pin.sym} 180 100 0 0 {name=l9 lab=TRIG}
-C {lab_pin.sym} 220 70 0 0 {name=l10 lab=GATE}
-C {lab_pin.sym} 220 100 0 0 {name=l11 lab=VSS}
-C {lab_pin.sym} 220 130 0 0 {name=l12 lab=VSS}
-T {clamp, 1000 fingers of 20 um for 1.35 V at 1 A at ss_hot} 360 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MC model=sg13_hv_nmos w=20000u l=0.45u ng=1000 m=1 spiceprefix=X}
-C {lab_pin.sym} 380 0 0 0 {name=l13 lab=GATE}
-C {lab_pin.sym} 420 -30 0 0 {name=l14 lab=VDD}
-C {lab_pin.sym} 420 0 0 0 {name=l15 lab=VSS}
-C {lab_pin.sym} 420 30 0 0 {name=l16 lab=VSS}
+C {iopin.sym} -560 -200 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -560 200 0 1 {name=p2 lab=VSS}
+N -560 -200 -400 -200 {lab=VDD}
+N -400 -200 -80 -200 {lab=VDD}
+N -80 -200 -60 -200 {lab=VDD}
+N -60 -200 120 -200 {lab=VDD}
+N -560 200 -460 200 {lab=VSS}
+N -460 200 -400 200 {lab=VSS}
+N -400 200 -340 200 {lab=VSS}
+N -340 200 -280 200 {lab=VSS}
+N -280 200 -80 200 {lab=VSS}
+N -80 200 -60 200 {lab=VSS}
+N -60 200 120 200 {lab=VSS}
+N 120 200 140 200 {lab=VSS}
+T {RT, about 200 kohm: 0.8 us with CT at tt} -520 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -400 -100 0 0 {name=RT w=0.5u l=62u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+N -400 -130 -400 -200 {lab=VDD}
+N -400 -70 -400 40 {lab=TRIG}
+T {CT, four 26 um units (the generator stops at 30 um), about 4 pF in all} -520 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -460 100 0 0 {name=CT1 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -400 100 0 0 {name=CT2 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -340 100 0 0 {name=CT3 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -280 100 0 0 {name=CT4 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+N -460 70 -460 40 {lab=TRIG}
+N -400 70 -400 40 {lab=TRIG}
+N -340 70 -340 40 {lab=TRIG}
+N -280 70 -280 40 {lab=TRIG}
+N -460 40 -400 40 {lab=TRIG}
+N -400 40 -340 40 {lab=TRIG}
+N -340 40 -280 40 {lab=TRIG}
+N -280 40 -160 40 {lab=TRIG}
+N -460 130 -460 200 {lab=VSS}
+N -400 130 -400 200 {lab=VSS}
+N -340 130 -340 200 {lab=VSS}
+N -280 130 -280 200 {lab=VSS}
+N -160 -100 -160 40 {lab=TRIG}
+N -160 40 -160 100 {lab=TRIG}
+N -160 -100 -120 -100 {lab=TRIG}
+N -160 100 -120 100 {lab=TRIG}
+T {MDP, charges the 37 pF clamp gate within the 10 ns edge} -200 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -100 -100 0 0 {name=MDP model=sg13_hv_pmos w=500u l=0.4u ng=50 m=1 spiceprefix=X}
+N -80 -130 -80 -200 {lab=VDD}
+N -80 -100 -60 -100 {lab=VDD}
+N -60 -100 -60 -200 {lab=VDD}
+N -80 -70 -80 0 {lab=GATE}
+T {MDN, small so the trip point sits high} -200 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -100 100 0 0 {name=MDN model=sg13_hv_nmos w=20u l=0.45u ng=2 m=1 spiceprefix=X}
+N -80 70 -80 0 {lab=GATE}
+N -80 100 -60 100 {lab=VSS}
+N -60 100 -60 200 {lab=VSS}
+N -80 130 -80 200 {lab=VSS}
+N -80 0 80 0 {lab=GATE}
+T {MC, 1000 fingers of 20 um for 1.35 V at 1 A at ss_hot} 60 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=MC model=sg13_hv_nmos w=20000u l=0.45u ng=1000 m=1 spiceprefix=X}
+N 120 -30 120 -200 {lab=VDD}
+N 120 30 120 200 {lab=VSS}
+N 120 0 140 0 {lab=VSS}
+N 140 0 140 200 {lab=VSS}
+C {lab_wire.sym} -220 40 0 0 {name=l1 lab=TRIG}
+C {lab_wire.sym} 0 0 0 0 {name=l2 lab=GATE}

@@ -1,0 +1,202 @@
+# rail_clamp: clamp MC as a finger array, with its driver and RC trigger on the left
+load rail_clamp
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    select area label
+    port make
+}
+
+# m rows of nf fingers in one guard ring, centred on (cx, cy). Strips 0, 2,
+# 4 ... (both ends included) join the lower metal3 band and the guard ring,
+# strips 1, 3 ... the upper band. The gate strips are left to the caller.
+# Returns the row centres.
+proc block {name device w l nf m cx cy vlen} {
+    set pitch [expr {$l + 0.38}]
+    set dy [expr {$w + 0.94}]
+    set half [expr {$nf * $pitch / 2.0}]
+    set hw [expr {$w / 2.0}]
+    set x0 [expr {$cx - $half - 0.51}]
+    set y0 [expr {$cy - $m * $dy / 2.0 - 0.12}]
+    box ${x0}um ${y0}um ${x0}um ${y0}um
+    magic::gencell sg13g2::$device $name w $w l $l nf $nf m $m guard 1 \
+        conn_gates 1 viadrn +45 viasrc -45
+
+    set centres {}
+    for {set row 0} {$row < $m} {incr row} {
+        set yc [expr {$cy + ($row - ($m - 1) / 2.0) * $dy}]
+        lappend centres $yc
+        rect metal3 [expr {$cx - $half - 0.1}] [expr {$yc - $hw - 0.32}] [expr {$cx + $half + 0.1}] [expr {$yc - 0.4}]
+        rect metal3 [expr {$cx - $half - 0.1}] [expr {$yc + 0.4}] [expr {$cx + $half + 0.1}] [expr {$yc + $hw + 0.1}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set xk [expr {$cx - $half + $k * $pitch}]
+            if {$k % 2 == 0} {
+                rect via2 [expr {$xk - 0.1}] [expr {$yc - $hw + 0.45}] [expr {$xk + 0.1}] [expr {$yc - $hw + 0.45 + $vlen}]
+            } else {
+                rect via2 [expr {$xk - 0.1}] [expr {$yc + $hw - 0.45 - $vlen}] [expr {$xk + 0.1}] [expr {$yc + $hw - 0.45}]
+            }
+        }
+        rect metal1 [expr {$cx - $half - 0.45}] [expr {$yc - $hw + 0.6}] [expr {$cx - $half}] [expr {$yc + $hw - 0.6}]
+        rect metal1 [expr {$cx + $half}] [expr {$yc - $hw + 0.6}] [expr {$cx + $half + 0.45}] [expr {$yc + $hw - 0.6}]
+    }
+    return $centres
+}
+
+# metal3 up to TopMetal1. TopMetal1 must overlap a TopVia1 by 0.42 um.
+proc stack {x1 y1 x2 y2} {
+    rect via3 $x1 $y1 $x2 $y2
+    rect via4 $x1 $y1 $x2 $y2
+    rect via5 [expr {$x1 + 0.35}] [expr {$y1 + 0.35}] [expr {$x2 - 0.35}] [expr {$y2 - 0.35}]
+    rect metal6 $x1 $y1 $x2 $y2
+}
+
+# metal3 up to TopMetal2, for landings of 2.6 um or more
+proc stack_top {x1 y1 x2 y2} {
+    stack $x1 $y1 $x2 $y2
+    rect via6 [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]
+}
+
+# metal2 up to metal5
+proc tap5 {x1 y1 x2 y2} {
+    foreach layer {via2 via3 via4} {
+        rect $layer $x1 $y1 $x2 $y2
+    }
+}
+
+# clamp MC: 1000 fingers of 20 um in ten rows
+set cx 117.5
+set cy 106.0
+set rows [block MC sg13_hv_nmos 20 0.45 100 10 $cx $cy 8.0]
+
+# Gate strips of every row run out to a metal2 bus on the left of the ring
+set bus_left 73.0
+set bus_right 74.3
+rect metal2 $bus_left [expr {[lindex $rows 0] - 10.5}] $bus_right [expr {[lindex $rows end] + 10.5}]
+foreach yc $rows {
+    rect metal2 $bus_left [expr {$yc - 10.32}] [expr {$cx - 41.2}] [expr {$yc - 10.12}]
+    rect metal2 $bus_left [expr {$yc + 10.12}] [expr {$cx - 41.2}] [expr {$yc + 10.32}]
+}
+
+# TopMetal1 straps over MC, VSS (even) on the source bands and VDD (odd) on
+# the drain bands, each strap reaching its own TopMetal2 half below
+set x_left 76.0
+set pitch 5.5
+set width 3.6
+set split 106.0
+for {set s 0} {$s < 15} {incr s} {
+    set x1 [expr {$x_left + $s * $pitch}]
+    set x2 [expr {$x1 + $width}]
+    rect metal6 $x1 1.5 $x2 210.5
+    foreach yc $rows {
+        if {$s % 2 == 0} {
+            stack $x1 [expr {$yc - 10.22}] $x2 [expr {$yc - 0.5}]
+        } else {
+            stack $x1 [expr {$yc + 0.5}] $x2 [expr {$yc + 10.0}]
+        }
+    }
+}
+
+# Trigger capacitor CT: four 26 um units, top plates (TRIG) joined on
+# TopMetal1, bottom plates (VSS) joined on metal5
+set unit 0
+foreach x0 {3.0 31.6} {
+    foreach y0 {4.5 33.1} {
+        incr unit
+        box ${x0}um ${y0}um ${x0}um ${y0}um
+        magic::gencell sg13g2::cap_cmim CT$unit w 26 l 26
+    }
+}
+foreach y0 {4.5 33.1} {
+    rect metal5 30.0 [expr {$y0 + 5}] 31.8 [expr {$y0 + 22}]
+    rect metal6 29.2 [expr {$y0 + 8.6}] 32.6 [expr {$y0 + 18.6}]
+}
+foreach x0 {3.0 31.6} {
+    rect metal5 [expr {$x0 + 5}] 31.5 [expr {$x0 + 22}] 33.3
+    rect metal6 [expr {$x0 + 8.6}] 30.7 [expr {$x0 + 18.6}] 34.1
+}
+
+# CT bottom plates to the VSS plate along the lower edge
+rect metal5 3.0 0.5 58.8 4.7
+rect metal6 3.0 0.5 58.8 3.0
+rect via5 3.5 0.85 28.0 2.65
+rect via6 33.0 0.55 58.3 2.95
+
+# TRIG: out of the upper right top plate to a metal5 line that climbs to the driver
+set trig_left 60.0
+set trig_right 62.5
+rect metal6 57.8 44.0 63.0 49.0
+rect metal5 59.5 44.0 63.0 49.0
+rect via5 59.8 44.4 62.6 48.6
+rect metal5 $trig_left 44.0 $trig_right 156.0
+
+# Trigger resistor RT: TRIG at the bottom end, VDD at the top end
+box 65.19um 90.0um 65.19um 90.0um
+magic::gencell sg13g2::rhigh RT w 0.5 l 62 bar 0
+rect metal2 $trig_left 90.3 66.2 91.1
+tap5 $trig_left 90.3 $trig_right 91.1
+rect metal2 65.7 152.9 66.3 153.6
+rect via2 65.82 153.05 66.18 153.41
+rect metal3 64.5 152.9 67.5 155.9
+stack_top 64.5 152.9 67.5 155.9
+
+# Driver pull-down MDN: VSS band to the VSS plate, GATE band to a metal3 riser
+set mdn [block MDN sg13_hv_nmos 10 0.45 2 1 46.0 78.0 3.5]
+rect metal2 45.17 72.68 $trig_left 72.88
+rect metal2 $trig_left 72.5 $trig_right 73.3
+tap5 $trig_left 72.5 $trig_right 73.3
+rect metal3 40.5 73.0 45.5 77.3
+stack_top 40.5 73.0 44.0 77.3
+rect metal3 46.5 78.4 57.5 83.1
+rect metal3 56.0 78.4 57.5 164.5
+
+# Driver pull-up MDP: VDD band to the VDD plate, GATE band to a metal4 line
+set mdp [block MDP sg13_hv_pmos 10 0.4 50 1 30.0 160.0 3.5]
+rect metal2 49.5 154.68 $trig_left 154.88
+rect metal2 $trig_left 154.5 $trig_right 155.3
+tap5 $trig_left 154.5 $trig_right 155.3
+foreach x1 {12.0 22.0 32.0 42.0} {
+    stack_top $x1 155.0 [expr {$x1 + 6.0}] 159.3
+}
+rect via3 40.0 160.6 49.5 164.5
+rect metal4 40.0 161.0 $bus_right 164.5
+rect via3 56.0 161.0 57.5 164.5
+
+# GATE reaches the clamp's gate bus through this via stack
+rect via3 $bus_left 161.0 $bus_right 164.5
+rect via2 $bus_left 161.0 $bus_right 164.5
+
+# TopMetal2: VSS below, VDD above, each as four stripes on a spine at the
+# right edge, since TopMetal2 wider than 30 um needs slits. Every MC strap
+# lands on every stripe of its own net.
+set right 161.0
+set vss_stripes {{0.0 24.0} {27.3 51.3} {54.6 78.6} {81.9 104.0}}
+set vdd_stripes {{108.0 132.0} {135.3 159.3} {162.6 186.6} {189.9 213.0}}
+foreach stripe $vss_stripes {
+    rect metal7 0 [lindex $stripe 0] $right [lindex $stripe 1]
+}
+foreach stripe $vdd_stripes {
+    rect metal7 0 [lindex $stripe 0] $right [lindex $stripe 1]
+}
+rect metal7 153.0 0.0 $right 104.0
+rect metal7 153.0 108.0 $right 213.0
+for {set s 0} {$s < 15} {incr s} {
+    set x1 [expr {$x_left + $s * $pitch + 0.3}]
+    set x2 [expr {$x1 + $width - 0.6}]
+    set stripes [expr {$s % 2 == 0 ? $vss_stripes : $vdd_stripes}]
+    foreach stripe $stripes {
+        set y1 [expr {max([lindex $stripe 0], 1.5) + 0.5}]
+        set y2 [expr {min([lindex $stripe 1], 210.5) - 0.5}]
+        rect via6 $x1 $y1 $x2 $y2
+    }
+}
+pin VDD metal7 153.0 108.0 $right 213.0
+pin VSS metal7 153.0 0.0 $right 104.0
+
+gds write rail_clamp
+quit -noprompt

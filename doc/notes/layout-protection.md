@@ -1,0 +1,173 @@
+# Layout of the protection cells
+
+The three protection cells are drawn with the kit's device generators in short Magic scripts (layout/esd_pad.tcl, layout/esd_line.tcl, layout/rail_clamp.tcl). All three carry their supplies and the pad or line node on TopMetal2, because the 1 A pulse flows through them and the level above straps the cells together on that layer.
+
+## Stages
+
+Each stage device is one generator call of m rows of 50 fingers inside one guard ring (ptap for MN, ntap in the NWell for MP). A row of an even number of fingers has a source/drain strip at both ends, so we give the even strips (0, 2, ... 50) to the rail and the odd strips to the pad or line. Each odd strip is then the shared drain of one two-finger unit, and the ends of every row are rail, next to the guard ring. Short Metal1 bridges tie the ring to the end strips.
+
+| Device | Rows x fingers | Finger |
+|---|---|---|
+| esd_pad MP | 4 x 50 | 3.5 um, l = 0.4 um |
+| esd_pad MN | 4 x 50 | 5.5 um, l = 0.45 um |
+| esd_line MP | 2 x 50 | 4 um, l = 0.4 um |
+| esd_line MN | 2 x 50 | 8 um, l = 0.45 um |
+
+Every row has two Metal3 bands. The lower band is the rail. It takes the rail strips through Via2 and the lower gate strip, since the gates of the stage devices sit on their own rail. The upper band takes the pad strips. The generator is asked for Metal2 on the lower 45 % of a rail strip and the upper 45 % of a pad strip only (viadrn +45, viasrc -45), so the pad's Metal2 never runs beside the rail's.
+
+Above the blocks run eight TopMetal1 straps, 2.4 um wide at a 5.5 um pitch. The even straps are the pad (or line) and run over both blocks. The odd straps are VSS over MN and VDD over MP. Where a strap crosses a band of its own net a Via3, Via4 and TopVia1 stack joins them, and Metal4 and Metal5 exist only inside these stacks. Three TopMetal2 plates span the cell: VSS over the lower half of MN, the pad across the middle, and VDD over the upper half of MP. Each plate lands on its own straps through TopVia2.
+
+The first cut had Metal2 over the whole length of every strip and the straps in Metal4 to TopMetal1 over the full height. Its extracted pad stage read 1203 fF at ss_hot. Most of the extra was side coupling between the Metal2 strips and between the stacked straps and the rail bands. The layout described above reads 909 fF.
+
+## Rail clamp
+
+MC is one generator call of 10 rows of 100 fingers of 20 um (l = 0.45 um) in one ptap ring, centred at (117.5, 106). The bands and Metal2 coverage are as in the stages, with the sources (VSS) on the even strips and the lower band and the drains (VDD) on the odd strips and the upper band. The gate strips are not tied to a band. Both gate strips of every row run out on Metal2 to a gate bus on the left of the ring (x 73.0 to 74.3).
+
+Fifteen TopMetal1 straps of 3.6 um at a 5.5 um pitch cover MC, the even ones VSS and the odd ones VDD, each with a via stack on every band of its own net in every row. TopMetal2 is VSS below y = 104 and VDD above y = 108. A TopMetal2 plate wider than 30 um needs slits, so each half is four stripes of 21 to 24 um on an 8 um spine at the right edge (x 153 to 161), and every strap lands on every stripe of its own net.
+
+The driver and trigger sit in a column on the left:
+
+| Part | Place | Connections |
+|---|---|---|
+| CT1 to CT4 | 2 x 2 units of 26 um, lower left | top plates (TRIG) joined on TopMetal1, bottom plates joined on Metal5 and taken to the VSS plate along the lower edge |
+| RT | vertical at x = 66, y 90 to 154 | bottom end to TRIG, top end through a stack to the VDD plate |
+| MDN | 2 fingers of 10 um at (46, 78) | VSS band through a stack to the VSS plate |
+| MDP | 50 fingers of 10 um at (30, 160) | VDD band through four stacks to the VDD plate |
+
+TRIG runs on a Metal5 line at x 60 to 62.5 from the capacitor tab to the driver gates and the foot of RT. GATE leaves MDP's drain band on a Metal4 line at y 161 to 164.5, MDN's drain joins it by a Metal3 riser, and the line reaches the clamp's gate bus through one Via3 and Via2 stack at x 73.0 to 74.3. The planted layout fault removes that stack.
+
+CT is 52 um a side in the first schematic, over the generator's 30 um limit, so the schematic now shows four 26 um units (CT1 to CT4) with the same plate area, drawn the same way. The perimeter term of the four units adds a little to CT.
+
+## Ports and sizes
+
+| Cell | Size (um) | Port | Shape (TopMetal2, um) | Label at |
+|---|---|---|---|---|
+| esd_pad | 44.0 x 49.8 | PAD | x 0 to 44, y 15.2 to 38.1 (22.9 tall) | (1.0, 26.65) |
+| | | VDD | x 0 to 44, y 41.1 to 49.8 (8.7 tall) | (1.0, 45.45) |
+| | | VSS | x 0 to 44, y 0 to 12.2 (12.2 tall) | (1.0, 6.1) |
+| esd_line | 44.0 x 34.2 | LINE | x 0 to 44, y 11.4 to 26.5 (15.1 tall) | (1.0, 18.95) |
+| | | VDD | x 0 to 44, y 29.5 to 34.2 (4.7 tall) | (1.0, 31.85) |
+| | | VSS | x 0 to 44, y 0 to 8.4 (8.4 tall) | (1.0, 4.2) |
+| rail_clamp | 161.0 x 213.0 | VDD | stripes x 0 to 161 and spine x 153 to 161, y 108 to 213 | (157.0, 160.5) |
+| | | VSS | stripes x 0 to 161 and spine x 153 to 161, y 0 to 104 | (157.0, 52.0) |
+
+Every cell has its origin at the lower left. The plates reach both side edges, so the level above can strap to them from either side.
+
+## Schematics
+
+The three schematics are redrawn as wired circuits with the port order kept. The netlists were compared before and after with `grep -E '^[XRCM]' build/netlist/CELL.spice | sort` and diff. esd_pad and esd_line are unchanged. rail_clamp differs exactly by the intended split of the trigger capacitor:
+
+```
+< XCT TRIG VSS cap_cmim w=52u l=52u m=1
+---
+> XCT1 TRIG VSS cap_cmim w=26u l=26u m=1
+> XCT2 TRIG VSS cap_cmim w=26u l=26u m=1
+> XCT3 TRIG VSS cap_cmim w=26u l=26u m=1
+> XCT4 TRIG VSS cap_cmim w=26u l=26u m=1
+```
+
+TRIG and GATE keep their names through wire labels, so probes and the extracted netlist use the same names as before.
+
+## Extracted devices
+
+Magic writes one device per gate and no ng, so the check of the stages compares device counts, finger widths and drain areas with the schematic (design review of the layout phase, L4). The drain area is the pad-side area (ad or as) of each extracted device, from build/extracted/CELL.spice after `signoff extract`. Two fingers share one drain strip, and Magic gives each of them half of it. The kit's model, given ad = 0 and ng = 2, computes about 1.3 um2 per MP unit and 2.1 um2 per MN unit of esd_pad (see the note on the ESD protection).
+
+| Device | Schematic | Expected | Extracted | Pad-side area per finger | Per unit (two fingers) |
+|---|---|---|---|---|---|
+| esd_pad MP | w = 7 um, ng = 2, m = 100 | 200 x 3.5 um | 200 x 3.5 um | 0.665 um2 | 1.33 um2 |
+| esd_pad MN | w = 11 um, ng = 2, m = 100 | 200 x 5.5 um | 200 x 5.5 um | 1.045 um2 | 2.09 um2 |
+| esd_line MP | w = 8 um, ng = 2, m = 50 | 100 x 4 um | 100 x 4 um | 0.76 um2 | 1.52 um2 |
+| esd_line MN | w = 16 um, ng = 2, m = 50 | 100 x 8 um | 100 x 8 um | 1.52 um2 | 3.04 um2 |
+
+The rail end strips at the ends of each row are not shared, so those devices read a larger source area (for example 1.19 um2 in esd_pad MP), which does not touch the pad.
+
+rail_clamp extracts to 1000 MC devices of 20 um, 50 MDP devices of 10 um, 2 MDN devices of 10 um, RT and the four CT units.
+
+## Clamp strap and via resistance
+
+R_k is the resistance from the clamp's VDD and VSS TopMetal2 shapes to the clamp fingers, which the tlp bench adds as 1 A x R_k to the stress. It is computed from the drawn geometry and the kit's sheet and via resistances in $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech, typical and high-end variants (the typical values agree with libs.tech/parasitics/itf/sg13g2_typ.itf):
+
+| Layer | Typical | High-end |
+|---|---|---|
+| Metal1 | 110 mohm/sq | 135 mohm/sq |
+| Metal2 to Metal5 | 88 mohm/sq | 103 mohm/sq |
+| TopMetal1 | 18 mohm/sq | 21 mohm/sq |
+| TopMetal2 | 11 mohm/sq | 15 mohm/sq |
+| Via1 to Via4, per cut | 9 ohm | 20 ohm |
+| TopVia1, per cut | 2.2 ohm | 4 ohm |
+| TopVia2, per cut | 1.1 ohm | 2.2 ohm |
+| Contact, per cut | 17 ohm | 22 ohm |
+
+The cut counts are taken from the GDS: 11 TopVia2 cuts per strap per stripe (7 VDD straps and 8 VSS straps, four stripes each), 30 TopVia1 and 160 each of Via4 and Via3 per stack (one stack per strap and row, 70 on VDD and 80 on VSS), 20 Via2 and 22 Via1 cuts per strip (500 drain and 510 source strips), and 58 contacts per strip. The current is taken as 1 A spread evenly over the 1000 fingers, and each term is the mean drop at the fingers divided by 1 A:
+
+- TopMetal2: each stripe is fed from the spine and feeds straps spread over 79 um, so R = R_s x 79 / (3 x 24) per stripe, four stripes in parallel, on each side.
+- TopMetal1: a strap is fed from its own half only, so the current of the five rows in the far half runs along it. With r = R_s / 3.6 um per um, a strap current of 1 A / 7 (VDD) or 1 A / 8 (VSS) and one tenth of it taken at each row, the drops at the far rows are summed and averaged over all ten rows.
+- Metal3 bands: a band is fed from both sides between straps 11 um apart (7.4 um outside the stacks) and is 9.7 um tall, so R = R_s x 7.4 / (12 x 9.7) per segment, eight segments and ten rows in parallel.
+- Metal1 strips: Via1 covers 45 % of a 20 um strip, so 55 % of the contacts are fed along 10.9 um of 0.3 um Metal1.
+
+| Term (both sides together) | Typical, mohm | High-end, mohm |
+|---|---|---|
+| TopMetal2 stripes | 6.0 | 8.2 |
+| TopVia2 | 6.7 | 13.4 |
+| TopMetal1 straps | 11.0 | 12.8 |
+| TopVia1 | 2.0 | 3.6 |
+| Via4 and Via3 | 3.0 | 6.7 |
+| Metal3 bands | 0.1 | 0.2 |
+| Via2 and Via1 | 3.4 | 7.6 |
+| Metal1 strips | 1.6 | 2.0 |
+| R_k, metal and vias | 33.9 | 54.5 |
+| contacts | 1.2 | 1.5 |
+
+So R_k is 34 mohm typical and 55 mohm at the high-end resistance corner (35 and 56 mohm with the contacts), which adds 34 to 56 mV to the stress at 1 A. The VDD side is 18.3 and 29.2 mohm of it, the VSS side 16.8 and 26.8 mohm. This assumes that the level above feeds each half along its spine. A strap that lands on one stripe only adds that stripe's own spread and the spine between stripes.
+
+## Sign-off
+
+Each cell has signoff/CELL.toml of kind analog with the corners tt, ss_hot and ff_cold and one row on the cell alone, from `signoff run signoff/CELL.toml -j 2`. Figures are from the extracted layout.
+
+The stage rows use benches/stage_cap_pad.sp and benches/stage_cap_line.sp, which bias the pad or line node at 0.6 V with VDD at the corner's supply and read the capacitance at 1 GHz from the AC current. The limits come from the match budget in the SUBIN architecture (Budgets, Match). The pad stage may take C1 = 0.8 pF less the 80 fF bond pad and 40 fF of wiring, which is 680 fF. The line stage may take C2 = 0.4 pF less about 20 fF for the termination and Rin and 30 fF of wiring, which is 350 fF.
+
+| Row | Limit | Schematic, tt / ss_hot / ff_cold | Extracted, tt / ss_hot / ff_cold | Status |
+|---|---|---|---|---|
+| pad_stage_cap | 680 fF | 745 / 764 / 732 | 885 / 909 / 866 | missed |
+| line_stage_cap | 350 fF | 506 / 518 / 497 | 585 / 600 / 573 | missed |
+| clamp_ramp | 1.0 mA | 0.0030 / 0.0025 / 0.0035 | 0.0031 / 0.0026 / 0.0036 | met |
+
+Both stages miss their share of the match budget on the schematic already, by 85 fF and 170 fF at ss_hot. The stages were sized for the TLP drops, and esd-protection.md (Match) records that the design point moved to C1 = 0.87 pF and C2 near 0.55 pF. The drawn wiring adds about 140 fF to the pad stage and 80 fF to the line stage. A trial extraction of the generated devices alone gave 0.5 to 0.7 fF from each pad strip to each neighbouring gate or rail strip, so much of the wiring sits inside the devices, where the schematic's model does not see it. These rows stay missed until the budget or the stages are changed. The schematic figures are from `signoff sim signoff/CELL.toml stage_cap --schematic`.
+
+The rail clamp row is the ramp bench (benches/ramp.sp) on the clamp alone, with the schematic figures from esd-protection.md. `signoff run signoff/rail_clamp.toml -j 2` ends SIGNOFF PASS in 3 min 26 s, most of it the two fault reruns. esd_pad and esd_line pass DRC, LVS and extraction and fail only their rows, in 15 s and 14 s. The two planted faults of the clamp:
+
+| Fault | Patch | Build | Caught by |
+|---|---|---|---|
+| via stack on the clamp gate left out | tests/faults/rail_clamp_gate_via.patch | make layout | lvs |
+| R and C of the trigger exchanged, in the schematic and the layout | tests/faults/rail_clamp_rc_exchanged.patch | make netlists layout | spec:clamp_ramp |
+
+With the via stack left out, LVS finds the clamp gates on a net of their own. With R and C exchanged, the clamp draws 161 to 402 mA during the ramp (worst at ff_cold). Both patches rebuild every layout in layout/, so a fault run also depends on the other cells' scripts building.
+
+## Extracted TLP, first timing
+
+With esd_pad and rail_clamp drawn, one TLP run was timed on the extracted cells (design review of the layout phase, L3). A copy of signoff/subin.toml with layout keys for esd_pad and rail_clamp was run as `time signoff sim build/scratch-protection/subin_tlp.toml tlp --corner tt`, and the same command on signoff/subin.toml gave the schematic figures. Both runs cover all four modes, two at a time.
+
+| | Schematic | esd_pad and rail_clamp extracted |
+|---|---|---|
+| wall time | 5.4 s | 4 min 2 s |
+| CPU time | 8.7 s | 6 min 39 s |
+| lv_stress_v, worst of four modes | 2.050 V | 2.019 V |
+| pulse_a, least | 1.004 A | 1.007 A |
+| ps_vpad_v / ps_vline_v | 5.025 / 4.441 V | 4.658 / 4.149 V |
+| ps_rail_v / ps_rail_late_v | 1.409 / 1.341 V | 1.921 / 1.341 V |
+| pd_vpad_v / pd_rail_v | 3.606 / 0.581 V | 3.285 / -0.491 V |
+| ns_vpad_v / ns_vline_v | -2.524 / -1.961 V | -2.353 / -1.851 V |
+| nd_vpad_v / nd_vline_v | -3.895 / -3.307 V | -3.698 / -3.174 V |
+| nd_rail_v / nd_rail_late_v | 1.403 / 1.335 V | 1.926 / 1.337 V |
+
+The extracted run is about 45 times slower, close to the fifty that the review expected. The pad and line drops fall by 0.1 to 0.4 V, probably because the extracted stage has 400 separate devices in place of two instances with m = 100, and the kit's junction resistance applies per instance. The rail peak during the edge rises by about 0.5 V, while the rail late in the pulse is unchanged, so the extracted clamp turns on later. The likely cause is the extracted gate net, which carries about 2.3 pF of wiring to VDD and VSS on top of the gate itself. R_k is not in these figures.
+
+## Problems met
+
+- The generator's sg13_hv_nmos with full Via1 coverage puts the source/drain Metal2 0.15 um from the gate strip (M2.b asks 0.21 um) at l = 0.45 um, where it does not shorten the strip as it does for l = 0.4 um. The 45 % coverage used for the coupling moves the strip ends clear of it.
+- TopVia1 needs 0.42 um of TopMetal1 around it (TV1.d), so via5 is painted 0.35 um inside the strap edges.
+- Four gencell calls with the same instance name left one capacitor unit. The units are now CT1 to CT4.
+- The metal3 joins to MDN's bands first stopped 0.07 um short of the band ends, which left MDN's drain off GATE in LVS and would have failed M3 spacing. They now overlap the bands.
+- The Metal2 pad of RT's VDD end was under the Metal2 minimum area (M2.d) and is enlarged.
+- Whole TopMetal2 halves over the clamp need slits (wider than 30 um), so they are drawn as stripes on a spine.
+- A fault run rebuilds every script in layout/ in its copy of the tree. One such run hung for over ten minutes in another cell's script while that cell was being drawn, and was stopped. The repeated run passed.
