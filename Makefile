@@ -25,7 +25,7 @@ layout: $(LAYOUTS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.tcl layout/resistor_layers.py
 	@mkdir -p build/gds
-	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
+	cd build/gds && timeout 600 magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/gds/$*.log; exit 1; }
 	python3 layout/resistor_layers.py $@
 

@@ -7,6 +7,9 @@ SUBIN ota short-circuit differential transconductance
 
 VDD VDD 0 {vdd}
 IB 0 IBIAS 50u
+
+* CMC as the common-mode loop sets it in the whole input at tt; the sinks
+* carry no signal, so the figure does not depend on it
 VCMC CMC 0 0.51
 
 * inputs: common mode and a differential step of 10 mV
@@ -23,7 +26,7 @@ XDUT SUMP SUMN OUTP OUTN CMC IBIAS VDD 0 ota
 
 .control
 dc VIP -2.5m 2.5m 5m
-* current out of each source's plus node is the current into the ota pin
+* i(VOP) is the current that the ota drives out of OUTP into the source
 let i_diff = i(VOP) - i(VON)
 let v_diff = v(SUMP) - v(SUMN)
 let gm_ms = 1e3*(i_diff[1] - i_diff[0])/(v_diff[1] - v_diff[0])

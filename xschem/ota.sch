@@ -4,167 +4,239 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -300 0 0 {name=p1 lab=SUMP}
-C {iopin.sym} -400 -270 0 0 {name=p2 lab=SUMN}
-C {iopin.sym} -400 -240 0 0 {name=p3 lab=OUTP}
-C {iopin.sym} -400 -210 0 0 {name=p4 lab=OUTN}
-C {iopin.sym} -400 -180 0 0 {name=p5 lab=CMC}
-C {iopin.sym} -400 -150 0 0 {name=p6 lab=IBIAS}
-C {iopin.sym} -400 -120 0 0 {name=p7 lab=VDD}
-C {iopin.sym} -400 -90 0 0 {name=p8 lab=VSS}
-T {input pair, 8 mS at 0.7 mA, L of 0.2 um keeps gm/(2 pi Cin) above 11 GHz} -40 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1P model=sg13_lv_nmos w=66u l=0.2u ng=12 m=1 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=FP}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=SUMP}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=TAIL}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {input pair, 8 mS at 0.7 mA, L of 0.2 um keeps gm/(2 pi Cin) above 11 GHz} 220 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=M1N model=sg13_lv_nmos w=66u l=0.2u ng=12 m=1 spiceprefix=X}
-C {lab_pin.sym} 280 -30 0 1 {name=l5 lab=FN}
-C {lab_pin.sym} 240 0 0 0 {name=l6 lab=SUMN}
-C {lab_pin.sym} 280 30 0 1 {name=l7 lab=TAIL}
-C {lab_pin.sym} 280 0 0 1 {name=l8 lab=VSS}
-T {tail, 32 bias units, 1.4 mA at its 0.25 V drain} 480 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MT model=sg13_lv_nmos w=80u l=0.3u ng=32 m=1 spiceprefix=X}
-C {lab_pin.sym} 540 -30 0 1 {name=l9 lab=TAIL}
-C {lab_pin.sym} 500 0 0 0 {name=l10 lab=IBIAS}
-C {lab_pin.sym} 540 30 0 1 {name=l11 lab=VSS}
-C {lab_pin.sym} 540 0 0 1 {name=l12 lab=VSS}
-T {folding source, 20 diode widths for 1.0 mA, long and wide for a low gds at 0.25 V} 740 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=MTP model=sg13_lv_pmos w=300u l=0.3u ng=60 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 30 0 1 {name=l13 lab=FP}
-C {lab_pin.sym} 760 0 0 0 {name=l14 lab=VBP}
-C {lab_pin.sym} 800 -30 0 1 {name=l15 lab=VDD}
-C {lab_pin.sym} 800 0 0 1 {name=l16 lab=VDD}
-T {folding source, 20 diode widths for 1.0 mA, long and wide for a low gds at 0.25 V} 1000 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=MTN model=sg13_lv_pmos w=300u l=0.3u ng=60 m=1 spiceprefix=X}
-C {lab_pin.sym} 1060 30 0 1 {name=l17 lab=FN}
-C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=VBP}
-C {lab_pin.sym} 1060 -30 0 1 {name=l19 lab=VDD}
-C {lab_pin.sym} 1060 0 0 1 {name=l20 lab=VDD}
-T {PMOS cascode, wide so it stays saturated at the output peak at 1.08 V} 1260 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MCPP model=sg13_lv_pmos w=120u l=0.3u ng=24 m=1 spiceprefix=X}
-C {lab_pin.sym} 1320 30 0 1 {name=l21 lab=OUTN}
-C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=VCP}
-C {lab_pin.sym} 1320 -30 0 1 {name=l23 lab=FP}
-C {lab_pin.sym} 1320 0 0 1 {name=l24 lab=VDD}
-T {PMOS cascode, wide so it stays saturated at the output peak at 1.08 V} -40 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MCPN model=sg13_lv_pmos w=120u l=0.3u ng=24 m=1 spiceprefix=X}
-C {lab_pin.sym} 20 290 0 1 {name=l25 lab=OUTP}
-C {lab_pin.sym} -20 260 0 0 {name=l26 lab=VCP}
-C {lab_pin.sym} 20 230 0 1 {name=l27 lab=FN}
-C {lab_pin.sym} 20 260 0 1 {name=l28 lab=VDD}
-T {NMOS cascode, L of 0.3 um for output resistance} 220 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 260 0 0 {name=MCNP model=sg13_lv_nmos w=27u l=0.3u ng=6 m=1 spiceprefix=X}
-C {lab_pin.sym} 280 230 0 1 {name=l29 lab=OUTN}
-C {lab_pin.sym} 240 260 0 0 {name=l30 lab=VCN}
-C {lab_pin.sym} 280 290 0 1 {name=l31 lab=XN}
-C {lab_pin.sym} 280 260 0 1 {name=l32 lab=VSS}
-T {NMOS cascode, L of 0.3 um for output resistance} 480 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 260 0 0 {name=MCNN model=sg13_lv_nmos w=27u l=0.3u ng=6 m=1 spiceprefix=X}
-C {lab_pin.sym} 540 230 0 1 {name=l33 lab=OUTP}
-C {lab_pin.sym} 500 260 0 0 {name=l34 lab=VCN}
-C {lab_pin.sym} 540 290 0 1 {name=l35 lab=XP}
-C {lab_pin.sym} 540 260 0 1 {name=l36 lab=VSS}
-T {sink, 6 units of the cmfb control diode} 740 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 260 0 0 {name=MSP model=sg13_lv_nmos w=15u l=0.3u ng=6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 230 0 1 {name=l37 lab=XN}
-C {lab_pin.sym} 760 260 0 0 {name=l38 lab=CMC}
-C {lab_pin.sym} 800 290 0 1 {name=l39 lab=VSS}
-C {lab_pin.sym} 800 260 0 1 {name=l40 lab=VSS}
-T {sink, 6 units of the cmfb control diode} 1000 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=MSN model=sg13_lv_nmos w=15u l=0.3u ng=6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1060 230 0 1 {name=l41 lab=XP}
-C {lab_pin.sym} 1020 260 0 0 {name=l42 lab=CMC}
-C {lab_pin.sym} 1060 290 0 1 {name=l43 lab=VSS}
-C {lab_pin.sym} 1060 260 0 1 {name=l44 lab=VSS}
-T {common-mode lift, 67 uA lifts the summing node 0.2 V} 1260 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 260 0 0 {name=MLP model=sg13_lv_pmos w=20u l=0.3u ng=4 m=1 spiceprefix=X}
-C {lab_pin.sym} 1320 290 0 1 {name=l45 lab=SUMP}
-C {lab_pin.sym} 1280 260 0 0 {name=l46 lab=VBP}
-C {lab_pin.sym} 1320 230 0 1 {name=l47 lab=VDD}
-C {lab_pin.sym} 1320 260 0 1 {name=l48 lab=VDD}
-T {common-mode lift, 67 uA lifts the summing node 0.2 V} -40 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MLN model=sg13_lv_pmos w=20u l=0.3u ng=4 m=1 spiceprefix=X}
-C {lab_pin.sym} 20 550 0 1 {name=l49 lab=SUMN}
-C {lab_pin.sym} -20 520 0 0 {name=l50 lab=VBP}
-C {lab_pin.sym} 20 490 0 1 {name=l51 lab=VDD}
-C {lab_pin.sym} 20 520 0 1 {name=l52 lab=VDD}
-T {bias diode, unit, 50 uA from IBIAS} 220 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 520 0 0 {name=MB0 model=sg13_lv_nmos w=2.5u l=0.3u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 280 490 0 1 {name=l53 lab=IBIAS}
-C {lab_pin.sym} 240 520 0 0 {name=l54 lab=IBIAS}
-C {lab_pin.sym} 280 550 0 1 {name=l55 lab=VSS}
-C {lab_pin.sym} 280 520 0 1 {name=l56 lab=VSS}
-T {unit mirror into the PMOS bias diode} 480 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 520 0 0 {name=MB1 model=sg13_lv_nmos w=2.5u l=0.3u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 540 490 0 1 {name=l57 lab=VBP}
-C {lab_pin.sym} 500 520 0 0 {name=l58 lab=IBIAS}
-C {lab_pin.sym} 540 550 0 1 {name=l59 lab=VSS}
-C {lab_pin.sym} 540 520 0 1 {name=l60 lab=VSS}
-T {PMOS bias diode, 50 uA} 740 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 520 0 0 {name=MPB0 model=sg13_lv_pmos w=15u l=0.3u ng=3 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 550 0 1 {name=l61 lab=VBP}
-C {lab_pin.sym} 760 520 0 0 {name=l62 lab=VBP}
-C {lab_pin.sym} 800 490 0 1 {name=l63 lab=VDD}
-C {lab_pin.sym} 800 520 0 1 {name=l64 lab=VDD}
-T {folding source replica, 1.1 diode widths so it sits at the edge of saturation} 1000 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 520 0 0 {name=MRP1 model=sg13_lv_pmos w=16.5u l=0.3u ng=4 m=1 spiceprefix=X}
-C {lab_pin.sym} 1060 550 0 1 {name=l65 lab=RP}
-C {lab_pin.sym} 1020 520 0 0 {name=l66 lab=VBP}
-C {lab_pin.sym} 1060 490 0 1 {name=l67 lab=VDD}
-C {lab_pin.sym} 1060 520 0 1 {name=l68 lab=VDD}
-T {cascode replica at twice the cascode current density, sets the folding node 0.2 to 0.25 V below VDD} 1260 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 520 0 0 {name=MRP2 model=sg13_lv_pmos w=12u l=0.3u ng=2 m=1 spiceprefix=X}
-C {lab_pin.sym} 1320 550 0 1 {name=l69 lab=VCP}
-C {lab_pin.sym} 1280 520 0 0 {name=l70 lab=VCP}
-C {lab_pin.sym} 1320 490 0 1 {name=l71 lab=RP}
-C {lab_pin.sym} 1320 520 0 1 {name=l72 lab=VDD}
-T {unit sink for the PMOS cascode bias} -40 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MB2 model=sg13_lv_nmos w=2.5u l=0.3u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 20 750 0 1 {name=l73 lab=VCP}
-C {lab_pin.sym} -20 780 0 0 {name=l74 lab=IBIAS}
-C {lab_pin.sym} 20 810 0 1 {name=l75 lab=VSS}
-C {lab_pin.sym} 20 780 0 1 {name=l76 lab=VSS}
-T {50 uA for the NMOS cascode bias} 220 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 780 0 0 {name=MPB1 model=sg13_lv_pmos w=15u l=0.3u ng=3 m=1 spiceprefix=X}
-C {lab_pin.sym} 280 810 0 1 {name=l77 lab=VCN}
-C {lab_pin.sym} 240 780 0 0 {name=l78 lab=VBP}
-C {lab_pin.sym} 280 750 0 1 {name=l79 lab=VDD}
-C {lab_pin.sym} 280 780 0 1 {name=l80 lab=VDD}
-T {NMOS cascode replica near the cascode current density} 480 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 780 0 0 {name=MRN1 model=sg13_lv_nmos w=4.5u l=0.3u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 540 750 0 1 {name=l81 lab=VCN}
-C {lab_pin.sym} 500 780 0 0 {name=l82 lab=VCN}
-C {lab_pin.sym} 540 810 0 1 {name=l83 lab=RN}
-C {lab_pin.sym} 540 780 0 1 {name=l84 lab=VSS}
-T {sink replica, 1.16 units so it sits at the edge of saturation} 740 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 780 0 0 {name=MRN2 model=sg13_lv_nmos w=2.9u l=0.3u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 750 0 1 {name=l85 lab=RN}
-C {lab_pin.sym} 760 780 0 0 {name=l86 lab=IBIAS}
-C {lab_pin.sym} 800 810 0 1 {name=l87 lab=VSS}
-C {lab_pin.sym} 800 780 0 1 {name=l88 lab=VSS}
-T {gate clamp to VDD, 10 um so the gate stays near the rail at 1 A (a minimum device let it go 1.3 V past)} 1000 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 780 0 0 {name=DPP model=sg13_hv_pmos w=10u l=0.4u ng=2 m=1 spiceprefix=X}
-C {lab_pin.sym} 1060 810 0 1 {name=l89 lab=SUMP}
-C {lab_pin.sym} 1020 780 0 0 {name=l90 lab=VDD}
-C {lab_pin.sym} 1060 750 0 1 {name=l91 lab=VDD}
-C {lab_pin.sym} 1060 780 0 1 {name=l92 lab=VDD}
-T {gate clamp to VDD, 10 um so the gate stays near the rail at 1 A (a minimum device let it go 1.3 V past)} 1260 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 780 0 0 {name=DPN model=sg13_hv_pmos w=10u l=0.4u ng=2 m=1 spiceprefix=X}
-C {lab_pin.sym} 1320 810 0 1 {name=l93 lab=SUMN}
-C {lab_pin.sym} 1280 780 0 0 {name=l94 lab=VDD}
-C {lab_pin.sym} 1320 750 0 1 {name=l95 lab=VDD}
-C {lab_pin.sym} 1320 780 0 1 {name=l96 lab=VDD}
-T {gate clamp to VSS, 10 um so the gate stays near the rail at 1 A (a minimum device let it go 1.3 V past)} -40 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1040 0 0 {name=DNP model=sg13_hv_nmos w=10u l=0.45u ng=2 m=1 spiceprefix=X}
-C {lab_pin.sym} 20 1010 0 1 {name=l97 lab=SUMP}
-C {lab_pin.sym} -20 1040 0 0 {name=l98 lab=VSS}
-C {lab_pin.sym} 20 1070 0 1 {name=l99 lab=VSS}
-C {lab_pin.sym} 20 1040 0 1 {name=l100 lab=VSS}
-T {gate clamp to VSS, 10 um so the gate stays near the rail at 1 A (a minimum device let it go 1.3 V past)} 220 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 1040 0 0 {name=DNN model=sg13_hv_nmos w=10u l=0.45u ng=2 m=1 spiceprefix=X}
-C {lab_pin.sym} 280 1010 0 1 {name=l101 lab=SUMN}
-C {lab_pin.sym} 240 1040 0 0 {name=l102 lab=VSS}
-C {lab_pin.sym} 280 1070 0 1 {name=l103 lab=VSS}
-C {lab_pin.sym} 280 1040 0 1 {name=l104 lab=VSS}
+C {iopin.sym} -380 200 0 0 {name=p1 lab=SUMP}
+C {iopin.sym} 230 260 0 0 {name=p2 lab=SUMN}
+C {iopin.sym} 800 -80 0 1 {name=p3 lab=OUTP}
+C {iopin.sym} 800 -120 0 1 {name=p4 lab=OUTN}
+C {iopin.sym} 800 200 0 1 {name=p5 lab=CMC}
+C {iopin.sym} -900 240 0 0 {name=p6 lab=IBIAS}
+C {iopin.sym} -900 -520 0 0 {name=p7 lab=VDD}
+C {iopin.sym} -900 420 0 0 {name=p8 lab=VSS}
+T {Dummies at the ends of the input pair and of the folding source rows are
+drawn only in the layout, with every terminal on the guard ring, so LVS
+drops them.} -880 -640 0 0 0.25 0.25 {}
+N -900 -520 -680 -520 {lab=VDD}
+N -680 -520 -580 -520 {lab=VDD}
+N -580 -520 -480 -520 {lab=VDD}
+N -480 -520 20 -520 {lab=VDD}
+N 20 -520 140 -520 {lab=VDD}
+N -900 420 -780 420 {lab=VSS}
+N -780 420 -680 420 {lab=VSS}
+N -680 420 -580 420 {lab=VSS}
+N -580 420 -480 420 {lab=VSS}
+N -480 420 -180 420 {lab=VSS}
+N -180 420 80 420 {lab=VSS}
+N 80 420 360 420 {lab=VSS}
+N 360 420 520 420 {lab=VSS}
+N 520 420 640 420 {lab=VSS}
+
+T {bias diode, unit, 50 uA} -880 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 300 0 0 {name=MB0 model=sg13_lv_nmos w=2.5u l=0.3u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} -780 300 0 1 {name=l1 lab=VSS}
+N -900 240 -820 240 {lab=IBIAS}
+N -820 240 -780 240 {lab=IBIAS}
+N -780 240 -780 270 {lab=IBIAS}
+N -820 240 -820 300 {lab=IBIAS}
+N -780 330 -780 420 {lab=VSS}
+
+T {unit mirror into
+the PMOS diode} -760 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 300 0 0 {name=MB1 model=sg13_lv_nmos w=2.5u l=0.3u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} -720 300 0 0 {name=l2 lab=IBIAS}
+C {lab_pin.sym} -680 300 0 1 {name=l3 lab=VSS}
+N -680 330 -680 420 {lab=VSS}
+
+T {PMOS bias diode, 50 uA} -780 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -700 -400 0 0 {name=MPB0 model=sg13_lv_pmos w=15u l=0.3u ng=3 m=1 spiceprefix=X}
+C {lab_pin.sym} -680 -400 0 1 {name=l4 lab=VDD}
+N -680 -430 -680 -520 {lab=VDD}
+N -720 -400 -720 -340 {lab=VBP}
+N -720 -340 -680 -340 {lab=VBP}
+N -680 -370 -680 -340 {lab=VBP}
+N -680 -340 -680 270 {lab=VBP}
+C {lab_pin.sym} -720 -340 0 0 {name=l5 lab=VBP}
+
+T {50 uA for the
+NMOS cascode bias} -640 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 -400 0 0 {name=MPB1 model=sg13_lv_pmos w=15u l=0.3u ng=3 m=1 spiceprefix=X}
+C {lab_pin.sym} -620 -400 0 0 {name=l6 lab=VBP}
+C {lab_pin.sym} -580 -400 0 1 {name=l7 lab=VDD}
+N -580 -430 -580 -520 {lab=VDD}
+N -580 -370 -580 120 {lab=VCN}
+N -580 120 -580 150 {lab=VCN}
+
+T {NMOS cascode replica
+near the cascode density} -660 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 180 0 0 {name=MRN1 model=sg13_lv_nmos w=4.5u l=0.3u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} -580 180 0 1 {name=l8 lab=VSS}
+N -620 180 -620 120 {lab=VCN}
+N -620 120 -580 120 {lab=VCN}
+C {lab_pin.sym} -620 120 0 0 {name=l9 lab=VCN}
+N -580 210 -580 270 {lab=RN}
+C {lab_wire.sym} -580 240 0 0 {name=l54 lab=RN}
+
+T {sink replica, 1.16 units,
+edge of saturation} -660 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 300 0 0 {name=MRN2 model=sg13_lv_nmos w=2.9u l=0.3u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} -620 300 0 0 {name=l10 lab=IBIAS}
+C {lab_pin.sym} -580 300 0 1 {name=l11 lab=VSS}
+N -580 330 -580 420 {lab=VSS}
+
+T {folding source replica,
+1.1 diode widths} -540 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 -400 0 0 {name=MRP1 model=sg13_lv_pmos w=16.5u l=0.3u ng=4 m=1 spiceprefix=X}
+C {lab_pin.sym} -520 -400 0 0 {name=l12 lab=VBP}
+C {lab_pin.sym} -480 -400 0 1 {name=l13 lab=VDD}
+N -480 -430 -480 -520 {lab=VDD}
+N -480 -370 -480 -310 {lab=RP}
+C {lab_wire.sym} -480 -340 0 0 {name=l53 lab=RP}
+
+T {cascode replica, wide enough
+to lift the folding node for
+the cascodes' room at 1.08 V} -460 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 -280 0 0 {name=MRP2 model=sg13_lv_pmos w=16u l=0.3u ng=4 m=1 spiceprefix=X}
+C {lab_pin.sym} -480 -280 0 1 {name=l14 lab=VDD}
+N -520 -280 -520 -220 {lab=VCP}
+N -520 -220 -480 -220 {lab=VCP}
+N -480 -250 -480 -220 {lab=VCP}
+N -480 -220 -480 270 {lab=VCP}
+C {lab_pin.sym} -520 -220 0 0 {name=l15 lab=VCP}
+
+T {unit sink for the
+PMOS cascode bias} -460 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 300 0 0 {name=MB2 model=sg13_lv_nmos w=2.5u l=0.3u ng=1 m=1 spiceprefix=X}
+C {lab_pin.sym} -520 300 0 0 {name=l16 lab=IBIAS}
+C {lab_pin.sym} -480 300 0 1 {name=l17 lab=VSS}
+N -480 330 -480 420 {lab=VSS}
+
+N -380 200 -180 200 {lab=SUMP}
+N -180 200 -80 200 {lab=SUMP}
+N -80 200 -20 200 {lab=SUMP}
+
+T {gate clamp to VDD, 10 um
+holds the gate at 1 A} -300 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -200 100 0 0 {name=DPP model=sg13_hv_pmos w=10u l=0.4u ng=2 m=1 spiceprefix=X}
+C {lab_pin.sym} -220 100 0 0 {name=l18 lab=VDD}
+C {lab_pin.sym} -180 70 0 1 {name=l19 lab=VDD}
+C {lab_pin.sym} -180 100 0 1 {name=l20 lab=VDD}
+N -180 130 -180 200 {lab=SUMP}
+
+T {gate clamp to VSS, 10 um
+holds the gate at 1 A} -300 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 300 0 0 {name=DNP model=sg13_hv_nmos w=10u l=0.45u ng=2 m=1 spiceprefix=X}
+C {lab_pin.sym} -220 300 0 0 {name=l21 lab=VSS}
+C {lab_pin.sym} -180 300 0 1 {name=l22 lab=VSS}
+N -180 270 -180 200 {lab=SUMP}
+N -180 330 -180 420 {lab=VSS}
+
+T {lift, 67 uA raises
+the summing node 0.2 V} -120 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 100 0 0 {name=MLP model=sg13_lv_pmos w=20u l=0.3u ng=4 m=1 spiceprefix=X}
+C {lab_pin.sym} -120 100 0 0 {name=l23 lab=VBP}
+C {lab_pin.sym} -80 70 0 1 {name=l24 lab=VDD}
+C {lab_pin.sym} -80 100 0 1 {name=l25 lab=VDD}
+N -80 130 -80 200 {lab=SUMP}
+
+T {input pair, 8 mS at 0.7 mA,
+L 0.2 um for gm/(2 pi Cin)} -40 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M1P model=sg13_lv_nmos w=66u l=0.2u ng=12 m=1 spiceprefix=X}
+C {lab_pin.sym} 20 200 0 1 {name=l26 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 200 0 1 {name=M1N model=sg13_lv_nmos w=66u l=0.2u ng=12 m=1 spiceprefix=X}
+C {lab_pin.sym} 140 200 0 0 {name=l27 lab=VSS}
+N 20 230 80 230 {lab=TAIL}
+N 80 230 140 230 {lab=TAIL}
+N 80 230 80 290 {lab=TAIL}
+C {lab_wire.sym} 80 260 0 0 {name=l55 lab=TAIL}
+
+T {tail, 34 units,
+1.5 mA} 100 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 320 0 0 {name=MT model=sg13_lv_nmos w=85u l=0.3u ng=34 m=1 spiceprefix=X}
+C {lab_pin.sym} 40 320 0 0 {name=l28 lab=IBIAS}
+C {lab_pin.sym} 80 320 0 1 {name=l29 lab=VSS}
+N 80 350 80 420 {lab=VSS}
+
+T {folding sources, 20 diode widths for 1.0 mA,
+long and wide for a low gds at 0.25 V} -40 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -440 0 0 {name=MTP model=sg13_lv_pmos w=300u l=0.3u ng=60 m=1 spiceprefix=X}
+C {lab_pin.sym} -20 -440 0 0 {name=l30 lab=VBP}
+C {lab_pin.sym} 20 -440 0 1 {name=l31 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -440 0 1 {name=MTN model=sg13_lv_pmos w=300u l=0.3u ng=60 m=1 spiceprefix=X}
+C {lab_pin.sym} 180 -440 0 1 {name=l32 lab=VBP}
+C {lab_pin.sym} 140 -440 0 0 {name=l33 lab=VDD}
+N 20 -470 20 -520 {lab=VDD}
+N 140 -470 140 -520 {lab=VDD}
+N 20 -410 20 -360 {lab=FP}
+N 20 -360 20 170 {lab=FP}
+N 20 -360 520 -360 {lab=FP}
+N 520 -360 520 -330 {lab=FP}
+N 140 -410 140 -380 {lab=FN}
+N 140 -380 140 170 {lab=FN}
+N 140 -380 640 -380 {lab=FN}
+N 640 -380 640 -330 {lab=FN}
+C {lab_wire.sym} 330 -380 0 0 {name=l56 lab=FN}
+C {lab_wire.sym} 330 -360 0 0 {name=l57 lab=FP}
+
+N 180 200 230 200 {lab=SUMN}
+N 230 200 280 200 {lab=SUMN}
+N 280 200 360 200 {lab=SUMN}
+N 230 200 230 260 {lab=SUMN}
+
+T {lift, 67 uA} 200 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 100 0 1 {name=MLN model=sg13_lv_pmos w=20u l=0.3u ng=4 m=1 spiceprefix=X}
+C {lab_pin.sym} 320 100 0 1 {name=l34 lab=VBP}
+C {lab_pin.sym} 280 70 0 0 {name=l35 lab=VDD}
+C {lab_pin.sym} 280 100 0 0 {name=l36 lab=VDD}
+N 280 130 280 200 {lab=SUMN}
+
+T {gate clamp to VDD} 340 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 380 100 0 1 {name=DPN model=sg13_hv_pmos w=10u l=0.4u ng=2 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 100 0 1 {name=l37 lab=VDD}
+C {lab_pin.sym} 360 70 0 0 {name=l38 lab=VDD}
+C {lab_pin.sym} 360 100 0 0 {name=l39 lab=VDD}
+N 360 130 360 200 {lab=SUMN}
+
+T {gate clamp to VSS} 380 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 380 300 0 1 {name=DNN model=sg13_hv_nmos w=10u l=0.45u ng=2 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 300 0 1 {name=l40 lab=VSS}
+C {lab_pin.sym} 360 300 0 0 {name=l41 lab=VSS}
+N 360 270 360 200 {lab=SUMN}
+N 360 330 360 420 {lab=VSS}
+
+T {PMOS cascodes, wide to stay
+saturated at the output peak at 1.08 V} 460 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=MCPP model=sg13_lv_pmos w=120u l=0.3u ng=24 m=1 spiceprefix=X}
+C {lab_pin.sym} 480 -300 0 0 {name=l42 lab=VCP}
+C {lab_pin.sym} 520 -300 0 1 {name=l43 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 -300 0 1 {name=MCPN model=sg13_lv_pmos w=120u l=0.3u ng=24 m=1 spiceprefix=X}
+C {lab_pin.sym} 680 -300 0 1 {name=l44 lab=VCP}
+C {lab_pin.sym} 640 -300 0 0 {name=l45 lab=VDD}
+N 520 -270 520 -120 {lab=OUTN}
+N 520 -120 520 30 {lab=OUTN}
+N 520 -120 800 -120 {lab=OUTN}
+N 640 -270 640 -80 {lab=OUTP}
+N 640 -80 640 30 {lab=OUTP}
+N 640 -80 800 -80 {lab=OUTP}
+
+T {NMOS cascodes, L 0.3 um
+for output resistance} 700 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 60 0 0 {name=MCNP model=sg13_lv_nmos w=27u l=0.3u ng=6 m=1 spiceprefix=X}
+C {lab_pin.sym} 480 60 0 0 {name=l46 lab=VCN}
+C {lab_pin.sym} 520 60 0 1 {name=l47 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 60 0 1 {name=MCNN model=sg13_lv_nmos w=27u l=0.3u ng=6 m=1 spiceprefix=X}
+C {lab_pin.sym} 680 60 0 1 {name=l48 lab=VCN}
+C {lab_pin.sym} 640 60 0 0 {name=l49 lab=VSS}
+N 520 90 520 170 {lab=XN}
+C {lab_wire.sym} 520 130 0 0 {name=l58 lab=XN}
+N 640 90 640 170 {lab=XP}
+C {lab_wire.sym} 640 130 0 0 {name=l59 lab=XP}
+
+T {sinks, 6 units of the
+cmfb control diode} 700 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=MSP model=sg13_lv_nmos w=15u l=0.3u ng=6 m=1 spiceprefix=X}
+C {lab_pin.sym} 480 200 0 0 {name=l50 lab=CMC}
+C {lab_pin.sym} 520 200 0 1 {name=l51 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 200 0 1 {name=MSN model=sg13_lv_nmos w=15u l=0.3u ng=6 m=1 spiceprefix=X}
+C {lab_pin.sym} 640 200 0 0 {name=l52 lab=VSS}
+N 680 200 800 200 {lab=CMC}
+N 520 230 520 420 {lab=VSS}
+N 640 230 640 420 {lab=VSS}
