@@ -12,16 +12,25 @@ endif
 
 all: netlists layout
 
-netlists: $(CELLS:%=build/netlist/%.spice)
+netlists: $(CELLS:%=build/netlist/%.spice) build/netlist/subin_core.spice
 
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/netlist $<
 	@test -s $@
 
+# The core's netlist for LVS: spice/subin_core.sp over the leaves' netlists,
+# whose subcircuit lines xschem writes as comments at the top level.
+build/netlist/subin_core.spice: spice/subin_core.sp $(CELLS:%=build/netlist/%.spice)
+	{ cat spice/subin_core.sp; for cell in $(CELLS); do \
+	    sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlist/$$cell.spice; \
+	done; } > $@
+
 # Each script runs in build/gds and writes CELL.gds there. Magic leaves the
 # resistor marker layers out, so they are added to the GDS afterwards.
 layout: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/subin_core.gds: $(CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.tcl layout/resistor_layers.py
 	@mkdir -p build/gds

@@ -1,0 +1,280 @@
+# subin_core: the drawn leaves placed and wired. Runs in build/gds after the
+# leaf scripts and reads their GDS.
+foreach leaf {esd_pad esd_line termination feedback ota cmfb rail_clamp} {
+    gds read $leaf.gds
+}
+load subin_core
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+    label $name c $layer
+    select area label
+    port make
+}
+
+# Instance with its cell's origin at (x, y); "h" mirrors it left to right
+# inside the same box. getcell puts the bounding box's corner at the box, so
+# a cell that reaches below or left of its origin (the ota's well) is moved
+# by that overhang.
+proc place {cell name x y {flip ""} {overhang {0 0}}} {
+    lassign $overhang dx dy
+    set x [expr {$x - $dx}]
+    set y [expr {$y - $dy}]
+    box ${x}um ${y}um ${x}um ${y}um
+    if {$flip eq ""} {getcell $cell} else {getcell $cell $flip}
+    identify $name
+}
+
+# Metals lo to hi over one box, with the cuts between them. The lower cuts
+# keep 0.1 um inside the box for the endcap rules, TopVia1 and TopVia2 0.42
+# and 0.5 um.
+proc stack {lo hi x1 y1 x2 y2} {
+    set metals {metal1 metal2 metal3 metal4 metal5 metal6 metal7}
+    set cuts {via1 via2 via3 via4 via5 via6}
+    for {set level $lo} {$level <= $hi} {incr level} {
+        rect [lindex $metals [expr {$level - 1}]] $x1 $y1 $x2 $y2
+    }
+    for {set level $lo} {$level < $hi} {incr level} {
+        set inset [expr {$level == 5 ? 0.42 : ($level == 6 ? 0.5 : 0.1)}]
+        rect [lindex $cuts [expr {$level - 1}]] [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    }
+}
+
+# From TopMetal1 down onto a 0.6 um Metal4 lead of the ota, whose neighbours
+# lie 0.2 um away: the Metal4 of the cut stays inside the lead.
+proc drop {x y1 y2} {
+    set y [expr {($y1 + $y2) / 2.0}]
+    rect via4 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
+    stack 5 6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+}
+
+# The same from Metal5.
+proc drop5 {x y1 y2} {
+    set y [expr {($y1 + $y2) / 2.0}]
+    rect via4 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
+    rect metal5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+}
+
+# Floorplan (um). The clamp sits at the bottom, with its VSS stripes below
+# its VDD stripes. The stage columns are mirrored about the centre line,
+# each with its rail buses outside it (VDD on TopMetal2, VSS on TopMetal1),
+# and the buses take the clamp's stripes at the bottom. Termination,
+# feedback, ota and cmfb stack up the centre line, so the line and summing
+# nodes stay short.
+set width 320.0
+set centre [expr {$width / 2.0}]
+proc mirror {x} { return [expr {$::width - $x}] }
+
+set clamp_x [expr {$centre - 80.5}]
+set vss_stripes {{0.0 24.0} {27.3 51.3} {54.6 78.6} {81.9 104.0}}
+set vdd_stripes {{108.0 132.0} {135.3 159.3} {162.6 186.6} {189.9 213.0}}
+
+set term_x [expr {$centre - 31.1}]
+set term_y 225.0
+set fb_x [expr {$centre - 20.0}]
+set fb_y [expr {$term_y + 83.8}]
+set ota_x $fb_x
+set ota_y [expr {$fb_y + 46.0}]
+set cmfb_x [expr {$ota_x - 56.5}]
+set cmfb_y [expr {$ota_y + 88.52}]
+set line_y [expr {$term_y + 60.0}]
+set pad_y [expr {$line_y + 40.2}]
+set column 28.0
+set top [expr {$cmfb_y + 104.7}]
+
+place rail_clamp XCLAMP $clamp_x 0
+place termination XTERM $term_x $term_y
+place feedback XFB $fb_x $fb_y
+place ota XOTA $ota_x $ota_y "" {0.4 0.8}
+place cmfb XCMFB $cmfb_x $cmfb_y h
+place esd_line XESDLP $column $line_y
+place esd_pad XESDPP $column $pad_y
+place esd_line XESDLN [expr {[mirror $column] - 44.0}] $line_y h
+place esd_pad XESDPN [expr {[mirror $column] - 44.0}] $pad_y h
+
+# Rail buses and the clamp's stripes. Every stripe runs out to the buses of
+# its own net on both sides, so the pulse spreads over all of them.
+foreach side {left right} {
+    if {$side eq "left"} {
+        set vdd_bus {0.0 12.0}; set vss_bus {14.0 26.0}; set outer 0.0; set inner 14.0
+        set cx1 $clamp_x
+    } else {
+        set vdd_bus [list [mirror 12.0] $width]; set vss_bus [list [mirror 26.0] [mirror 14.0]]
+        set outer $width; set inner [mirror 14.0]
+        set cx1 [expr {$clamp_x + 161.0}]
+    }
+    lassign $vdd_bus b1 b2
+    rect metal7 $b1 108.0 $b2 [expr {$pad_y + 49.8}]
+    lassign $vss_bus s1 s2
+    rect metal6 $s1 0.0 $s2 [expr {$pad_y + 12.2}]
+    foreach stripe $vdd_stripes {
+        lassign $stripe y1 y2
+        rect metal7 [expr {min($outer, $cx1)}] $y1 [expr {max($outer, $cx1)}] $y2
+    }
+    foreach stripe $vss_stripes {
+        lassign $stripe y1 y2
+        rect metal7 [expr {min($inner, $cx1)}] $y1 [expr {max($inner, $cx1)}] $y2
+        rect via6 [expr {$s1 + 0.5}] [expr {$y1 + 0.5}] [expr {$s2 - 0.5}] [expr {$y2 - 0.5}]
+    }
+
+    # stage strips out to the buses
+    if {$side eq "left"} { set c1 0.0; set c2 $column } else { set c1 [mirror $column]; set c2 $width }
+    foreach {y0 vss vdd} [list $line_y {0.0 8.4} {29.5 34.2} $pad_y {0.0 12.2} {41.1 49.8}] {
+        lassign $vdd v1 v2
+        rect metal7 [expr {$side eq "left" ? 0.0 : $c1}] [expr {$y0 + $v1}] [expr {$side eq "left" ? $c2 : $width}] [expr {$y0 + $v2}]
+        lassign $vss v1 v2
+        if {$side eq "left"} {
+            rect metal7 $s1 [expr {$y0 + $v1}] $c2 [expr {$y0 + $v2}]
+        } else {
+            rect metal7 $c1 [expr {$y0 + $v1}] $s2 [expr {$y0 + $v2}]
+        }
+        rect via6 [expr {$s1 + 0.5}] [expr {$y0 + $v1 + 0.5}] [expr {$s2 - 0.5}] [expr {$y0 + $v2 - 0.5}]
+    }
+}
+
+# The amplifier's supply is its own branch from the clamp's stripes, so the
+# pulse current in the stage buses never flows through it. VSS rises on
+# Metal5 beside the clamp into the termination's capacitor sheet, VDD on
+# TopMetal2 from the clamp's top stripe to the ota and cmfb.
+set amp_vss_x1 50.0
+set amp_vss_x2 58.0
+rect metal7 $amp_vss_x1 81.9 $amp_vss_x2 104.0
+stack 5 7 $amp_vss_x1 84.0 $amp_vss_x2 102.0
+rect metal5 $amp_vss_x1 84.0 $amp_vss_x2 [expr {$term_y + 6.0}]
+rect metal5 $amp_vss_x1 $term_y [expr {$term_x + 4.0}] [expr {$term_y + 6.0}]
+
+set amp_vdd_x1 [expr {$ota_x - 30.0}]
+set amp_vdd_x2 [expr {$ota_x - 20.0}]
+rect metal7 $amp_vdd_x1 189.9 $amp_vdd_x2 [expr {$cmfb_y + 95.0}]
+# ota: its top strap runs out on Metal4 to a stack under the strap
+rect metal4 $amp_vdd_x1 [expr {$ota_y + 81.36}] $ota_x [expr {$ota_y + 82.52}]
+stack 4 7 $amp_vdd_x1 [expr {$ota_y + 80.0}] $amp_vdd_x2 [expr {$ota_y + 84.0}]
+# cmfb: its Metal5 sheet runs out past the cell's top edge
+rect metal5 $amp_vdd_x1 [expr {$cmfb_y + 85.0}] $amp_vdd_x2 [expr {$cmfb_y + 95.0}]
+stack 5 7 $amp_vdd_x1 [expr {$cmfb_y + 91.0}] $amp_vdd_x2 [expr {$cmfb_y + 95.0}]
+
+# VSS of feedback, ota and cmfb: a Metal5 to Metal1 stack off the
+# termination's sheet between its legs onto the feedback's bottom strap,
+# then a Metal1 spine left of the feedback and ota, and Metal3 onto the
+# cmfb's bottom track.
+set sheet_x1 [expr {$term_x + 28.0}]
+set sheet_x2 [expr {$term_x + 34.0}]
+rect metal5 $sheet_x1 [expr {$term_y + 58.0}] $sheet_x2 [expr {$fb_y - 1.3}]
+stack 1 5 $sheet_x1 [expr {$fb_y - 6.8}] $sheet_x2 [expr {$fb_y - 1.3}]
+rect metal1 $sheet_x1 [expr {$fb_y - 6.8}] $sheet_x2 [expr {$fb_y + 2.0}]
+set spine_x1 [expr {$fb_x - 2.0}]
+set spine_x2 [expr {$fb_x - 0.8}]
+rect metal1 $spine_x1 $fb_y $fb_x [expr {$fb_y + 1.6}]
+rect metal1 $spine_x1 $fb_y $spine_x2 [expr {$cmfb_y - 0.3}]
+rect metal1 $spine_x1 [expr {$ota_y - 0.8}] $ota_x [expr {$ota_y + 0.36}]
+stack 1 3 $spine_x1 [expr {$cmfb_y - 1.8}] $spine_x2 [expr {$cmfb_y - 0.3}]
+rect metal3 $spine_x1 [expr {$cmfb_y - 1.8}] $spine_x2 [expr {$cmfb_y + 1.6}]
+
+# Line nodes: the stage's strip runs out past the column on TopMetal2 and
+# drops to TopMetal1, which joins the termination's leg and goes down to the
+# feedback's Metal3 input.
+foreach side {left right} {
+    if {$side eq "left"} {
+        set e1 [expr {$column + 44.0}]; set e2 [expr {$column + 54.0}]
+        set s1 [expr {$column + 46.0}]; set s2 $e2
+        set t2 [expr {$term_x + 24.96}]
+        set k1 [expr {$fb_x - 7.1}]; set k2 [expr {$fb_x - 3.6}]
+        set m1 $k2; set m2 $fb_x
+    } else {
+        set e1 [mirror [expr {$column + 54.0}]]; set e2 [mirror [expr {$column + 44.0}]]
+        set s1 $e1; set s2 [mirror [expr {$column + 46.0}]]
+        set t2 [expr {$term_x + 37.24}]
+        set k1 [expr {$fb_x + 43.6}]; set k2 [expr {$fb_x + 47.1}]
+        set m1 [expr {$fb_x + 40.0}]; set m2 $k1
+    }
+    rect metal7 $e1 [expr {$line_y + 11.4}] $e2 [expr {$line_y + 26.5}]
+    rect metal6 $s1 [expr {$term_y + 71.8}] $s2 [expr {$line_y + 26.0}]
+    rect via6 [expr {$s1 + 0.5}] [expr {$line_y + 12.0}] [expr {$s2 - 0.5}] [expr {$line_y + 25.5}]
+    rect metal6 [expr {min($s1, $t2)}] [expr {$term_y + 71.8}] [expr {max($s2, $t2)}] [expr {$term_y + 75.8}]
+    rect metal6 $k1 [expr {$term_y + 71.8}] $k2 [expr {$fb_y + 10.6}]
+    stack 3 6 $k1 [expr {$fb_y + 7.4}] $k2 [expr {$fb_y + 10.6}]
+    rect metal3 $m1 [expr {$fb_y + 8.6}] $m2 [expr {$fb_y + 9.4}]
+}
+
+# Summing nodes: the feedback's Metal4 stubs run up past its top edge and
+# cross over the ota on Metal5 to its input leads.
+foreach {stub lead_y lead_x} [list 15.5 18.8 3.5 22.5 25.06 33.5] {
+    set x1 [expr {$fb_x + $stub}]
+    set x2 [expr {$x1 + 2.0}]
+    set yl [expr {$ota_y + $lead_y}]
+    rect metal4 $x1 [expr {$fb_y + 39.0}] $x2 [expr {$fb_y + 41.5}]
+    rect via4 $x1 [expr {$fb_y + 39.8}] $x2 [expr {$fb_y + 41.5}]
+    rect metal5 $x1 [expr {$fb_y + 39.8}] $x2 [expr {$yl + 0.3}]
+    set xl [expr {$ota_x + $lead_x}]
+    rect metal5 [expr {min($x1, $xl - 0.5)}] [expr {$yl - 0.3}] [expr {max($x2, $xl + 0.5)}] [expr {$yl + 0.3}]
+    drop5 $xl [expr {$yl - 0.3}] [expr {$yl + 0.3}]
+}
+
+# Outputs: the feedback's stubs go up to TopMetal1 in the gap under the
+# ota and drop onto its output leads. OUTN then rises on TopMetal2 over the
+# cmfb to the cmfb's top pad, OUTP on TopMetal1 round the cmfb's right side.
+set outn_x [expr {$fb_x + 4.5}]
+set outp_x [expr {$fb_x + 35.5}]
+foreach x [list $outn_x $outp_x] {
+    rect metal4 [expr {$x - 0.5}] [expr {$fb_y + 39.0}] [expr {$x + 0.5}] [expr {$fb_y + 43.5}]
+    stack 4 6 [expr {$x - 1.2}] [expr {$fb_y + 41.0}] [expr {$x + 1.2}] [expr {$fb_y + 43.5}]
+}
+set outn_y [expr {$ota_y + 37.36}]
+set outn_drop [expr {$ota_x + 18.5}]
+rect metal6 [expr {$outn_x - 1.0}] [expr {$fb_y + 41.0}] [expr {$outn_x + 1.0}] [expr {$ota_y + 86.5}]
+rect metal6 [expr {$outn_x - 1.0}] [expr {$outn_y - 1.0}] [expr {$outn_drop + 1.0}] [expr {$outn_y + 1.0}]
+drop $outn_drop [expr {$outn_y - 0.3}] [expr {$outn_y + 0.3}]
+stack 6 7 [expr {$outn_x - 2.0}] [expr {$ota_y + 82.5}] [expr {$outn_x + 2.0}] [expr {$ota_y + 86.5}]
+rect metal7 [expr {$outn_x - 2.0}] [expr {$ota_y + 82.5}] [expr {$outn_x + 2.0}] $top
+stack 6 7 [expr {$outn_x - 2.0}] [expr {$cmfb_y + 91.0}] [expr {$outn_x + 2.0}] [expr {$cmfb_y + 95.0}]
+rect metal6 [expr {$outn_x - 2.0}] [expr {$cmfb_y + 88.0}] [expr {$outn_x + 2.0}] [expr {$cmfb_y + 95.0}]
+
+set outp_y [expr {$ota_y + 38.36}]
+rect metal6 [expr {$outp_x - 1.0}] [expr {$fb_y + 41.0}] [expr {$outp_x + 1.0}] $top
+drop $outp_x [expr {$outp_y - 0.3}] [expr {$outp_y + 0.3}]
+rect metal6 [expr {$cmfb_x + 70.0}] [expr {$cmfb_y + 81.0}] [expr {$outp_x + 1.0}] [expr {$cmfb_y + 86.0}]
+
+# cmfb control and bias: its Metal4 stubs come straight down left of the
+# ota into the ota's CMC and IBIAS leads.
+foreach {stub lead_y} {7.7 26.3 3.5 8.7} {
+    set x [expr {$cmfb_x + $stub}]
+    set y [expr {$ota_y + $lead_y}]
+    rect metal4 [expr {$x - 0.4}] [expr {$y - 0.3}] [expr {$x + 0.4}] [expr {$cmfb_y + 1.0}]
+    rect metal4 [expr {$x - 0.4}] [expr {$y - 0.3}] $ota_x [expr {$y + 0.3}]
+}
+
+# VOCM and IBIAS rise on TopMetal2 left of the cmfb to the top edge.
+set vocm_x [expr {$cmfb_x + 4.9}]
+rect via4 [expr {$vocm_x - 0.4}] [expr {$cmfb_y - 0.2}] [expr {$vocm_x + 0.4}] [expr {$cmfb_y + 1.0}]
+rect metal5 [expr {$vocm_x - 0.5}] [expr {$cmfb_y - 3.5}] [expr {$vocm_x + 0.5}] [expr {$cmfb_y + 1.0}]
+rect metal5 [expr {$cmfb_x - 19.5}] [expr {$cmfb_y - 3.5}] [expr {$vocm_x + 0.5}] [expr {$cmfb_y - 2.0}]
+stack 5 7 [expr {$cmfb_x - 19.5}] [expr {$cmfb_y - 5.5}] [expr {$cmfb_x - 13.5}] [expr {$cmfb_y - 0.5}]
+rect metal7 [expr {$cmfb_x - 19.5}] [expr {$cmfb_y - 5.5}] [expr {$cmfb_x - 13.5}] $top
+
+set bias_x [expr {$cmfb_x + 3.5}]
+set bias_y [expr {$ota_y + 65.0}]
+rect via4 [expr {$bias_x - 0.4}] [expr {$bias_y - 0.4}] [expr {$bias_x + 0.4}] [expr {$bias_y + 0.4}]
+rect metal5 [expr {$cmfb_x - 9.5}] [expr {$bias_y - 0.5}] [expr {$bias_x + 0.5}] [expr {$bias_y + 0.5}]
+stack 5 7 [expr {$cmfb_x - 9.5}] [expr {$bias_y - 3.0}] [expr {$cmfb_x - 3.5}] [expr {$bias_y + 3.0}]
+rect metal7 [expr {$cmfb_x - 9.5}] [expr {$bias_y - 3.0}] [expr {$cmfb_x - 3.5}] $top
+
+# ports
+pin PADP metal7 $column [expr {$pad_y + 15.2}] [expr {$column + 44.0}] [expr {$pad_y + 38.1}]
+pin PADN metal7 [expr {[mirror $column] - 44.0}] [expr {$pad_y + 15.2}] [mirror $column] [expr {$pad_y + 38.1}]
+pin LINEP metal7 $column [expr {$line_y + 11.4}] [expr {$column + 44.0}] [expr {$line_y + 26.5}]
+pin LINEN metal7 [expr {[mirror $column] - 44.0}] [expr {$line_y + 11.4}] [mirror $column] [expr {$line_y + 26.5}]
+pin OUTP metal6 [expr {$outp_x - 1.0}] [expr {$top - 2.0}] [expr {$outp_x + 1.0}] $top
+pin OUTN metal7 [expr {$outn_x - 2.0}] [expr {$top - 2.0}] [expr {$outn_x + 2.0}] $top
+pin VOCM metal7 [expr {$cmfb_x - 19.5}] [expr {$top - 2.0}] [expr {$cmfb_x - 13.5}] $top
+pin IBIAS metal7 [expr {$cmfb_x - 9.5}] [expr {$top - 2.0}] [expr {$cmfb_x - 3.5}] $top
+pin VDD metal7 0.0 108.0 12.0 132.0
+pin VSS metal7 $clamp_x 0.0 [expr {$clamp_x + 20.0}] 24.0
+
+gds write subin_core
+quit -noprompt
