@@ -23,14 +23,14 @@ CLN OUTN 0 0.5p
 XDUT PADP PADN OUTP OUTN VOCM IBIAS VDD 0 subin
 
 .save v(PADP) v(PADN) v(OUTP) v(OUTN)
-.save @n.xdut.xamp.xota.xm1p.nsg13_lv_nmos[ids] @n.xdut.xamp.xota.xmcpn.nsg13_lv_pmos[ids]
+.save v(xdut.xcore.sump) v(xdut.xcore.sumn) v(xdut.xcore.cmc)
 
 .control
 op
 let ocm_v = (v(OUTP) + v(OUTN))/2
-let i_pair_ua = 1e6*@n.xdut.xamp.xota.xm1p.nsg13_lv_nmos[ids]
-let i_out_ua = 1e6*@n.xdut.xamp.xota.xmcpn.nsg13_lv_pmos[ids]
-print ocm_v i_pair_ua i_out_ua
+let sum_cm_v = (v(xdut.xcore.sump) + v(xdut.xcore.sumn))/2
+let cmc_v = v(xdut.xcore.cmc)
+print ocm_v sum_cm_v cmc_v
 
 ac dec 40 1meg 10g
 let gain = mag(v(OUTP, OUTN)/v(PADP, PADN))

@@ -20,12 +20,12 @@ CLN OUTN 0 0.5p
 
 XDUT PADP PADN OUTP OUTN VOCM IBIAS VDD 0 subin
 
-.save i(VPULSE) v(PADP) v(xdut.xamp.sump) v(xdut.vdd_a) v(xdut.vss_a)
+.save i(VPULSE) v(PADP) v(xdut.xcore.sump) v(VDD)
 
 .control
 tran 2p 3n
-let to_vss = abs(v(xdut.xamp.sump) - v(xdut.vss_a))
-let to_vdd = abs(v(xdut.xamp.sump) - v(xdut.vdd_a))
+let to_vss = abs(v(xdut.xcore.sump))
+let to_vdd = abs(v(xdut.xcore.sump) - v(VDD))
 let gate_peak_v = max(vecmax(to_vss), vecmax(to_vdd))
 let pulse_a = vecmax(-i(VPULSE))
 print gate_peak_v pulse_a

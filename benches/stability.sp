@@ -32,10 +32,14 @@ XLN PADN LINEN line_inductor
 XESDLP LINEP VDD 0 esd_line
 XESDLN LINEN VDD 0 esd_line
 XTERM LINEP LINEN 0 termination
-XCWPP PADP 0 cparasitic c=40f
-XCWPN PADN 0 cparasitic c=40f
-XCWLP LINEP 0 cparasitic c=30f
-XCWLN LINEN 0 cparasitic c=30f
+* The Tian probes need the leaves, whose extracted views carry their own
+* wiring, so the core's wiring between the leaves is added here as lumped
+* loads: the extracted subin_core's total capacitance on each net, coupling
+* included, less that of the leaves on the same net (signoff extract, tt).
+XCWPP PADP 0 cparasitic c=1f
+XCWPN PADN 0 cparasitic c=1f
+XCWLP LINEP 0 cparasitic c=13f
+XCWLN LINEN 0 cparasitic c=13f
 
 * amplifier from its leaf cells, probes between the ota and its loads
 XOTA SUMP SUMN OTAP OTAN CMC IBIAS VDD 0 ota
@@ -45,22 +49,22 @@ IPRP 0 OTAP dc 0 ac 0
 IPRN 0 OTAN dc 0 ac 0
 XCMFB OUTP OUTN VOCM CMC IBIAS VDD 0 cmfb
 XFB LINEP LINEN SUMP SUMN OUTP OUTN 0 feedback
-XCWSP SUMP 0 cparasitic c=20f
-XCWSN SUMN 0 cparasitic c=20f
-XCWOP OUTP 0 cparasitic c=50f
-XCWON OUTN 0 cparasitic c=50f
+XCWSP SUMP 0 cparasitic c=5f
+XCWSN SUMN 0 cparasitic c=5f
+XCWOP OUTP 0 cparasitic c=24f
+XCWON OUTN 0 cparasitic c=24f
 CLP OUTP 0 0.5p
 CLN OUTN 0 0.5p
 
 .save v(OTAP) v(OTAN) v(OUTP) v(OUTN) i(VPRP) i(VPRN)
-.save @n.xota.xm1p.nsg13_lv_nmos[ids] @n.xota.xmcpn.nsg13_lv_pmos[ids]
+.save v(SUMP) v(SUMN) v(CMC)
 
 .control
 op
 let ocm_v = (v(OUTP) + v(OUTN))/2
-let i_pair_ua = 1e6*@n.xota.xm1p.nsg13_lv_nmos[ids]
-let i_out_ua = 1e6*@n.xota.xmcpn.nsg13_lv_pmos[ids]
-print ocm_v i_pair_ua i_out_ua
+let sum_cm_v = (v(SUMP) + v(SUMN))/2
+let cmc_v = v(CMC)
+print ocm_v sum_cm_v cmc_v
 
 * differential mode: voltage run, then current run
 alter VPRP acmag=1

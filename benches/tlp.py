@@ -15,7 +15,7 @@ TOP = Path("spice/subin.sp")
 TOP_CELL = "subin"
 INSTANCE = "xdut"
 PORTS = ("padp", "padn", "outp", "outn", "vocm", "ibias", "vdd", "vss")
-LINE, SUPPLY, GROUND = "xdut.linep", "xdut.vdd_a", "xdut.vss_a"
+LINE, SUPPLY, GROUND = "xdut.linep", "vdd", "vss"
 
 # pad polarity and reference rail of each mode
 MODES = {"ps": (1, "vss"), "pd": (1, "vdd"), "ns": (-1, "vss"), "nd": (-1, "vdd")}
@@ -32,10 +32,19 @@ WINDOW = (DELAY + RISE + 0.7 * WIDTH, DELAY + RISE + 0.9 * WIDTH)
 # The rail is also read 5 ns before the fall, to show that the clamp is still on.
 LATE = DELAY + RISE + WIDTH - 5e-9
 
-# pulse sizing
+# The extraction keeps capacitance only, so the rails inside the core are
+# ideal nodes. The amplifier's supply branches off at the clamp's terminals,
+# so the drop that adds to its rail in PS and ND is the clamp's own strap
+# and via resistance, taken at the high-resistance end (layout-protection
+# note, R_k).
+CLAMP_STRAP_OHMS = 0.056
+STRAP_MODES = ("ps", "nd")
+
+# pulse sizing: each mode starts from the DUT voltage that the schematic
+# settled on at tt, so most modes need one run
 TARGET_AMPS = 1.02
 ACCEPT_AMPS = (1.0, 1.06)
-FIRST_DUT_VOLTS = 3.0
+FIRST_DUT_VOLTS = {"ps": 5.0, "pd": 3.6, "ns": 2.5, "nd": 3.9}
 RUNS = 3
 
 LOG_ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|"
@@ -208,11 +217,16 @@ class Result:
     rail: float
     rail_late: float
     dut_volts: float
+    strap_volts: float = 0.0
     amplitude: float = 0.0
     runs: int = 0
 
+    @property
+    def lv_stress(self):
+        return self.stress.volts + self.strap_volts
 
-def measure(waves, devices, mode, stop=STOP):
+
+def measure(waves, devices, mode, stop=STOP, strap_ohms=CLAMP_STRAP_OHMS):
     time = wave(waves, "time")
     if time[-1] < stop * (1 - 1e-6):
         raise TlpError(f"the transient stopped at {time[-1]:g} s, not {stop:g} s")
@@ -220,15 +234,17 @@ def measure(waves, devices, mode, stop=STOP):
     pad = wave(waves, "padp") - reference
     rail = wave(waves, SUPPLY) - wave(waves, GROUND)
     inside = (time >= WINDOW[0]) & (time <= WINDOW[1])
+    amps = plateau_current(time, wave(waves, "i(vtlp)"), *WINDOW)
     return Result(
         mode=mode,
         stress=worst_stress(gate_stress(waves, device) for device in devices),
-        amps=plateau_current(time, wave(waves, "i(vtlp)"), *WINDOW),
+        amps=amps,
         pad=extreme(pad),
         line=extreme(wave(waves, LINE) - reference),
         rail=extreme(rail),
         rail_late=float(np.interp(LATE, time, rail)),
         dut_volts=float(np.mean(np.abs(pad[inside]))),
+        strap_volts=amps * strap_ohms if mode in STRAP_MODES else 0.0,
     )
 
 
@@ -295,7 +311,7 @@ def simulate(mode, amplitude, devices, paths, folder, run):
 
 def run_mode(mode, devices, paths, folder):
     """Run the mode, resizing the pulse from the DUT voltage until the plateau lands near 1 A."""
-    amplitude = SOURCE_OHMS * TARGET_AMPS + FIRST_DUT_VOLTS
+    amplitude = SOURCE_OHMS * TARGET_AMPS + FIRST_DUT_VOLTS[mode]
     for run in range(1, RUNS + 1):
         result = simulate(mode, amplitude, devices, paths, folder, run)
         result.amplitude, result.runs = amplitude, run
@@ -308,12 +324,13 @@ def run_mode(mode, devices, paths, folder):
 def report(result):
     stress = result.stress
     return "\n".join([
-        f"lv_stress_v = {stress.volts:.4f}",
+        f"lv_stress_v = {result.lv_stress:.4f}",
         f"pulse_a = {result.amps:.4f}",
         f"{result.mode}_vpad_v = {result.pad:.4f}",
         f"{result.mode}_vline_v = {result.line:.4f}",
         f"{result.mode}_rail_v = {result.rail:.4f}",
         f"{result.mode}_rail_late_v = {result.rail_late:.4f}",
+        f"{result.mode}_strap_v = {result.strap_volts:.4f}",
         f"# {result.mode.upper()} worst device {stress.device}, gate to {stress.terminal}, {stress.volts:.3f} V "
         f"at {stress.time * 1e9:.1f} ns (source {result.amplitude:.2f} V, run {result.runs} of at most {RUNS})",
     ])
@@ -342,6 +359,7 @@ def main():
         return 1
 
     print(f"# {len(devices)} sg13_lv devices")
+    print(f"r_k_ohm = {CLAMP_STRAP_OHMS:.4f}")
     for result in results:
         print(report(result))
     return 0

@@ -82,16 +82,24 @@ set fb_y [expr {$term_y + 83.8}]
 set ota_x $fb_x
 set ota_y [expr {$fb_y + 46.0}]
 set cmfb_x [expr {$ota_x - 56.5}]
-set cmfb_y [expr {$ota_y + 88.52}]
 set line_y [expr {$term_y + 60.0}]
 set pad_y [expr {$line_y + 40.2}]
 set column 28.0
-set top [expr {$cmfb_y + 104.7}]
 
 place rail_clamp XCLAMP $clamp_x 0
 place termination XTERM $term_x $term_y
 place feedback XFB $fb_x $fb_y
 place ota XOTA $ota_x $ota_y "" {0.4 0.8}
+
+# The ota's height follows its device sizes, so the cmfb and the wiring
+# above take the ota's top from the placed instance. Its VDD strap is the
+# top 1.16 um.
+select cell XOTA
+set ota_top [lindex [box values] 3]
+puts "ota top at $ota_top um"
+select clear
+set cmfb_y [expr {$ota_top + 6.0}]
+set top [expr {$cmfb_y + 104.7}]
 place cmfb XCMFB $cmfb_x $cmfb_y h
 place esd_line XESDLP $column $line_y
 place esd_pad XESDPP $column $pad_y
@@ -153,8 +161,8 @@ set amp_vdd_x1 [expr {$ota_x - 30.0}]
 set amp_vdd_x2 [expr {$ota_x - 20.0}]
 rect metal7 $amp_vdd_x1 189.9 $amp_vdd_x2 [expr {$cmfb_y + 95.0}]
 # ota: its top strap runs out on Metal4 to a stack under the strap
-rect metal4 $amp_vdd_x1 [expr {$ota_y + 81.36}] $ota_x [expr {$ota_y + 82.52}]
-stack 4 7 $amp_vdd_x1 [expr {$ota_y + 80.0}] $amp_vdd_x2 [expr {$ota_y + 84.0}]
+rect metal4 $amp_vdd_x1 [expr {$ota_top - 1.16}] $ota_x $ota_top
+stack 4 7 $amp_vdd_x1 [expr {$ota_top - 2.5}] $amp_vdd_x2 [expr {$ota_top + 1.5}]
 # cmfb: its Metal5 sheet runs out past the cell's top edge
 rect metal5 $amp_vdd_x1 [expr {$cmfb_y + 85.0}] $amp_vdd_x2 [expr {$cmfb_y + 95.0}]
 stack 5 7 $amp_vdd_x1 [expr {$cmfb_y + 91.0}] $amp_vdd_x2 [expr {$cmfb_y + 95.0}]
@@ -227,11 +235,11 @@ foreach x [list $outn_x $outp_x] {
 }
 set outn_y [expr {$ota_y + 37.36}]
 set outn_drop [expr {$ota_x + 18.5}]
-rect metal6 [expr {$outn_x - 1.0}] [expr {$fb_y + 41.0}] [expr {$outn_x + 1.0}] [expr {$ota_y + 86.5}]
+rect metal6 [expr {$outn_x - 1.0}] [expr {$fb_y + 41.0}] [expr {$outn_x + 1.0}] [expr {$ota_top + 4.0}]
 rect metal6 [expr {$outn_x - 1.0}] [expr {$outn_y - 1.0}] [expr {$outn_drop + 1.0}] [expr {$outn_y + 1.0}]
 drop $outn_drop [expr {$outn_y - 0.3}] [expr {$outn_y + 0.3}]
-stack 6 7 [expr {$outn_x - 2.0}] [expr {$ota_y + 82.5}] [expr {$outn_x + 2.0}] [expr {$ota_y + 86.5}]
-rect metal7 [expr {$outn_x - 2.0}] [expr {$ota_y + 82.5}] [expr {$outn_x + 2.0}] $top
+stack 6 7 [expr {$outn_x - 2.0}] $ota_top [expr {$outn_x + 2.0}] [expr {$ota_top + 4.0}]
+rect metal7 [expr {$outn_x - 2.0}] $ota_top [expr {$outn_x + 2.0}] $top
 stack 6 7 [expr {$outn_x - 2.0}] [expr {$cmfb_y + 91.0}] [expr {$outn_x + 2.0}] [expr {$cmfb_y + 95.0}]
 rect metal6 [expr {$outn_x - 2.0}] [expr {$cmfb_y + 88.0}] [expr {$outn_x + 2.0}] [expr {$cmfb_y + 95.0}]
 
@@ -258,7 +266,7 @@ stack 5 7 [expr {$cmfb_x - 19.5}] [expr {$cmfb_y - 5.5}] [expr {$cmfb_x - 13.5}]
 rect metal7 [expr {$cmfb_x - 19.5}] [expr {$cmfb_y - 5.5}] [expr {$cmfb_x - 13.5}] $top
 
 set bias_x [expr {$cmfb_x + 3.5}]
-set bias_y [expr {$ota_y + 65.0}]
+set bias_y [expr {$ota_top - 17.5}]
 rect via4 [expr {$bias_x - 0.4}] [expr {$bias_y - 0.4}] [expr {$bias_x + 0.4}] [expr {$bias_y + 0.4}]
 rect metal5 [expr {$cmfb_x - 9.5}] [expr {$bias_y - 0.5}] [expr {$bias_x + 0.5}] [expr {$bias_y + 0.5}]
 stack 5 7 [expr {$cmfb_x - 9.5}] [expr {$bias_y - 3.0}] [expr {$cmfb_x - 3.5}] [expr {$bias_y + 3.0}]

@@ -161,7 +161,7 @@ def test_measure_against_vdd():
     waves = waves_of(**{"padp": -3.0 * shape, "vdd": 0.0, "vss": -1.5 * shape, "xdut.linep": -2.5 * shape,
                         "xdut.vdd_a": -0.1 * shape, "xdut.vss_a": -1.6 * shape, "i(vtlp)": 1.01 * shape,
                         "ga": -2.5 * shape, "da": 0.0, "ba": -1.6 * shape})
-    result = tlp.measure(waves, [DEVICE_A], "nd")
+    result = tlp.measure(waves, [DEVICE_A], "nd", strap_ohms=0.0)
     assert result.stress.volts == pytest.approx(2.5, abs=1e-9)
     assert result.amps == pytest.approx(1.01, abs=1e-9)
     assert (result.pad, result.line) == (pytest.approx(-3.0), pytest.approx(-2.5))
@@ -169,6 +169,30 @@ def test_measure_against_vdd():
     assert result.rail_late == pytest.approx(1.5)
     with pytest.raises(tlp.TlpError):
         tlp.measure({name: values[:1000] for name, values in waves.items()}, [DEVICE_A], "nd")
+
+
+def nd_waves(amps):
+    shape = np.interp(TIME, [0, 5e-9, 15e-9, 115e-9, 125e-9, 200e-9], [0, 0, 1, 1, 0, 0])
+    return waves_of(**{"padp": -3.0 * shape, "vdd": 0.0, "vss": -1.5 * shape, "xdut.linep": -2.5 * shape,
+                       "xdut.vdd_a": -0.1 * shape, "xdut.vss_a": -1.6 * shape, "i(vtlp)": amps * shape,
+                       "ga": -2.0 * shape, "da": 0.0, "ba": -1.6 * shape})
+
+
+def test_strap_drop_in_ps_and_nd():
+    # 2.0 V on the device, 1.2 A through 0.05 ohm of clamp strap: 2.06 V in ND, 2.0 V in PD
+    nd = tlp.measure(nd_waves(1.2), [DEVICE_A], "nd", strap_ohms=0.05)
+    assert nd.strap_volts == pytest.approx(0.06, abs=1e-9)
+    assert nd.lv_stress == pytest.approx(2.06, abs=1e-9)
+    pd = tlp.measure(nd_waves(1.2), [DEVICE_A], "pd", strap_ohms=0.05)
+    assert pd.lv_stress == pytest.approx(2.0, abs=1e-9)
+    assert "lv_stress_v = 2.0600" in tlp.report(nd)
+
+
+def test_larger_strap_gives_larger_stress():
+    low = tlp.measure(nd_waves(1.0), [DEVICE_A], "nd", strap_ohms=0.02)
+    high = tlp.measure(nd_waves(1.0), [DEVICE_A], "nd", strap_ohms=0.2)
+    assert high.lv_stress > low.lv_stress
+    assert high.lv_stress - low.lv_stress == pytest.approx(0.18, abs=1e-9)
 
 
 def test_read_raw():
@@ -206,6 +230,7 @@ def test_sizing_is_bounded(monkeypatch):
     result = tlp.run_mode("ps", [DEVICE_A], (), Path("."))
     assert len(calls) == tlp.RUNS
     assert result.runs == tlp.RUNS and result.amps == 0.5
+    assert calls[0] == pytest.approx(tlp.SOURCE_OHMS * tlp.TARGET_AMPS + tlp.FIRST_DUT_VOLTS["ps"])
     assert calls[1] == pytest.approx(tlp.SOURCE_OHMS * tlp.TARGET_AMPS + 30.0)
 
 

@@ -157,10 +157,10 @@ N 80 350 80 420 {lab=VSS}
 
 T {folding sources, 20 diode widths for 1.0 mA,
 long and wide for a low gds at 0.25 V} -40 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -440 0 0 {name=MTP model=sg13_lv_pmos w=300u l=0.3u ng=60 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -440 0 0 {name=MTP model=sg13_lv_pmos w=330u l=0.3u ng=60 m=1 spiceprefix=X}
 C {lab_pin.sym} -20 -440 0 0 {name=l30 lab=VBP}
 C {lab_pin.sym} 20 -440 0 1 {name=l31 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 -440 0 1 {name=MTN model=sg13_lv_pmos w=300u l=0.3u ng=60 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -440 0 1 {name=MTN model=sg13_lv_pmos w=330u l=0.3u ng=60 m=1 spiceprefix=X}
 C {lab_pin.sym} 180 -440 0 1 {name=l32 lab=VBP}
 C {lab_pin.sym} 140 -440 0 0 {name=l33 lab=VDD}
 N 20 -470 20 -520 {lab=VDD}
