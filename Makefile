@@ -39,7 +39,7 @@ build/gds/%.gds: layout/%.tcl layout/resistor_layers.py
 	python3 layout/resistor_layers.py $@
 
 # the whole input at the typical corner: gain and HD3
-typical: netlists
+typical: netlists layout
 	signoff sim signoff/subin.toml sine --corner tt --out build/typical
 
 signoff: netlists layout

@@ -4,7 +4,8 @@ Design review
 The plan of SUBIN was reviewed before design work started, and a second
 reading of the plan and the specification added D11 and D12. The servo path
 that the first transistor cut added to cmfb changed the architecture, so it
-was reviewed in the same way, which gave D13 and D14. Each finding
+was reviewed in the same way, which gave D13 and D14. D15 to D19 are the
+findings L1 to L5 of the review of the layout phase. Each finding
 below was worked as a concrete failing case by hand. The table keeps the
 failing case, its severity, the fix in the design and the test or run that
 covers it. Rows marked *pending* wait for a part that is not built yet and
@@ -121,8 +122,8 @@ stand in ``signoff/pending``.
        clamp and the stages. Once they are drawn, that path's resistance is
        extracted or calculated from the drawn metal and vias and goes into
        the netlist that the tlp bench simulates.
-     - The tlp bench with the estimate now. *pending*: the value from the
-       drawn metal.
+     - Replaced by D15: the rail estimate is gone from ``subin``, and the
+       tlp bench adds the drawn clamp's strap drop.
    * - D12
      - If only the leaf cells are drawn, the wiring that joins feedback, ota,
        cmfb and the outputs is never extracted. 50 fF on each output costs
@@ -132,7 +133,9 @@ stand in ``signoff/pending``.
      - The Magic script places and routes the leaves as one input, which
        gets DRC, LVS and an extracted simulation. The inter-block cparasitic
        estimates stay in ``amplifier`` and ``subin`` until then.
-     - The estimates in every bench now. *pending*: the assembled layout.
+     - Done: ``layout/subin_core.tcl`` draws the core, ``signoff/subin_core.toml``
+       holds its DRC, LVS and the core_bandwidth row, and every whole-input
+       bench simulates its extraction.
    * - D13
      - The cmfb servo has a DC gain of only 17 to 27 and its trim device ran
        at another current density than its mirror, so the output common
@@ -151,3 +154,54 @@ stand in ``signoff/pending``.
      - A supply-step deck run once during the review (under 3 mV after the
        fix). No specification row covers supply rejection, so no bench in
        CI repeats it.
+   * - D15 (layout L1)
+     - The extraction keeps capacitance only, so the rails inside the core
+       are ideal nodes and a series rail resistance in ``subin`` cannot reach
+       any device voltage. The true ND stress would sit 0.35 to 0.47 V above
+       the printed one with a clamp fed from one end.
+     - serious
+     - The amplifier's supply is its own branch from the clamp's stripes in
+       ``layout/subin_core.tcl``. The clamp's strap and via resistance R_k
+       (56 mohm at the high-resistance end) is computed in the
+       layout-protection note, and the tlp bench adds I_plateau x R_k to
+       ``lv_stress_v`` in PS and ND and prints ``r_k_ohm``.
+     - ``tests/test_tlp.py`` (a known R_k and current give the known
+       addition, a larger R_k a larger stress), and rows tlp_stress and
+       tlp_current on the extracted core at every corner.
+   * - D16 (layout L2)
+     - Once a cell is drawn, a fault patched into its schematic alone
+       changes nothing that is simulated.
+     - serious
+     - Both circuit faults patch the schematic and the layout script, and
+       their builds remake the netlists and the GDS. The gate-via fault
+       removes a via stack in ``layout/rail_clamp.tcl`` only.
+     - ``[[fault]]`` entries in ``signoff/subin.toml`` (bandwidth,
+       ramp_current), ``signoff/ota.toml`` (ota_gm) and
+       ``signoff/rail_clamp.toml`` (lvs, clamp_ramp).
+   * - D17 (layout L3)
+     - The extracted core has about 2,600 devices, so the whole-input
+       benches cost about fifty times the schematic's time.
+     - serious
+     - Each TLP mode starts from the DUT voltage that the schematic settled
+       on, the tlp bench saves only the nodes of the sg13_lv devices, and
+       ``.ci/run`` runs the cell configurations beside the whole input. One
+       extracted TLP run on esd_pad and rail_clamp alone took 4 minutes at tt.
+     - The wall time of every configuration, printed by ``.ci/run``.
+   * - D18 (layout L4)
+     - Magic writes no ng, so a comparison of finger counts fails on a
+       correct layout.
+     - minor
+     - The stages are compared by device counts, finger widths and drain
+       areas (layout-protection note): 200 x 3.5 um and 200 x 5.5 um per
+       esd_pad, 100 x 4 um and 100 x 8 um per esd_line, as drawn.
+     - That comparison on ``signoff extract`` of esd_pad and esd_line.
+       *pending*: V_pad at ss_cold side by side on the schematic and the
+       extracted stage.
+   * - D19 (layout L5)
+     - The stability deck needs the leaf cells, so it never sees the wiring
+       that the core adds between them.
+     - minor
+     - The deck's loads on PADP, LINEP, SUMP and OUTP (and their twins) are
+       the extracted core's capacitance on each net, coupling included,
+       less the leaves' own: 1, 13, 5 and 24 fF.
+     - Row pm_dm at ff_cold with those loads and the extracted leaves.

@@ -35,56 +35,70 @@ ESD Protection Design for RF Applications in 40-nm CMOS Process" (Section II).
 | PADP, PADN | in | 0.6 V common mode, up to 0.3 Vppd | bond pads, 100 ohm differential source |
 | OUTP, OUTN | out | 0.6 V common mode, 0.6 Vppd differential | 0.5 pF each |
 | VOCM | in | 0.6 V | output common-mode reference, draws no DC current |
-| IBIAS | in | 50 uA into the pin | amplifier bias |
+| IBIAS | in | 50 uA into the pin, 45 to 55 uA | amplifier bias; every row is also run at 45 and 55 uA, and only the bandwidth at ss_hot with 45 uA misses (298 MHz, pending) |
 | VDD, VSS | supply | 1.08 to 1.32 V | VSS is the substrate |
 
 ## Results
 
-Figures from `signoff run signoff/subin.toml` (the run in `.ci/run`), all on
-the schematic netlists with estimated wire loads: no cell is drawn yet. Each
-row was run at tt, ss_cold, ss_hot, ff_cold and ff_hot unless the
-specification sets it at tt alone. The last five rows are the
-project's own.
+Figures from `signoff run signoff/subin.toml` in `.ci/run` on a clean clone
+(the run of the commit that drew the core). Every cell is drawn, so every
+whole-input bench simulates the extracted subin_core (Magic, capacitance
+only), and the stability bench the extracted leaves with the core's wiring
+between them as lumped loads. Each row was run at tt, ss_cold, ss_hot,
+ff_cold and ff_hot unless the specification sets it at tt alone. The rows
+after cdm_current are the project's own.
 
-| Row | Limit | tt | Worst, where | Status |
-|---|---|---|---|---|
-| s11 | ≤ -12 dB | -19.4 | -15.8, ss_hot | met |
-| bandwidth | ≥ 300 MHz | 388 | 316, ss_hot | met |
-| pm_dm | ≥ 55 deg | 63.0 | 60.1, ff_cold | met |
-| pm_cm | ≥ 55 deg | 99.2 | 98.4, ff_cold | met |
-| hd3 | ≤ -50 dBc | -67.8 | -50.9, ss_hot | met |
-| hd3_swing | ≥ 0.6 Vppd | 0.678 | 0.635, ff_hot | met |
-| gain_typ | 1.96 to 2.04 | 2.014 | tt only | met |
-| gain | 1.9 to 2.1 | 2.014 | 1.973, ff_hot | met |
-| power | ≤ 7 mW | 2.80 | tt only | met |
-| tlp_stress | ≤ 2.5 V | 2.05 (ND) | 2.23, ss_hot | met |
-| tlp_current | ≥ 1.0 A | 1.004 (least mode) | 1.002, ss_cold | met |
-| ramp_current | ≤ 1.0 mA | 0.0030 | 0.0035, ff_cold | met |
-| startup | ≤ 20 mV | 0.11 | 0.64, ff_hot | met |
-| model_bandwidth | ≤ 10 % | not built | | pending |
-| cdm_gate (stretch) | ≤ 3.0 V | 2.55 | tt only | met |
-| cdm_current (stretch) | ≥ 1.4 A | 1.43 | tt only | met |
-| offset (reported) | none | 31.0 mV, 3 sigma of 30 samples | tt only | reported |
-| loop_gain | ≥ 26 dB | 24.6 | 22.7, ss_hot | missed, pending |
-| offset_ocm | 0.58 to 0.62 V | 0.611, worst of 30 samples | tt only | met |
-| s11_ocm, ac_ocm, stability_ocm | 0.57 to 0.62 V | 0.600 | 0.5995, ss_cold | met |
-| s11_pair, ac_pair, stability_pair | 550 to 900 uA | 713 | 655, ss_cold | met |
-| s11_branch, ac_branch, stability_branch | 120 to 400 uA | 229 | 179, ss_cold | met |
+| Row | Limit | tt | Worst, where | Source | Status |
+|---|---|---|---|---|---|
+| s11 | ≤ -12 dB | -17.2 | -14.3, ss_hot | extracted | met |
+| bandwidth | ≥ 300 MHz | 376 | 306, ss_hot | extracted | met |
+| pm_dm | ≥ 55 deg | 60.0 | 56.9, ff_cold | extracted leaves | met |
+| pm_cm | ≥ 55 deg | 100.9 | 100.4, ff_cold | extracted leaves | met |
+| hd3 | ≤ -50 dBc | -67.3 | -51.9, ss_hot | extracted | met |
+| hd3_swing | ≥ 0.6 Vppd | 0.675 | 0.631, ff_hot | extracted | met |
+| gain_typ | 1.96 to 2.04 | 2.008 | tt only | extracted | met |
+| gain | 1.9 to 2.1 | 2.008 | 1.963, ff_hot | extracted | met |
+| power | ≤ 7 mW | 2.97 | tt only | extracted | met |
+| tlp_stress | ≤ 2.5 V | 1.96 (ND) | 2.08, ss_cold ND | extracted, with 56 mohm of clamp strap | met |
+| tlp_current | ≥ 1.0 A | 1.025 (least mode) | 1.022, ss_hot | extracted | met |
+| ramp_current | ≤ 1.0 mA | 0.0031 | 0.0036, ff_cold | extracted | met |
+| startup | ≤ 20 mV | 1.6 | 4.3, ss_hot | extracted | met |
+| model_bandwidth | ≤ 10 % | not built | | | pending |
+| cdm_gate (stretch) | ≤ 3.0 V | 2.65 | tt only | extracted | met |
+| cdm_current (stretch) | ≥ 1.4 A | 1.45 | tt only | extracted | met |
+| offset (reported) | none | 30.6 mV, 3 sigma of 30 samples | tt only | extracted | reported |
+| loop_gain | ≥ 26 dB | 24.1 | 22.1, ss_hot | extracted leaves | missed, pending |
+| bandwidth_ibias (45, 55 uA) | ≥ 300 MHz | 364 / 386 | 297.8, ss_hot at 45 uA | extracted | missed, pending |
+| hd3_ibias (45, 55 uA) | ≤ -50 dBc | -67.6 / -66.8 | -50.5, ss_hot at 55 uA | extracted | met |
+| hd3_swing_ibias, gain_ibias | as hd3_swing, gain | | 0.628, 1.952, ff_hot at 45 uA | extracted | met |
+| offset_ocm | 0.58 to 0.62 V | 0.593 to 0.613 over 30 samples | tt only | extracted | met |
+| s11, ac, stability _ocm | 0.57 to 0.62 V | 0.602 | 0.604, ss_hot | extracted | met |
+| s11, ac, stability _sum | 0.70 to 0.88 V | 0.789 | 0.777 to 0.795 | extracted | met |
+| s11, ac, stability _cmc | 0.35 to 0.65 V | 0.524 | 0.466 to 0.579 | extracted | met |
+
+Each drawn cell also has its own configuration of kind analog (DRC, LVS,
+extraction and one row at tt, ss_hot and ff_cold): termination, feedback,
+cmfb, ota, rail_clamp and subin_core end SIGNOFF PASS; esd_pad and esd_line
+pass DRC and LVS but miss their stage-capacitance rows (885 and 585 fF
+against 680 and 350 fF), which are pending. The planted faults are caught:
+the quarter-width input pair (bandwidth, and ota_gm in signoff/ota.toml),
+the exchanged RC trigger (ramp_current, and clamp_ramp), and the missing
+clamp gate via (lvs in signoff/rail_clamp.toml). The whole CI run took
+about 24 minutes on 8 cores.
 
 The sign-off ends SIGNOFF OPEN: every miss and every part not built yet
-stands in `signoff/pending`. The loop gain stays under the project's 26 dB
-row after four recorded attempts (doc/notes/amplifier-design.md). The gain
-rows still hold, because the feedback ratio is centred for the loop gain
-that the folded cascode reaches. The thinnest margins are HD3 at ss_hot
-(0.9 dB, set by the PMOS cascodes' room at the positive output peak) and the
-bandwidth at ss_hot (16 MHz). The drawn layout will take some of both.
+stands in `signoff/pending`. The thinnest specification margins are pm_dm
+at ff_cold (1.9 degrees), HD3 at ss_hot (1.9 dB, 0.5 dB with IBIAS 10 %
+high) and the bandwidth at ss_hot (6 MHz). doc/notes/amplifier-design.md
+has the attempts behind them.
 
 ## Sources
 
 | Path | Contents |
 |---|---|
 | xschem/ | leaf cells: esd_pad, esd_line, termination, ota, cmfb, feedback, rail_clamp |
-| spice/ | amplifier, subin, line_inductor and bond_pad models |
+| spice/ | subin_core (the drawn core's connections), subin, line_inductor and bond_pad models |
+| layout/ | one Magic Tcl script per leaf, subin_core.tcl that places and wires them, and the resistor marker step |
 | benches/ | ngspice testbenches and their post-processing |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
 | tests/ | tests of the project's own measurement code, and the planted faults |
@@ -92,9 +106,9 @@ bandwidth at ss_hot (16 MHz). The drawn layout will take some of both.
 
 ## Tools
 
-The project needs the chip machine's EDA set: xschem, ngspice, the IHP SG13G2
-kit under `$PDK_ROOT`, Python 3 with NumPy, and `signoff`, the sign-off
-command. `signoff run signoff/subin.toml` runs every bench at the five corners
+The project needs the chip machine's EDA set: xschem, ngspice, Magic, the IHP
+SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and KLayout's Python module,
+and `signoff`, the sign-off command. `signoff run signoff/subin.toml` runs every bench at the five corners
 and compares each figure with the specification's limits. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss stands in
 `signoff/pending`.
@@ -103,8 +117,12 @@ On a fresh machine two commands do all the set-up:
 
 ```
 make typical   # netlists, then the whole input at tt: prints gain and hd3_dbc
+make layout    # every leaf and the core as GDS in build/gds
 make test      # installs pytest if needed, then runs the project's own tests
 ```
 
 `.ci/run` builds everything from source, runs `signoff run` on every
-configuration in `signoff/`, prints `signoff/pending` and runs `make test`.
+configuration in `signoff/` (the drawn cells' own beside the whole input),
+prints each one's wall time and `signoff/pending`, and runs `make test`.
+`make crossings` runs the benches once at the corners outside the five
+(doc/notes/crossings.md).

@@ -2,9 +2,11 @@
 
 The amplifier is a single-stage NMOS-input folded cascode (ota) with a
 resistive-sense common-mode loop (cmfb) and an rppd feedback network
-(feedback). spice/amplifier.sp joins the three leaves and adds the estimated
-wire loads (20 fF on each summing node, 50 fF on each output). The figures
-below are from the schematic netlists at the five sign-off corners.
+(feedback). In the first cut spice/amplifier.sp joined the three leaves and
+added estimated wire loads (20 fF on each summing node, 50 fF on each
+output); the drawn core (spice/subin_core.sp, layout/subin_core.tcl) has
+replaced it. The first tables below are from the schematic netlists at the
+five sign-off corners, the later sections from the extracted layout.
 
 ## How it works
 
@@ -153,3 +155,71 @@ tail, so we did not use one.
   the schematic device names, so they will not read an extracted ota.
 - Most of the output offset comes from the lift sources and the tail mirror.
   Longer lift devices would reduce it.
+
+## Second cut: bias range, HD3 and the drawn layout
+
+The amplifier's bias comes from a chip-level generator, so every row must
+also hold with IBIAS 10 % off its 50 uA. The project rows bandwidth_ibias,
+hd3_ibias, hd3_swing_ibias and gain_ibias run the ac and sine benches with
+IBIAS at 45 and 55 uA at every corner (signoff's `at` on the benches'
+`ibias` parameter).
+
+On the first-cut sizes HD3 at ss_hot was -50.9 dBc at 50 uA and -49.5 dBc at
+55 uA (`signoff sim ... sine --corner ss_hot --at ibias=45u,50u,55u`,
+schematic), so the upper end of the bias range failed the hd3 row. More bias
+current squeezes the PMOS cascodes, which only have 0.1 V or so at the
+positive output peak at 1.08 V. We ran about a dozen sizings of the tail,
+the folding sources and the cascode replica MRP2 on the schematic (ac at
+ss_hot with 45 uA, sine at ss_hot with 50 and 55 uA, stability at ff_cold).
+Widening MRP2 raises the folding node and gives the cascodes room, but the
+folding sources then lose headroom and bandwidth. Lowering the output branch
+current helps HD3 most but costs bandwidth and phase margin. The kept
+sizing is a tail of 34 units (MT 85 um), MRP2 at 16 um in four fingers and,
+after the layout (below), folding sources of 330 um. No gain boosting was
+added, so the architecture is unchanged and needed no new review.
+
+The extracted layout cost 4 degrees of pm_dm at ff_cold (58.4 on the
+schematic, 54.3 extracted with the first drawn sizes, against 55). The
+extracted ota alone carries 26 fF of wiring on each summing node and 29 fF
+on each output, and the core's routes add 5 and 24 fF more. The attempts on
+the extracted layout, each run with `signoff sim signoff/subin.toml` on
+stability at ff_cold, ac at ss_hot and sine at ss_hot with 55 uA:
+
+| Attempt | Change | pm_dm ff_cold | bw ss_hot, 50 / 45 uA | hd3 ss_hot, 55 uA | Kept |
+|---|---|---|---|---|---|
+| 1 | first drawn sizes | 54.3 | 305.5 / 297.0 | -51.9 | no |
+| 2 | Cf 4.8 um in place of 4.5 um | 57.3 | 292.5 / 284.7 | not run | no |
+| 3 | folding sources 330 um (1.1 mA) | 56.9 | 306.4 / 297.8 | -50.5 | yes |
+
+Cf trades the phase margin straight against the bandwidth, so it cannot
+close both. More folding current moves the folding-node pole up through the
+cascodes' gm, which buys the phase margin without losing bandwidth, at the
+cost of HD3 at the top of the bias range. The bandwidth with IBIAS 10 % low
+at ss_hot stays 2 MHz short and is pending with these three attempts. The
+loop gain (attempt 5 of that row) is 25.1 dB at ff_cold and 22.1 dB at
+ss_hot in the CI run, still under the project's 26 dB.
+
+## Output offset
+
+The offset is 34 mV at 3 sigma (30 samples at tt). We found its sources by
+putting a 1 mV source in series with one gate of each matched pair in an
+operating-point run (schematic, tt) and scaling the output change by the
+kit's Pelgrom coefficients (3.9 mV um for sg13_lv_nmos, 2.2 mV um for
+sg13_lv_pmos):
+
+| Pair | Sensitivity, mV out per mV | sigma Vth, mV | Share of the output sigma, mV |
+|---|---|---|---|
+| lift MLP/MLN | 6.0 | 0.90 | 7.6 |
+| input pair M1P/M1N | 3.2 | 1.07 | 4.9 |
+| sinks MSP/MSN | 0.96 | 1.84 | 2.5 |
+| folding sources MTP/MTN | 3.6 | 0.23 | 1.2 |
+| cascodes, cmfb pairs | under 0.4 | | under 0.2 |
+
+The kit also gives every device a length error of 2 nm, which adds the
+most to the short devices (the pair at 0.2 um and the lift at 0.3 um). The
+lift's current error goes straight through Rf, so longer lift devices are
+the way to cut the offset: 40 um at L = 0.6 um halves its share on paper,
+and lowered the sigma from 10.1 to 8.2 mV in one 30-sample run. It adds
+drain and overlap capacitance on the summing nodes, which cost about 2
+degrees of pm_dm at ff_cold on the schematic. The extracted layout has no
+such margin, so the lift is unchanged and the reduction stays open.

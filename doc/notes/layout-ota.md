@@ -82,7 +82,7 @@ signoff/ota.toml holds one row, ota_gm, from benches/ota_gm.sp. The bench drives
 | ss_hot | 5.36 | 5.25 |
 | ff_cold | 7.50 | 7.51 |
 
-The first sizes are those of the first cut (schematic and extraction agree to 0.01 mS there; gm1 is 8.52, 7.52 and 9.54 mS, eta 0.75, 0.71 and 0.79). The second sizes are the tail of 34 units and the wider cascode replica that the amplifier note describes, run with `signoff run signoff/ota.toml -j 2`; the bench still holds CMC at 0.51 V.
+The first sizes are those of the first cut (schematic and extraction agree to 0.01 mS there; gm1 is 8.52, 7.52 and 9.54 mS, eta 0.75, 0.71 and 0.79). The second sizes are the tail of 34 units and the wider cascode replica that the amplifier note describes (the folding sources went to 330 um afterwards, with 5.5 um fingers, which makes the fold rows taller and leaves the x positions of the script unchanged), run with `signoff run signoff/ota.toml -j 2`; the bench still holds CMC at 0.51 V.
 
 The budget (gm1 of 8 mS per input device at ss_hot, and eta of about 0.7) gives 5.6 mS, which the design as it stands does not reach at ss_hot, since gm1 is 7.5 mS there. The limit is instead the Gm that keeps the bandwidth row. The whole input gives 316 MHz at ss_hot with 5.36 mS, and the closed-loop bandwidth scales with Gm (a quarter-width pair moves Gm by 0.57 and the bandwidth by 0.61), so 300 MHz needs about 5.36 x 300/316 = 5.1 mS. The row is set at 5.1 mS minimum. Extraction is capacitance only, so the DC figure follows the drawn devices, and the row catches a wrong size or a lost device in the layout.
 
