@@ -32,6 +32,9 @@ layout: $(LAYOUTS:%=build/gds/%.gds)
 
 build/gds/subin_core.gds: $(CELLS:%=build/gds/%.gds)
 
+# the two stages and the core's stage wiring follow one script
+build/gds/esd_pad.gds build/gds/esd_line.gds build/gds/subin_core.gds: layout/lib/esd_stage.tcl
+
 build/gds/%.gds: layout/%.tcl layout/resistor_layers.py
 	@mkdir -p build/gds
 	cd build/gds && timeout 600 magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
@@ -55,4 +58,4 @@ clean:
 # Crossings outside the sign-off corners, run once and recorded in
 # doc/notes/crossings.md (not part of CI)
 crossings: netlists layout
-	signoff sim benches/crossings.toml s11 ramp tlp cdm ac stability sine startup --out build/crossings | tee build/crossings.log
+	signoff sim benches/crossings.toml s11 ramp tlp cdm ac stability sine startup -j 5 --out build/crossings | tee build/crossings.log

@@ -38,8 +38,8 @@ XTERM LINEP LINEN 0 termination
 * included, less that of the leaves on the same net (signoff extract, tt).
 XCWPP PADP 0 cparasitic c=1f
 XCWPN PADN 0 cparasitic c=1f
-XCWLP LINEP 0 cparasitic c=13f
-XCWLN LINEN 0 cparasitic c=13f
+XCWLP LINEP 0 cparasitic c=12f
+XCWLN LINEN 0 cparasitic c=12f
 
 * amplifier from its leaf cells, probes between the ota and its loads
 XOTA SUMP SUMN OTAP OTAN CMC IBIAS VDD 0 ota

@@ -44,7 +44,7 @@ STRAP_MODES = ("ps", "nd")
 # settled on at tt, so most modes need one run
 TARGET_AMPS = 1.02
 ACCEPT_AMPS = (1.0, 1.06)
-FIRST_DUT_VOLTS = {"ps": 5.0, "pd": 3.6, "ns": 2.5, "nd": 3.9}
+FIRST_DUT_VOLTS = {"ps": 5.9, "pd": 4.6, "ns": 3.3, "nd": 4.6}
 RUNS = 3
 
 LOG_ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|"

@@ -71,8 +71,9 @@ stand in ``signoff/pending``.
        units (m = 100) rather than one device with ng = 200, which carries
        about a third of the current at the same drop. The extracted netlist
        must keep the units and their ng.
-     - The tlp bench's V_pad and V_line at ss_cold. The comparison of
-       extracted and schematic ng is *pending* until the stages are drawn.
+     - The tlp bench's V_pad and V_line at ss_cold, on the schematic and on
+       the extracted core side by side (layout-protection note, V_pad at
+       ss_cold).
    * - D6
      - A configuration of kind models runs no DRC, LVS or extraction, so
        "extracted" rows would be judged on schematics and a layout fault
@@ -192,16 +193,20 @@ stand in ``signoff/pending``.
        correct layout.
      - minor
      - The stages are compared by device counts, finger widths and drain
-       areas (layout-protection note): 200 x 3.5 um and 200 x 5.5 um per
-       esd_pad, 100 x 4 um and 100 x 8 um per esd_line, as drawn.
-     - That comparison on ``signoff extract`` of esd_pad and esd_line.
-       *pending*: V_pad at ss_cold side by side on the schematic and the
-       extracted stage.
+       areas (layout-protection note): 200 x 2.5 um and 200 x 3.8 um per
+       esd_pad, 100 x 2.5 um and 100 x 3.5 um per esd_line, as drawn. The
+       extracted one-finger devices drop 0.4 to 0.75 V less at 1 A than the
+       schematic's two-finger units, so the schematic's tlp figure (2.21 V
+       at ss_cold) is the cautious one.
+     - That comparison on the extracted esd_pad and esd_line, and
+       ``signoff sim signoff/subin.toml tlp --corner ss_cold`` with and
+       without ``--schematic``.
    * - D19 (layout L5)
      - The stability deck needs the leaf cells, so it never sees the wiring
        that the core adds between them.
      - minor
      - The deck's loads on PADP, LINEP, SUMP and OUTP (and their twins) are
        the extracted core's capacitance on each net, coupling included,
-       less the leaves' own: 1, 13, 5 and 24 fF.
+       less the leaves' own: 1, 12, 5 and 24 fF (13 fF on the line nodes
+       before the stages were narrowed).
      - Row pm_dm at ff_cold with those loads and the extracted leaves.

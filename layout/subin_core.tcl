@@ -5,6 +5,11 @@ foreach leaf {esd_pad esd_line termination feedback ota cmfb rail_clamp} {
 }
 load subin_core
 
+# the stages' plate heights, from the script that draws them
+source [file join [file dirname [info script]] lib esd_stage.tcl]
+set line_frame [esd_stage::frame esd_line]
+set pad_frame [esd_stage::frame esd_pad]
+
 proc rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
@@ -83,7 +88,8 @@ set ota_x $fb_x
 set ota_y [expr {$fb_y + 46.0}]
 set cmfb_x [expr {$ota_x - 56.5}]
 set line_y [expr {$term_y + 60.0}]
-set pad_y [expr {$line_y + 40.2}]
+set pad_y [expr {$line_y + [dict get $line_frame cell_top] + 6.0}]
+set pad_top [expr {$pad_y + [dict get $pad_frame cell_top]}]
 set column 28.0
 
 place rail_clamp XCLAMP $clamp_x 0
@@ -118,9 +124,9 @@ foreach side {left right} {
         set cx1 [expr {$clamp_x + 161.0}]
     }
     lassign $vdd_bus b1 b2
-    rect metal7 $b1 108.0 $b2 [expr {$pad_y + 49.8}]
+    rect metal7 $b1 108.0 $b2 $pad_top
     lassign $vss_bus s1 s2
-    rect metal6 $s1 0.0 $s2 [expr {$pad_y + 12.2}]
+    rect metal6 $s1 0.0 $s2 [expr {$pad_y + [lindex [dict get $pad_frame vss] 1]}]
     foreach stripe $vdd_stripes {
         lassign $stripe y1 y2
         rect metal7 [expr {min($outer, $cx1)}] $y1 [expr {max($outer, $cx1)}] $y2
@@ -133,7 +139,9 @@ foreach side {left right} {
 
     # stage strips out to the buses
     if {$side eq "left"} { set c1 0.0; set c2 $column } else { set c1 [mirror $column]; set c2 $width }
-    foreach {y0 vss vdd} [list $line_y {0.0 8.4} {29.5 34.2} $pad_y {0.0 12.2} {41.1 49.8}] {
+    foreach {y0 frame} [list $line_y $line_frame $pad_y $pad_frame] {
+        set vss [dict get $frame vss]
+        set vdd [dict get $frame vdd]
         lassign $vdd v1 v2
         rect metal7 [expr {$side eq "left" ? 0.0 : $c1}] [expr {$y0 + $v1}] [expr {$side eq "left" ? $c2 : $width}] [expr {$y0 + $v2}]
         lassign $vss v1 v2
@@ -184,6 +192,7 @@ rect metal1 $spine_x1 [expr {$ota_y - 0.8}] $ota_x [expr {$ota_y + 0.36}]
 stack 1 3 $spine_x1 [expr {$cmfb_y - 1.8}] $spine_x2 [expr {$cmfb_y - 0.3}]
 rect metal3 $spine_x1 [expr {$cmfb_y - 1.8}] $spine_x2 [expr {$cmfb_y + 1.6}]
 
+lassign [dict get $line_frame node] node1 node2
 # Line nodes: the stage's strip runs out past the column on TopMetal2 and
 # drops to TopMetal1, which joins the termination's leg and goes down to the
 # feedback's Metal3 input.
@@ -201,9 +210,9 @@ foreach side {left right} {
         set k1 [expr {$fb_x + 43.6}]; set k2 [expr {$fb_x + 47.1}]
         set m1 [expr {$fb_x + 40.0}]; set m2 $k1
     }
-    rect metal7 $e1 [expr {$line_y + 11.4}] $e2 [expr {$line_y + 26.5}]
-    rect metal6 $s1 [expr {$term_y + 71.8}] $s2 [expr {$line_y + 26.0}]
-    rect via6 [expr {$s1 + 0.5}] [expr {$line_y + 12.0}] [expr {$s2 - 0.5}] [expr {$line_y + 25.5}]
+    rect metal7 $e1 [expr {$line_y + $node1}] $e2 [expr {$line_y + $node2}]
+    rect metal6 $s1 [expr {min($term_y + 71.8, $line_y + $node1)}] $s2 [expr {$line_y + $node2 - 0.5}]
+    rect via6 [expr {$s1 + 0.5}] [expr {$line_y + $node1 + 0.6}] [expr {$s2 - 0.5}] [expr {$line_y + $node2 - 1.0}]
     rect metal6 [expr {min($s1, $t2)}] [expr {$term_y + 71.8}] [expr {max($s2, $t2)}] [expr {$term_y + 75.8}]
     rect metal6 $k1 [expr {$term_y + 71.8}] $k2 [expr {$fb_y + 10.6}]
     stack 3 6 $k1 [expr {$fb_y + 7.4}] $k2 [expr {$fb_y + 10.6}]
@@ -273,10 +282,11 @@ stack 5 7 [expr {$cmfb_x - 9.5}] [expr {$bias_y - 3.0}] [expr {$cmfb_x - 3.5}] [
 rect metal7 [expr {$cmfb_x - 9.5}] [expr {$bias_y - 3.0}] [expr {$cmfb_x - 3.5}] $top
 
 # ports
-pin PADP metal7 $column [expr {$pad_y + 15.2}] [expr {$column + 44.0}] [expr {$pad_y + 38.1}]
-pin PADN metal7 [expr {[mirror $column] - 44.0}] [expr {$pad_y + 15.2}] [mirror $column] [expr {$pad_y + 38.1}]
-pin LINEP metal7 $column [expr {$line_y + 11.4}] [expr {$column + 44.0}] [expr {$line_y + 26.5}]
-pin LINEN metal7 [expr {[mirror $column] - 44.0}] [expr {$line_y + 11.4}] [mirror $column] [expr {$line_y + 26.5}]
+lassign [dict get $pad_frame node] pad1 pad2
+pin PADP metal7 $column [expr {$pad_y + $pad1}] [expr {$column + 44.0}] [expr {$pad_y + $pad2}]
+pin PADN metal7 [expr {[mirror $column] - 44.0}] [expr {$pad_y + $pad1}] [mirror $column] [expr {$pad_y + $pad2}]
+pin LINEP metal7 $column [expr {$line_y + $node1}] [expr {$column + 44.0}] [expr {$line_y + $node2}]
+pin LINEN metal7 [expr {[mirror $column] - 44.0}] [expr {$line_y + $node1}] [mirror $column] [expr {$line_y + $node2}]
 pin OUTP metal6 [expr {$outp_x - 1.0}] [expr {$top - 2.0}] [expr {$outp_x + 1.0}] $top
 pin OUTN metal7 [expr {$outn_x - 2.0}] [expr {$top - 2.0}] [expr {$outn_x + 2.0}] $top
 pin VOCM metal7 [expr {$cmfb_x - 19.5}] [expr {$top - 2.0}] [expr {$cmfb_x - 13.5}] $top

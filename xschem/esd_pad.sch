@@ -14,16 +14,16 @@ N -240 0 20 0 {lab=PAD}
 N -240 140 -40 140 {lab=VSS}
 N -40 140 20 140 {lab=VSS}
 N 20 140 40 140 {lab=VSS}
-T {MP, pad to VDD: 100 units of two 3.5 um fingers on a shared drain, 5 mA a finger at 1 A, about 0.23 pF} 60 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -60 0 0 {name=MP model=sg13_hv_pmos w=7u l=0.4u ng=2 m=100 spiceprefix=X}
+T {MP, pad to VDD: 100 units of two 2.5 um fingers on a shared drain, 5 mA a finger at 1 A, about 0.17 pF; MP and MN are as wide as the 680 fF share of C1 allows once drawn} 60 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -60 0 0 {name=MP model=sg13_hv_pmos w=5u l=0.4u ng=2 m=100 spiceprefix=X}
 N -20 -60 -40 -60 {lab=VDD}
 N -40 -60 -40 -140 {lab=VDD}
 N 20 -90 20 -140 {lab=VDD}
 N 20 -60 40 -60 {lab=VDD}
 N 40 -60 40 -140 {lab=VDD}
 N 20 -30 20 0 {lab=PAD}
-T {MN, pad to VSS: 100 units of two 5.5 um fingers, wider than MP because ND is the harder mode, about 0.5 pF} 60 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 60 0 0 {name=MN model=sg13_hv_nmos w=11u l=0.45u ng=2 m=100 spiceprefix=X}
+T {MN, pad to VSS: 100 units of two 3.8 um fingers, wider than MP because ND is the harder mode, about 0.36 pF} 60 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 60 0 0 {name=MN model=sg13_hv_nmos w=7.6u l=0.45u ng=2 m=100 spiceprefix=X}
 N 20 0 20 30 {lab=PAD}
 N -20 60 -40 60 {lab=VSS}
 N -40 60 -40 140 {lab=VSS}

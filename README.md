@@ -98,7 +98,7 @@ has the attempts behind them.
 |---|---|
 | xschem/ | leaf cells: esd_pad, esd_line, termination, ota, cmfb, feedback, rail_clamp |
 | spice/ | subin_core (the drawn core's connections), subin, line_inductor and bond_pad models |
-| layout/ | one Magic Tcl script per leaf, subin_core.tcl that places and wires them, and the resistor marker step |
+| layout/ | one Magic Tcl script per leaf (esd_pad and esd_line draw the same stage from layout/lib/esd_stage.tcl with their own sizes), subin_core.tcl that places and wires them, and the resistor marker step |
 | benches/ | ngspice testbenches and their post-processing |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
 | tests/ | tests of the project's own measurement code, and the planted faults |

@@ -48,6 +48,40 @@ four modes, without the clamp's strap drop that the bench now adds.
 
 Every row that applies at every corner held. The cdm gate peak reached
 3.004 V at ss devices with bcs passives and 85 C, just over the 3 V of the
-stretch row, which the specification sets at tt only. The amplifier benches
-and the drawn cells have not been run at these crossings since the layout
-was drawn; `make crossings` does that and stands open in signoff/pending.
+stretch row, which the specification sets at tt only.
+
+## All benches on the extracted core
+
+`make crossings` (`signoff sim benches/crossings.toml s11 ramp tlp cdm ac
+stability sine startup -j 5`, 21 minutes) ran every powered and unpowered
+bench at the six crossings on the extracted subin_core, with the final
+sizes: the stages narrowed to their capacitance shares (esd-protection.md),
+folding sources of 330 um, IBIAS 50 uA. The stability bench runs on the
+extracted leaves with the core's wiring as lumped loads, as in
+signoff/subin.toml.
+
+| Figure (limit) | ss, bcs, -20 C, 1.08 V | ss, bcs, 85 C, 1.08 V | ff, wcs, -20 C, 1.32 V | ff, wcs, 85 C, 1.32 V | ss, wcs, -20 C, 1.32 V | ff, bcs, 85 C, 1.08 V |
+|---|---|---|---|---|---|---|
+| s11_max_db (-12) | -24.4 | -24.3 | -18.2 | -17.8 | -18.0 | -24.0 |
+| bw_mhz (300) | 417 | 356 | 378 | 328 | 374 | 366 |
+| pm_dm_deg (55) | 57.8 | 62.6 | 60.2 | 63.1 | 60.4 | 61.6 |
+| pm_cm_deg (55) | 100.1 | 100.5 | 99.7 | 101.7 | 100.2 | 100.2 |
+| hd3_dbc (-50) | -62.7 | -54.4 | -59.5 | -55.3 | -72.1 | -54.5 |
+| out_vppd (0.6) | 0.636 | 0.620 | 0.716 | 0.703 | 0.717 | 0.625 |
+| gain, sine (1.9 to 2.1) | 1.989 | 1.928 | 2.046 | 1.998 | 2.048 | 1.943 |
+| lv_stress_v (2.5) | 2.227 | 2.212 | 1.821 | 1.927 | 2.124 | 1.955 |
+| pulse_a, least (1.0) | 1.025 | 1.022 | 1.029 | 1.027 | 1.025 | 1.027 |
+| clamp_peak_ma (1.0) | 0.0031 | 0.0025 | 0.0039 | 0.0037 | 0.0041 | 0.0026 |
+| ocm_error_mv (20) | 2.5 | 7.4 | 0.5 | 1.4 | 2.9 | 0.6 |
+| gate_peak_v, cdm (3.0 at tt) | 2.62 | 2.78 | 2.35 | 2.53 | 2.71 | 2.46 |
+| loop_gain_db (project, 26) | 23.4 | 20.8 | 26.4 | 23.8 | 26.3 | 21.4 |
+
+Every specification row held at every crossing. The worst lv stress, 2.23 V
+at ss devices with bcs passives and -20 C, is ND during the pulse's edge
+(6.1 ns, before the clamp is fully on), 0.1 V above the five corners' worst;
+the worst bandwidth, 328 MHz, and s11, -17.8 dB, are at ff devices with wcs
+passives and 85 C. The cdm gate peak now stays under 3 V at every crossing
+(2.78 V worst), since the narrower stages put less charge on the line node.
+The project's loop_gain row misses at four of the six crossings, as it does
+at the five corners (signoff/pending); the lowest is 20.8 dB at ss devices,
+bcs passives and 85 C, where the gain still reads 1.928 against 1.9.

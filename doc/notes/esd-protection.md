@@ -6,10 +6,10 @@ Each pad has two protection stages in the distributed arrangement of "On-Chip HB
 
 | Cell | Device | Size | Capacitance at 0.6 V, tt |
 |---|---|---|---|
-| esd_pad | MP, pad to VDD | 100 units of w = 7 um, ng = 2, l = 0.4 um (700 um, 200 fingers) | 0.23 pF |
-| esd_pad | MN, pad to VSS | 100 units of w = 11 um, ng = 2, l = 0.45 um (1100 um, 200 fingers) | 0.52 pF |
-| esd_line | MP, line to VDD | 50 units of w = 8 um, ng = 2 (400 um) | 0.13 pF |
-| esd_line | MN, line to VSS | 50 units of w = 16 um, ng = 2 (800 um) | 0.37 pF |
+| esd_pad | MP, pad to VDD | 100 units of w = 5 um, ng = 2, l = 0.4 um (500 um, 200 fingers) | 0.17 pF |
+| esd_pad | MN, pad to VSS | 100 units of w = 7.6 um, ng = 2, l = 0.45 um (760 um, 200 fingers) | 0.36 pF |
+| esd_line | MP, line to VDD | 50 units of w = 5 um, ng = 2 (250 um) | 0.08 pF |
+| esd_line | MN, line to VSS | 50 units of w = 7 um, ng = 2 (350 um) | 0.16 pF |
 | termination | RP, RN | rppd, w = 20 um, l = 3.63 um, 50.6 ohm each at tt | 4 fF |
 | termination | CT | cap_cmim 58 um x 58 um, about 5 pF | |
 | rail_clamp | RT | rhigh, w = 0.5 um, l = 62 um, about 200 kohm | |
@@ -17,7 +17,7 @@ Each pad has two protection stages in the distributed arrangement of "On-Chip HB
 | rail_clamp | MDP, MDN | driver, 500 um PMOS and 20 um NMOS | |
 | rail_clamp | MC | 20,000 um, l = 0.45 um, 1000 fingers of 20 um | gate 37 pF when on |
 
-The stage devices are repeated two-finger units (kit device m = 100 or 50) and not one device with many fingers. The reason is in the next section.
+The stage devices are repeated two-finger units (kit device m = 100 or 50) and not one device with many fingers. The reason is in the next section. The sizes are those of the drawn stages (section "Stage capacitance against its share" below); the first cut's stages were 1800 um (esd_pad) and 1200 um (esd_line), and the TLP table and the match paragraph below were run with those.
 
 ## Stage devices in the kit's model
 
@@ -31,7 +31,7 @@ The kit gives each MOS instance a junction series resistance of rjundo = 5000 l/
 
 So the drop at 1 A falls with the number of instances (m or repeated lines), not with ng, and we use two-finger units with a shared drain. With 100 units per pad device, each finger carries 5 mA or less at 1 A. The kit computes the unit's drain area as w z2/2 (1.3 um2 for MP and 2.1 um2 for MN of esd_pad) from ng = 2. The layout and its extraction must keep the units as separate devices with ng = 2. A merged device with ng = 200 would raise the drop by several volts.
 
-Even so, the drop at 1 A is far above the 1 V that a junction diode would give, because the stages are limited by their capacitance budget. Our own TLP decks (the whole input, 50 ohm pulse of 55 V with 10 ns rise, 100 ns flat, averaged from 80 to 105 ns) gave:
+Even so, the drop at 1 A is far above the 1 V that a junction diode would give, because the stages are limited by their capacitance budget. With the first cut's stages, our own TLP decks (the whole input, 50 ohm pulse of 55 V with 10 ns rise, 100 ns flat, averaged from 80 to 105 ns) gave:
 
 | Mode, corner | Pulse current | Pad | Line | VDD_A - VSS_A |
 |---|---|---|---|---|
@@ -56,6 +56,23 @@ With L = 2.5 nH at Q = 10 and 50 ohm per side, an ideal C1 - L - C2 section stay
 | ff_hot | -24.9 | 0.596 | 764 | 333 |
 
 The slow corners are worst because the wcs capacitors are 10 % high and the rppd legs 10 % high.
+
+## Stage capacitance against its share
+
+The plan's match puts C1 = 0.8 pF at the pad (80 fF bond pad, 40 fF wiring, so 680 fF for esd_pad) and C2 = 0.4 pF at the line node (350 fF for esd_line). The first cut's stages read 745 fF and 506 fF on the schematic, and once drawn 885 fF and 585 fF at tt (909 fF and 600 fF at ss_hot). The extraction splits the cell's capacitance into the devices (552 fF in esd_pad) and the wiring between the node and the rails (333 fF: the drain and source strips, their Metal2 and Metal3 bands and the via stacks, about 0.19 fF per um of finger width). The wiring is set by the finger pitch and the strips that the kit's generator draws, so we cut the device width instead.
+
+Fix: finger widths 2.5 um (MP) and 3.8 um (MN) in esd_pad, 2.5 um and 3.5 um in esd_line, with the same unit counts, so esd_pad keeps 200 fingers per device and 5 mA a finger at 1 A. The widths come from extractions of layout/lib/esd_stage.tcl at trial sizes (tt, extracted cell alone):
+
+| esd_pad MP, MN finger (um) | C at tt (fF) | esd_line MP, MN finger (um) | C at tt (fF) |
+|---|---|---|---|
+| 3.5, 5.5 (first cut) | 885 | 4, 8 (first cut) | 585 |
+| 2.5, 4.0 | 670 | 3, 6 | 453 |
+| 2.5, 3.8 (kept) | 650 | 2.5, 4.0 | 337 |
+| 2.5, 3.6 | 630 | 2.5, 3.5 (kept) | 313 |
+
+Narrower PMOS fingers than 2.5 um leave the node's via stacks too short for a TopVia1 cut, and the extraction then loses the PMOS drains, so 2.5 um is the floor of this layout.
+
+`signoff run signoff/esd_pad.toml` and `signoff/esd_line.toml` then read 636 to 666 fF (ss_hot worst) and 306 to 321 fF, both rows met. On the extracted core (`signoff sim signoff/subin.toml BENCH --corner C`), s11 at ss_hot went from -14.3 dB to -17.5 dB, tlp_stress at ss_cold from 2.08 V to 2.12 V and at ss_hot from 2.07 V to 2.13 V, the cdm gate peak at tt from 2.65 V to 2.55 V, and the bandwidth at ss_hot with 45 uA from 297.8 MHz to 297.3 MHz. The pad now stands 5.5 V above VSS in PS at 1 A and ss_cold (extracted; 6.3 V on the schematic), against 5.1 V before. The kit's sg13_hv_nmos model has no drain breakdown, so the stage's NMOS at that drain voltage is a point for the process's ESD data, not something these benches can judge.
 
 ## Rail clamp
 
@@ -93,4 +110,4 @@ outputs. With the 10 um gate clamp (gate-clamp.md) and 0.5 pF on each output,
 
 - In ND, the line node is about 2.1 V below VSS at 1 A, and the ota's gate clamp of w = 0.3 um lets SUMP fall 1.37 V below VSS_A. Our ND deck then reads 2.86 V from VDD_A to SUMP at ss_hot, 2.74 V at ss_cold and 2.65 V at tt. With a gate clamp of w = 10 um, ng = 2 (about 5 fF), the same deck reads 2.37 V at ss_hot. In PS the lift PMOS drain junction holds SUMP at 0.7 V above VDD_A, and SUMP to VSS_A is 2.17 V at ss_hot.
 - The ramp figure is about 0.003 mA, and the sign-off reads a figure that far under its limit as a missing unit prefix. The ramp bench needs `as_printed = ["clamp_peak_ma"]`.
-- The drawn stages must keep the two-finger units as separate devices in the extracted netlist, with drain areas close to the kit's w z2/2.
+- The drawn stages must keep the two-finger units as separate devices in the extracted netlist, with drain areas close to the kit's w z2/2 (layout-protection.md, Extracted devices).

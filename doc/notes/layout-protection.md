@@ -74,12 +74,26 @@ Magic writes one device per gate and no ng, so the check of the stages compares 
 
 | Device | Schematic | Expected | Extracted | Pad-side area per finger | Per unit (two fingers) |
 |---|---|---|---|---|---|
-| esd_pad MP | w = 7 um, ng = 2, m = 100 | 200 x 3.5 um | 200 x 3.5 um | 0.665 um2 | 1.33 um2 |
-| esd_pad MN | w = 11 um, ng = 2, m = 100 | 200 x 5.5 um | 200 x 5.5 um | 1.045 um2 | 2.09 um2 |
-| esd_line MP | w = 8 um, ng = 2, m = 50 | 100 x 4 um | 100 x 4 um | 0.76 um2 | 1.52 um2 |
-| esd_line MN | w = 16 um, ng = 2, m = 50 | 100 x 8 um | 100 x 8 um | 1.52 um2 | 3.04 um2 |
+| esd_pad MP | w = 5 um, ng = 2, m = 100 | 200 x 2.5 um | 200 x 2.5 um | 0.475 um2 | 0.95 um2 |
+| esd_pad MN | w = 7.6 um, ng = 2, m = 100 | 200 x 3.8 um | 200 x 3.8 um | 0.722 um2 | 1.44 um2 |
+| esd_line MP | w = 5 um, ng = 2, m = 50 | 100 x 2.5 um | 100 x 2.5 um | 0.475 um2 | 0.95 um2 |
+| esd_line MN | w = 7 um, ng = 2, m = 50 | 100 x 3.5 um | 100 x 3.5 um | 0.665 um2 | 1.33 um2 |
 
-The rail end strips at the ends of each row are not shared, so those devices read a larger source area (for example 1.19 um2 in esd_pad MP), which does not touch the pad.
+These are the resized stages (esd-protection.md, Stage capacitance against its share), read from build/signoff/CELL/netlists/CELL.spice after `signoff run signoff/CELL.toml`. The kit's w z2/2 gives 0.93 um2 per MP unit and 1.41 um2 per MN unit of w = 7.6 um. The rail end strips at the ends of each row are not shared, so those devices read a larger source perimeter, which does not touch the pad.
+
+### V_pad at ss_cold, schematic and extracted
+
+`signoff sim signoff/subin.toml tlp --corner ss_cold`, once with `--schematic` (leaf netlists, stages as ng = 2 units) and once on the extracted core (one device per finger), resized stages, 1 A plateau:
+
+| Mode | V_pad, schematic | V_pad, extracted | V_line, schematic | V_line, extracted |
+|---|---|---|---|---|
+| PS | 6.28 V | 5.53 V | 5.71 V | 4.98 V |
+| PD | 4.94 V | 4.21 V | 4.40 V | 3.69 V |
+| NS | -3.45 V | -3.06 V | -2.97 V | -2.60 V |
+| ND | -4.80 V | -4.38 V | -4.28 V | -3.89 V |
+| lv_stress_v, worst mode | 2.205 V | 2.124 V | | |
+
+The extracted stage drops 0.4 to 0.75 V less than the schematic's. The extraction writes each finger as its own device with half the shared drain, and the kit's model charges a two-finger instance more junction resistance than two one-finger instances of the same width (esd-protection.md, Stage devices in the kit's model). The silicon has the shared drain of the schematic, so the schematic's figures are the cautious ones; tlp_stress holds on both, with 0.30 V to spare on the schematic.
 
 rail_clamp extracts to 1000 MC devices of 20 um, 50 MDP devices of 10 um, 2 MDN devices of 10 um, RT and the four CT units.
 
@@ -128,13 +142,13 @@ The stage rows use benches/stage_cap_pad.sp and benches/stage_cap_line.sp, which
 
 | Row | Limit | Schematic, tt / ss_hot / ff_cold | Extracted, tt / ss_hot / ff_cold | Status |
 |---|---|---|---|---|
-| pad_stage_cap | 680 fF | 745 / 764 / 732 | 885 / 909 / 866 | missed |
-| line_stage_cap | 350 fF | 506 / 518 / 497 | 585 / 600 / 573 | missed |
+| pad_stage_cap | 680 fF | 522 / 535 / 512 | 650 / 666 / 636 | met |
+| line_stage_cap | 350 fF | 247 / 253 / 242 | 313 / 321 / 306 | met |
 | clamp_ramp | 1.0 mA | 0.0030 / 0.0025 / 0.0035 | 0.0031 / 0.0026 / 0.0036 | met |
 
-Both stages miss their share of the match budget on the schematic already, by 85 fF and 170 fF at ss_hot. The stages were sized for the TLP drops, and esd-protection.md (Match) records that the design point moved to C1 = 0.87 pF and C2 near 0.55 pF. The drawn wiring adds about 140 fF to the pad stage and 80 fF to the line stage. A trial extraction of the generated devices alone gave 0.5 to 0.7 fF from each pad strip to each neighbouring gate or rail strip, so much of the wiring sits inside the devices, where the schematic's model does not see it. These rows stay missed until the budget or the stages are changed. The schematic figures are from `signoff sim signoff/CELL.toml stage_cap --schematic`.
+The first drawn stages missed both rows (885 / 909 / 866 fF and 585 / 600 / 573 fF extracted), because they had been sized for the TLP drops with the match's room spent on them. About 130 fF of the pad stage and 65 fF of the line stage lie between the pad strips and the neighbouring gate and rail strips inside the generated devices, where the schematic's model does not see them. The stages were then narrowed to their shares (esd-protection.md, Stage capacitance against its share); the table shows the resized stages. The schematic figures are from `signoff sim signoff/CELL.toml stage_cap --schematic`.
 
-The rail clamp row is the ramp bench (benches/ramp.sp) on the clamp alone, with the schematic figures from esd-protection.md. `signoff run signoff/rail_clamp.toml -j 2` ends SIGNOFF PASS in 3 min 26 s, most of it the two fault reruns. esd_pad and esd_line pass DRC, LVS and extraction and fail only their rows, in 15 s and 14 s. The two planted faults of the clamp:
+The rail clamp row is the ramp bench (benches/ramp.sp) on the clamp alone, with the schematic figures from esd-protection.md. `signoff run signoff/rail_clamp.toml -j 2` ends SIGNOFF PASS in 3 min 26 s, most of it the two fault reruns. esd_pad and esd_line pass DRC, LVS, extraction and their rows, in about 15 s each. The two planted faults of the clamp:
 
 | Fault | Patch | Build | Caught by |
 |---|---|---|---|
