@@ -7,6 +7,8 @@ namespace eval esd_stage {
     # Sizes, as in xschem/esd_pad.sch and xschem/esd_line.sch: the node's
     # name, MP's and MN's finger widths (um) and the rows of 25 two-finger
     # units per device. The reasons for the sizes are in the schematics.
+    # Fingers under 2.5 um leave the node's via stacks (yc + 0.5 to yc + w/2)
+    # too short for a TopVia1 cut, and the drains drop off the node.
     variable sizes {
         esd_pad  {PAD  2.5 3.8 4}
         esd_line {LINE 2.5 3.5 2}

@@ -35,13 +35,14 @@ ESD Protection Design for RF Applications in 40-nm CMOS Process" (Section II).
 | PADP, PADN | in | 0.6 V common mode, up to 0.3 Vppd | bond pads, 100 ohm differential source |
 | OUTP, OUTN | out | 0.6 V common mode, 0.6 Vppd differential | 0.5 pF each |
 | VOCM | in | 0.6 V | output common-mode reference, draws no DC current |
-| IBIAS | in | 50 uA into the pin, 45 to 55 uA | amplifier bias; every row is also run at 45 and 55 uA, and only the bandwidth at ss_hot with 45 uA misses (298 MHz, pending) |
+| IBIAS | in | 50 uA into the pin, 45 to 55 uA | amplifier bias; every row is also run at 45 and 55 uA, and only the bandwidth at ss_hot with 45 uA misses (297 MHz, pending) |
 | VDD, VSS | supply | 1.08 to 1.32 V | VSS is the substrate |
 
 ## Results
 
 Figures from `signoff run signoff/subin.toml` in `.ci/run` on a clean clone
-(the run of the commit that drew the core). Every cell is drawn, so every
+(the run of commit 150575f, which narrowed the ESD stages to their
+capacitance shares). Every cell is drawn, so every
 whole-input bench simulates the extracted subin_core (Magic, capacitance
 only), and the stability bench the extracted leaves with the core's wiring
 between them as lumped loads. Each row was run at tt, ss_cold, ss_hot,
@@ -50,8 +51,8 @@ after cdm_current are the project's own.
 
 | Row | Limit | tt | Worst, where | Source | Status |
 |---|---|---|---|---|---|
-| s11 | ≤ -12 dB | -17.2 | -14.3, ss_hot | extracted | met |
-| bandwidth | ≥ 300 MHz | 376 | 306, ss_hot | extracted | met |
+| s11 | ≤ -12 dB | -21.0 | -17.5, ss_hot | extracted | met |
+| bandwidth | ≥ 300 MHz | 375 | 306, ss_hot | extracted | met |
 | pm_dm | ≥ 55 deg | 60.0 | 56.9, ff_cold | extracted leaves | met |
 | pm_cm | ≥ 55 deg | 100.9 | 100.4, ff_cold | extracted leaves | met |
 | hd3 | ≤ -50 dBc | -67.3 | -51.9, ss_hot | extracted | met |
@@ -59,32 +60,32 @@ after cdm_current are the project's own.
 | gain_typ | 1.96 to 2.04 | 2.008 | tt only | extracted | met |
 | gain | 1.9 to 2.1 | 2.008 | 1.963, ff_hot | extracted | met |
 | power | ≤ 7 mW | 2.97 | tt only | extracted | met |
-| tlp_stress | ≤ 2.5 V | 1.96 (ND) | 2.08, ss_cold ND | extracted, with 56 mohm of clamp strap | met |
-| tlp_current | ≥ 1.0 A | 1.025 (least mode) | 1.022, ss_hot | extracted | met |
+| tlp_stress | ≤ 2.5 V | 2.02 (ND) | 2.13, ss_hot ND | extracted, with 56 mohm of clamp strap | met |
+| tlp_current | ≥ 1.0 A | 1.026 (least mode) | 1.022, ss_hot | extracted | met |
 | ramp_current | ≤ 1.0 mA | 0.0031 | 0.0036, ff_cold | extracted | met |
 | startup | ≤ 20 mV | 1.6 | 4.3, ss_hot | extracted | met |
 | model_bandwidth | ≤ 10 % | not built | | | pending |
-| cdm_gate (stretch) | ≤ 3.0 V | 2.65 | tt only | extracted | met |
-| cdm_current (stretch) | ≥ 1.4 A | 1.45 | tt only | extracted | met |
-| offset (reported) | none | 30.6 mV, 3 sigma of 30 samples | tt only | extracted | reported |
+| cdm_gate (stretch) | ≤ 3.0 V | 2.55 | tt only | extracted | met |
+| cdm_current (stretch) | ≥ 1.4 A | 1.43 | tt only | extracted | met |
+| offset (reported) | none | -37.2 and +40.3 mV, the two 3 sigma figures of 30 samples | tt only | extracted | reported |
 | loop_gain | ≥ 26 dB | 24.1 | 22.1, ss_hot | extracted leaves | missed, pending |
-| bandwidth_ibias (45, 55 uA) | ≥ 300 MHz | 364 / 386 | 297.8, ss_hot at 45 uA | extracted | missed, pending |
+| bandwidth_ibias (45, 55 uA) | ≥ 300 MHz | 363 / 385 | 297.3, ss_hot at 45 uA | extracted | missed, pending |
 | hd3_ibias (45, 55 uA) | ≤ -50 dBc | -67.6 / -66.8 | -50.5, ss_hot at 55 uA | extracted | met |
 | hd3_swing_ibias, gain_ibias | as hd3_swing, gain | | 0.628, 1.952, ff_hot at 45 uA | extracted | met |
-| offset_ocm | 0.58 to 0.62 V | 0.593 to 0.613 over 30 samples | tt only | extracted | met |
+| offset_ocm | 0.58 to 0.62 V | 0.593 to 0.611 over 30 samples | tt only | extracted | met |
 | s11, ac, stability _ocm | 0.57 to 0.62 V | 0.602 | 0.604, ss_hot | extracted | met |
 | s11, ac, stability _sum | 0.70 to 0.88 V | 0.789 | 0.777 to 0.795 | extracted | met |
 | s11, ac, stability _cmc | 0.35 to 0.65 V | 0.524 | 0.466 to 0.579 | extracted | met |
 
 Each drawn cell also has its own configuration of kind analog (DRC, LVS,
-extraction and one row at tt, ss_hot and ff_cold): termination, feedback,
-cmfb, ota, rail_clamp and subin_core end SIGNOFF PASS; esd_pad and esd_line
-pass DRC and LVS but miss their stage-capacitance rows (885 and 585 fF
-against 680 and 350 fF), which are pending. The planted faults are caught:
+extraction and one row at tt, ss_hot and ff_cold):
+esd_pad, esd_line, termination, feedback, cmfb, ota, rail_clamp and
+subin_core all end SIGNOFF PASS (the stages read 666 and 321 fF at ss_hot
+against their 680 and 350 fF shares). The planted faults are caught:
 the quarter-width input pair (bandwidth, and ota_gm in signoff/ota.toml),
 the exchanged RC trigger (ramp_current, and clamp_ramp), and the missing
 clamp gate via (lvs in signoff/rail_clamp.toml). The whole CI run took
-about 24 minutes on 8 cores.
+25 minutes on 8 cores.
 
 The sign-off ends SIGNOFF OPEN: every miss and every part not built yet
 stands in `signoff/pending`. The thinnest specification margins are pm_dm
