@@ -9,7 +9,7 @@ XDUT VDD 0 rail_clamp
 .save i(VSUP)
 
 .control
-tran 10n 20u
+tran 10n 20u 0 50n
 let clamp_peak_ma = 1e3*vecmax(abs(i(VSUP)))
 print clamp_peak_ma
 .endc

@@ -24,7 +24,7 @@ XDUT PADP PADN OUTP OUTN VOCM IBIAS VDD 0 subin
 .save v(OUTP) v(OUTN) v(VOCM)
 
 .control
-tran 5n 12u uic
+tran 5n 12u 0 20n uic
 let ocm = (v(OUTP) + v(OUTN))/2
 meas tran ocm_end find ocm at=12u
 meas tran vocm_end find v(VOCM) at=12u

@@ -24,6 +24,9 @@ MODES = {"ps": (1, "vss"), "pd": (1, "vdd"), "ns": (-1, "vss"), "nd": (-1, "vdd"
 SOURCE_OHMS = 50.0
 DELAY, RISE, WIDTH, FALL = 5e-9, 10e-9, 100e-9, 10e-9
 STOP, STEP = 200e-9, 0.1e-9
+# largest internal step: the edges are resolved by ngspice's own error
+# control, and the flat top needs no finer grid
+MAX_STEP = 0.5e-9
 LOAD = "0.5p"
 FLOAT = "1G"
 
@@ -280,7 +283,7 @@ def deck(mode, amplitude, devices, header, netlist, top, raw):
         f"COUTN OUTN VSS {LOAD}",
         "",
         *(".save " + " ".join(saves[start:start + 8]) for start in range(0, len(saves), 8)),
-        f".tran {STEP:g} {STOP:g} 0 {STEP:g}",
+        f".tran {STEP:g} {STOP:g} 0 {MAX_STEP:g}",
         ".control",
         "set filetype=ascii",
         "run",
