@@ -41,8 +41,8 @@ ESD Protection Design for RF Applications in 40-nm CMOS Process" (Section II).
 ## Results
 
 Figures from `signoff run signoff/subin.toml` in `.ci/run` on a clean clone
-(the run of commit 150575f, which narrowed the ESD stages to their
-capacitance shares). Every cell is drawn, so every
+(the run of commit 7efbd5a; the ESD stages narrowed to their capacitance
+shares in 150575f, whose run gave the same figures). Every cell is drawn, so every
 whole-input bench simulates the extracted subin_core (Magic, capacitance
 only), and the stability bench the extracted leaves with the core's wiring
 between them as lumped loads. Each row was run at tt, ss_cold, ss_hot,
@@ -85,7 +85,7 @@ against their 680 and 350 fF shares). The planted faults are caught:
 the quarter-width input pair (bandwidth, and ota_gm in signoff/ota.toml),
 the exchanged RC trigger (ramp_current, and clamp_ramp), and the missing
 clamp gate via (lvs in signoff/rail_clamp.toml). The whole CI run took
-25 minutes on 8 cores.
+17 min 34 s on 8 cores (doc/notes/ci-time.md).
 
 The sign-off ends SIGNOFF OPEN: every miss and every part not built yet
 stands in `signoff/pending`. The thinnest specification margins are pm_dm

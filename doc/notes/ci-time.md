@@ -39,7 +39,8 @@ their length had their largest internal step tied to the output step. The
 tlp bench had 0.1 ns over 200 ns, the startup bench 5 ns over 12 us, and the
 ramp bench 10 ns over 20 us. Their largest internal steps are now 0.5 ns,
 20 ns and 50 ns. ngspice's own error control still shortens the step on the
-edges. Each was compared with the CI run of 9e82422 at the same corners,
+edges. Each was compared with the CI runs of 150575f and 9e82422 (the same
+circuit and benches) at the same corners,
 with `signoff sim signoff/subin.toml BENCH --corner C`:
 
 | Bench, corners | Before | After | Time before, after |
@@ -53,3 +54,8 @@ with `signoff sim signoff/subin.toml BENCH --corner C`:
 The sine bench (15 runs, the largest share) was left alone, because its
 step sets the accuracy of the HD3 figure, which has 0.5 dB of margin at
 ss_hot with 55 uA.
+
+.ci/run on a clean clone at 7efbd5a, with both fixes, took 17 min 34 s
+(104 CPU minutes): subin.toml 1,013 s, of which 95 s were the fault reruns.
+Every figure in the README's table, which came from the run of 150575f,
+read the same in this run to the digits shown there.
