@@ -8,7 +8,7 @@ ifeq ($(strip $(HOME)),)
 export HOME := $(CURDIR)/build/home
 endif
 
-.PHONY: all netlists layout typical signoff test clean crossings
+.PHONY: all netlists layout typical signoff test clean crossings model-test model-hd3 model-spectrum plots datasheet
 
 all: netlists layout
 
@@ -48,9 +48,36 @@ typical: netlists layout
 signoff: netlists layout
 	signoff run signoff/subin.toml
 
-test:
+test: model-test
 	@python3 -c 'import pytest' 2>/dev/null || python3 -m pip install -q --disable-pip-version-check pytest
 	python3 -m pytest -q tests
+
+# the model's self-checking testbench
+model-test:
+	@mkdir -p build/model
+	iverilog -g2012 -o build/model/subin_tb.vvp model/subin.sv model/subin_tb.sv
+	cd build/model && vvp -n subin_tb.vvp | tee subin_tb.log
+	@grep -q '^PASS subin model' build/model/subin_tb.log
+
+# Long records on the model (not part of CI), written to doc/model/; for a
+# corner's parameters, PARAMS=build/signoff/subin/spec/model/ss_hot
+model-hd3:
+	python3 model/records.py hd3 --params '$(or $(PARAMS),model/defaults)' --out doc/model/hd3_swing.md
+
+model-spectrum:
+	python3 model/records.py spectrum --params '$(or $(PARAMS),model/defaults)' --out doc/model/spectrum_20mhz.md
+
+# Datasheet plots in doc/plots from a sign-off run of signoff/subin.toml, for
+# example make plots RUN=/path/build/signoff/subin RUN_LABEL="CI run of abc1234"
+plots:
+	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install -q --disable-pip-version-check matplotlib
+	@test -s build/gds/subin_core.gds || $(MAKE) build/gds/subin_core.gds
+	@mkdir -p $(HOME)/.xschem
+	python3 doc/plots/make_plots.py --run '$(or $(RUN),build/signoff/subin)' --label '$(RUN_LABEL)'
+
+# The datasheet's generated tables from the same run
+datasheet:
+	python3 doc/datasheet_tables.py --run '$(or $(RUN),build/signoff/subin)'
 
 clean:
 	rm -rf build

@@ -35,6 +35,7 @@ print ocm_v sum_cm_v cmc_v
 ac dec 40 1meg 10g
 let gain = mag(v(OUTP, OUTN)/v(PADP, PADN))
 let gain_db = db(gain)
+wrdata ac_curve.txt gain_db
 let edge = gain_db[0] - 3
 meas ac bw_hz when gain_db=edge fall=1
 let bw_mhz = bw_hz/1e6

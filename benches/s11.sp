@@ -35,6 +35,7 @@ print ocm_v sum_cm_v cmc_v
 * Linear steps put a point exactly on 2 GHz, where the match is worst.
 ac lin 400 10meg 2g
 let s11_db = db(2*v(PADP, PADN) - 1)
+wrdata s11_curve.txt s11_db
 let s11_max_db = vecmax(s11_db)
 print s11_max_db
 .endc

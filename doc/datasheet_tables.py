@@ -1,0 +1,214 @@
+#!/usr/bin/env python3
+"""Writes the generated tables of doc/datasheet.md from a sign-off run of signoff/subin.toml."""
+
+import argparse
+import csv
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+DATASHEET = ROOT / "doc" / "datasheet.md"
+CONFIG = ROOT / "signoff" / "subin.toml"
+LIMITS = ROOT / "signoff" / "subin.limits.toml"
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+TLP_MODES = ["ps", "pd", "ns", "nd"]
+
+# rows of the project's own that the electrical table shows (the operating-point rows are summed up below it)
+PROJECT_ROWS = ["model_bw", "loop_gain", "bandwidth_ibias", "hd3_ibias", "hd3_swing_ibias", "gain_ibias",
+                "offset_ocm"]
+
+# where each bench's figure comes from
+SOURCES = {
+    "stability": "extracted leaves",
+    "model": "model, fitted to extracted",
+}
+DEFAULT_SOURCE = "extracted core"
+
+BLOCK = re.compile(r"(<!-- generated: (\w+) -->\n).*?(<!-- end generated -->)", re.S)
+
+
+class TableError(Exception):
+    pass
+
+
+def read_rows():
+    rows = []
+    for path in (LIMITS, CONFIG):
+        rows += tomllib.loads(path.read_text()).get("spec", [])
+    named = {row["name"]: row for row in rows}
+    wanted = [row["name"] for row in tomllib.loads(LIMITS.read_text())["spec"]] + PROJECT_ROWS
+    if missing := [name for name in wanted if name not in named]:
+        raise TableError(f"no row named {', '.join(missing)}")
+    return [named[name] for name in wanted]
+
+
+def read_values(run):
+    path = run / "spec" / "values.csv"
+    if not path.is_file():
+        raise TableError(f"{path}: no such file")
+    values = {}
+    with open(path, newline="") as stream:
+        for line in csv.DictReader(stream):
+            try:
+                values.setdefault(line["row"], []).append((line["where"], float(line["value"])))
+            except (KeyError, ValueError):
+                raise TableError(f"{path}: garbled line {line}") from None
+    return values
+
+
+def read_status(run):
+    path = run / "report.json"
+    if not path.is_file():
+        raise TableError(f"{path}: no such file")
+    items = json.loads(path.read_text())["checks"]["spec"]["items"]
+    return {item["name"]: ("pending" if item["status"] != "pass" and item.get("pending") else
+                           "met" if item["status"] == "pass" else "missed") for item in items}
+
+
+def number(value):
+    if abs(value) >= 100:
+        return f"{value:.1f}"
+    if abs(value) >= 0.01:
+        return f"{value:.3g}" if abs(value) < 1 else f"{value:.4g}"
+    return f"{value:.2g}"
+
+
+def limit(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {row['min']:g}")
+    if "max" in row:
+        parts.append(f"≤ {row['max']:g}")
+    return " and ".join(parts) or "reported"
+
+
+def worst(row, found):
+    """The value nearest its limit, or the extreme on the limit's side."""
+    if "min" in row and "max" in row:
+        middle = (row["min"] + row["max"]) / 2
+        return max(found, key=lambda pair: abs(pair[1] - middle))
+    if "min" in row:
+        return min(found, key=lambda pair: pair[1])
+    if "max" in row:
+        return max(found, key=lambda pair: pair[1])
+    return max(found, key=lambda pair: abs(pair[1]))
+
+
+def electrical(run):
+    values, status = read_values(run), read_status(run)
+    lines = ["| Row | What | Limit | Typical (tt) | Worst, where | Unit | Source | Status |",
+             "|---|---|---|---|---|---|---|---|"]
+    for row in read_rows():
+        name = row["name"]
+        found = values.get(name)
+        if not found:
+            lines.append(f"| {name} | {row.get('about', '')} | {limit(row)} | | | {row.get('unit', '')} | | "
+                         f"{status.get(name, 'not run')} |")
+            continue
+        where, value = worst(row, found)
+        if "samples" in row or "sample" in where or "sigma" in where:
+            typical_text = f"{number(min(v for _, v in found))} to {number(max(v for _, v in found))}"
+        else:
+            # the worst of several values at one place (the TLP modes), each at-variant on its own
+            places = {}
+            for place, found_value in found:
+                if place == "tt" or place.startswith("tt "):
+                    places.setdefault(place, []).append((place, found_value))
+            typical_text = " / ".join(number(worst(row, group)[1]) for group in places.values())
+        bench = row["figure"].split(".")[0]
+        if row.get("stretch"):
+            judged = "reported" if limit(row) == "reported" else \
+                "met (stretch)" if ("min" not in row or value >= row["min"]) and \
+                ("max" not in row or value <= row["max"]) else "missed (stretch)"
+        else:
+            judged = status.get(name, "not run")
+        lines.append(f"| {name} | {row.get('about', '')} | {limit(row)} | {typical_text} | "
+                     f"{number(value)}, {where} | {row.get('unit', '')} | {SOURCES.get(bench, DEFAULT_SOURCE)} | "
+                     f"{judged} |")
+    return "\n".join(lines)
+
+
+def printed(path, name):
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", path.read_text(errors="replace"))
+    if len(found) != 1:
+        raise TableError(f"{path}: {name} printed {len(found)} times")
+    return float(found[0])
+
+
+def command_log(run, bench, corner):
+    path = run / "spec" / bench / corner / "command.log"
+    if not path.is_file():
+        raise TableError(f"{path}: no such file")
+    return path
+
+
+def tlp(run):
+    lines = ["| Corner | Mode | Pulse (A) | Pad (V) | Line (V) | VDD to VSS (V) | Worst sg13_lv (V), terminal |",
+             "|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        path = command_log(run, "tlp", corner)
+        text = path.read_text(errors="replace")
+        # each mode's block starts at its lv_stress_v and pulse_a lines
+        blocks = re.findall(r"(?ms)^lv_stress_v = (\S+)\n(?:lv_stress_v = \S+\n)?pulse_a = (\S+)\n(.*?)^# (\w\w) worst "
+                            r"device \S+, gate to (\w+), ([\d.]+) V", text)
+        if [block[3].lower() for block in blocks] != TLP_MODES:
+            raise TableError(f"{path}: the four modes are not all there")
+        for stress, amps, body, mode, terminal, _ in blocks:
+            mode = mode.lower()
+            pad = re.search(rf"(?m)^{mode}_vpad_v = (\S+)$", body)
+            line = re.search(rf"(?m)^{mode}_vline_v = (\S+)$", body)
+            rail = re.search(rf"(?m)^{mode}_rail_v = (\S+)$", body)
+            if not (pad and line and rail):
+                raise TableError(f"{path}: {mode} lacks its pad, line or rail voltage")
+            lines.append(f"| {corner} | {mode.upper()} | {float(amps):.3f} | {float(pad[1]):.2f} | {float(line[1]):.2f} | "
+                         f"{float(rail[1]):.2f} | {float(stress):.2f}, gate to {terminal} |")
+    return "\n".join(lines)
+
+
+def model(run):
+    lines = ["| Corner | Transistors (MHz) | Model (MHz) | Error (%) | Gain, transistors | Gain, model | gm (mS) | "
+             "r_out (kohm) | Output limits (V) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        path = command_log(run, "model", corner)
+        get = lambda name: printed(path, name)  # noqa: E731
+        lines.append(f"| {corner} | {get('transistor_bw_mhz'):.1f} | {get('bw_mhz'):.1f} | {get('bw_error_pct'):.2f} | "
+                     f"{get('transistor_gain'):.4f} | {get('gain'):.4f} | {get('gm_ms'):.2f} | "
+                     f"{get('r_out_kohm'):.1f} | {get('out_low_v'):.3f} to {get('out_high_v'):.3f} |")
+    return "\n".join(lines)
+
+
+def fill(text, tables):
+    names = set()
+
+    def replace(match):
+        name = match[2]
+        if name not in tables:
+            raise TableError(f"no table named {name}")
+        names.add(name)
+        return f"{match[1]}{tables[name]}\n{match[3]}"
+
+    text = BLOCK.sub(replace, text)
+    if missing := set(tables) - names:
+        raise TableError(f"the datasheet has no place for {', '.join(sorted(missing))}")
+    return text
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", type=Path, default=ROOT / "build" / "signoff" / "subin")
+    args = parser.parse_args()
+    try:
+        tables = {"electrical": electrical(args.run), "tlp": tlp(args.run), "model": model(args.run)}
+        DATASHEET.write_text(fill(DATASHEET.read_text(), tables))
+    except (TableError, OSError, KeyError, ValueError) as error:
+        print(f"datasheet_tables: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -23,7 +23,9 @@ clamp closes the discharge path between VDD and VSS. The supply is 1.2 V
  VDD ──[rail_clamp: RC trigger, sg13_hv driver, sg13_hv_nmos]── VSS
 ```
 
-OUTP is the output that moves with PADP. The protection stages are
+OUTP is the output that moves with PADP. The datasheet, with every figure,
+the protection, the model and the integration notes, is
+[doc/datasheet.md](doc/datasheet.md). The protection stages are
 sg13_hv_nmos and sg13_hv_pmos devices used as junction diodes, with the larger
 stage at the pad, following the distributed protection of "On-Chip HBM and HMM
 ESD Protection Design for RF Applications in 40-nm CMOS Process" (Section II).
@@ -64,7 +66,7 @@ after cdm_current are the project's own.
 | tlp_current | ≥ 1.0 A | 1.026 (least mode) | 1.022, ss_hot | extracted | met |
 | ramp_current | ≤ 1.0 mA | 0.0031 | 0.0036, ff_cold | extracted | met |
 | startup | ≤ 20 mV | 1.6 | 4.3, ss_hot | extracted | met |
-| model_bandwidth | ≤ 10 % | not built | | | pending |
+| model_bandwidth | ≤ 10 % | 4.2 | 5.0, ss_cold | model against extracted | met |
 | cdm_gate (stretch) | ≤ 3.0 V | 2.55 | tt only | extracted | met |
 | cdm_current (stretch) | ≥ 1.4 A | 1.43 | tt only | extracted | met |
 | offset (reported) | none | -37.2 and +40.3 mV, the two 3 sigma figures of 30 samples | tt only | extracted | reported |
@@ -72,6 +74,7 @@ after cdm_current are the project's own.
 | bandwidth_ibias (45, 55 uA) | ≥ 300 MHz | 363 / 385 | 297.3, ss_hot at 45 uA | extracted | missed, pending |
 | hd3_ibias (45, 55 uA) | ≤ -50 dBc | -67.6 / -66.8 | -50.5, ss_hot at 55 uA | extracted | met |
 | hd3_swing_ibias, gain_ibias | as hd3_swing, gain | | 0.628, 1.952, ff_hot at 45 uA | extracted | met |
+| model_bw | ≥ 300 MHz | 390.4 | 319.2, ss_hot | model, fitted to extracted | met |
 | offset_ocm | 0.58 to 0.62 V | 0.593 to 0.611 over 30 samples | tt only | extracted | met |
 | s11, ac, stability _ocm | 0.57 to 0.62 V | 0.602 | 0.604, ss_hot | extracted | met |
 | s11, ac, stability _sum | 0.70 to 0.88 V | 0.789 | 0.777 to 0.795 | extracted | met |
@@ -102,25 +105,31 @@ has the attempts behind them.
 | layout/ | one Magic Tcl script per leaf (esd_pad and esd_line draw the same stage from layout/lib/esd_stage.tcl with their own sizes), subin_core.tcl that places and wires them, and the resistor marker step |
 | benches/ | ngspice testbenches and their post-processing |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
+| model/ | the real-number SystemVerilog model (subin.sv), its self-checking testbench, the model bench's tone testbench and the long records |
 | tests/ | tests of the project's own measurement code, and the planted faults |
-| doc/ | design review and design notes |
+| doc/ | datasheet and its table generator, plots and their script, the model's long records, design review and design notes |
 
 ## Tools
 
-The project needs the chip machine's EDA set: xschem, ngspice, Magic, the IHP
-SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and KLayout's Python module,
+The project needs the chip machine's EDA set: xschem, ngspice, Magic, Icarus
+Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and
+KLayout's Python module (matplotlib for the plots, installed by `make plots`),
 and `signoff`, the sign-off command. `signoff run signoff/subin.toml` runs every bench at the five corners
 and compares each figure with the specification's limits. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss stands in
 `signoff/pending`.
 
-On a fresh machine two commands do all the set-up:
+On a fresh machine these commands do all the set-up:
 
 ```
 make typical   # netlists, then the whole input at tt: prints gain and hd3_dbc
 make layout    # every leaf and the core as GDS in build/gds
-make test      # installs pytest if needed, then runs the project's own tests
+make test      # the model's self-checking testbench, then the project's own tests (installs pytest if needed)
 ```
+
+`make model-hd3` and `make model-spectrum` write the model's long records to
+doc/model/. After a sign-off run, `make plots` and `make datasheet` renew the
+datasheet's plots and tables from build/signoff/subin (or `RUN=`).
 
 `.ci/run` builds everything from source, runs `signoff run` on every
 configuration in `signoff/` (the drawn cells' own beside the whole input),

@@ -222,4 +222,6 @@ the way to cut the offset: 40 um at L = 0.6 um halves its share on paper,
 and lowered the sigma from 10.1 to 8.2 mV in one 30-sample run. It adds
 drain and overlap capacitance on the summing nodes, which cost about 2
 degrees of pm_dm at ff_cold on the schematic. The extracted layout has no
-such margin, so the lift is unchanged and the reduction stays open.
+such margin, so the lift is unchanged. The offset is a reported row with
+no limit, so this is an improvement for a later revision and not an open
+item.
