@@ -60,12 +60,13 @@ model-test:
 	@grep -q '^PASS subin model' build/model/subin_tb.log
 
 # Long records on the model (not part of CI), written to doc/model/; for a
-# corner's parameters, PARAMS=build/signoff/subin/spec/model/ss_hot
+# corner's parameters, PARAMS=build/signoff/subin/spec/model/ss_hot (the
+# record's name then ends in the corner)
 model-hd3:
-	python3 model/records.py hd3 --params '$(or $(PARAMS),model/defaults)' --out doc/model/hd3_swing.md
+	python3 model/records.py hd3 --params '$(or $(PARAMS),model/defaults)' --out doc/model/hd3_swing$(if $(PARAMS),_$(notdir $(PARAMS))).md
 
 model-spectrum:
-	python3 model/records.py spectrum --params '$(or $(PARAMS),model/defaults)' --out doc/model/spectrum_20mhz.md
+	python3 model/records.py spectrum --params '$(or $(PARAMS),model/defaults)' --out doc/model/spectrum_20mhz$(if $(PARAMS),_$(notdir $(PARAMS))).md
 
 # Datasheet plots in doc/plots from a sign-off run of signoff/subin.toml, for
 # example make plots RUN=/path/build/signoff/subin RUN_LABEL="CI run of abc1234"

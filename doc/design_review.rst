@@ -41,8 +41,10 @@ stand in ``signoff/pending``.
      - Cf cancels the feedback pole, the input pair runs near L = 0.2 um, and
        PMOS sources lift the summing nodes by about 0.2 V to keep the tail in
        saturation.
-     - Rows bandwidth and pm_dm at every corner. The model's feedback-pole
-       term is pending with the model.
+     - Rows bandwidth and pm_dm at every corner. The model (model/subin.sv)
+       carries the feedback pole as c_sum with Rin, Rf and Cf, fitted at each
+       corner from the ota's input admittance and the network's admittances,
+       and its bandwidth is held to the transistors' by model_bandwidth.
    * - D3
      - The line inductor keeps 1.57 ohm in series at low frequency, so the
        line is 0.9695 of the pad voltage and the gain is at most 1.939 with
@@ -81,8 +83,9 @@ stand in ``signoff/pending``.
      - serious
      - Each drawn leaf gets its layout key in ``signoff/subin.toml`` and a
        configuration of kind analog of its own.
-     - *pending* until the blocks are drawn: ``signoff/rail_clamp.toml``
-       with the planted missing via.
+     - Done: every leaf and subin_core has a configuration of kind analog
+       (DRC, LVS, extraction and its own row), and ``signoff/rail_clamp.toml``
+       carries the planted missing via.
    * - D7
      - With Rf returning to the output on the same side, OUTP moves against
        PADP, and a bench that divides amplitudes never sees swapped outputs.
@@ -109,9 +112,9 @@ stand in ``signoff/pending``.
      - A failed operating point becomes a transient one in ngspice, and AC
        figures are then taken around whatever state it left.
      - minor
-     - Every small-signal bench prints the output common mode and the ota
-       branch currents.
-     - The project rows ``*_ocm``, ``*_pair`` and ``*_branch`` of
+     - Every small-signal bench prints the output common mode, the summing
+       nodes' common mode and the gate of the ota's output sinks.
+     - The project rows ``*_ocm``, ``*_sum`` and ``*_cmc`` of
        ``signoff/subin.toml``.
    * - D11
      - Only the rail resistance between blocks is modelled, and a C-only

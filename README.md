@@ -43,8 +43,8 @@ ESD Protection Design for RF Applications in 40-nm CMOS Process" (Section II).
 ## Results
 
 Figures from `signoff run signoff/subin.toml` in `.ci/run` on a clean clone
-(the run of commit 7efbd5a; the ESD stages narrowed to their capacitance
-shares in 150575f, whose run gave the same figures). Every cell is drawn, so every
+(the run of commit 8d037da, which added the model; the runs of 7efbd5a and
+150575f gave the same transistor figures). Every cell is drawn, so every
 whole-input bench simulates the extracted subin_core (Magic, capacitance
 only), and the stability bench the extracted leaves with the core's wiring
 between them as lumped loads. Each row was run at tt, ss_cold, ss_hot,
@@ -66,7 +66,7 @@ after cdm_current are the project's own.
 | tlp_current | ≥ 1.0 A | 1.026 (least mode) | 1.022, ss_hot | extracted | met |
 | ramp_current | ≤ 1.0 mA | 0.0031 | 0.0036, ff_cold | extracted | met |
 | startup | ≤ 20 mV | 1.6 | 4.3, ss_hot | extracted | met |
-| model_bandwidth | ≤ 10 % | 4.2 | 5.0, ss_cold | model against extracted | met |
+| model_bandwidth | ≤ 10 % | 4.2 | 5.0, ss_cold | model, fitted to extracted | met |
 | cdm_gate (stretch) | ≤ 3.0 V | 2.55 | tt only | extracted | met |
 | cdm_current (stretch) | ≥ 1.4 A | 1.43 | tt only | extracted | met |
 | offset (reported) | none | -37.2 and +40.3 mV, the two 3 sigma figures of 30 samples | tt only | extracted | reported |
@@ -85,13 +85,15 @@ extraction and one row at tt, ss_hot and ff_cold):
 esd_pad, esd_line, termination, feedback, cmfb, ota, rail_clamp and
 subin_core all end SIGNOFF PASS (the stages read 666 and 321 fF at ss_hot
 against their 680 and 350 fF shares). The planted faults are caught:
-the quarter-width input pair (bandwidth, and ota_gm in signoff/ota.toml),
+the quarter-width input pair (bandwidth, the model's own bandwidth model_bw,
+and ota_gm in signoff/ota.toml),
 the exchanged RC trigger (ramp_current, and clamp_ramp), and the missing
 clamp gate via (lvs in signoff/rail_clamp.toml). The whole CI run took
-17 min 34 s on 8 cores (doc/notes/ci-time.md).
+17 min 4 s on 8 cores (doc/notes/ci-time.md).
 
-The sign-off ends SIGNOFF OPEN: every miss and every part not built yet
-stands in `signoff/pending`. The thinnest specification margins are pm_dm
+The sign-off ends SIGNOFF OPEN: the two misses (loop_gain and
+bandwidth_ibias) stand in `signoff/pending` with their attempts recorded as
+out of reach (doc/attempts/), and the 3.3 V I/O variant is later work. The thinnest specification margins are pm_dm
 at ff_cold (1.9 degrees), HD3 at ss_hot (1.9 dB, 0.5 dB with IBIAS 10 %
 high) and the bandwidth at ss_hot (6 MHz). doc/notes/amplifier-design.md
 has the attempts behind them.

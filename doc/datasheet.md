@@ -8,7 +8,7 @@ and 300 MHz or more of closed-loop bandwidth. It runs from 1.2 V (1.08 to
 1.32 V) over -20 to 85 C and draws about 3 mW.
 
 Every figure on this page comes from `signoff run signoff/subin.toml` in
-.ci/run on a clean clone, in the run of commit RUN, unless it names another
+.ci/run on a clean clone, in the run of commit 8d037da, unless it names another
 run. Each table says whether a figure comes from the extracted layout, from
 the extracted leaves, or from the real-number model. The corners are tt
 (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_cold
@@ -80,6 +80,32 @@ the leaves apart to open the loops and adds the core's wiring between them as
 lumped loads.
 
 <!-- generated: electrical -->
+| Row | What | Limit | Typical (tt) | Worst, where | Unit | Source | Status |
+|---|---|---|---|---|---|---|---|
+| s11 | differential S11 from 10 MHz to 2 GHz at the pads, extracted | ≤ -12 | -20.97 | -17.55, ss_hot | dB | extracted core | met |
+| bandwidth | closed-loop -3 dB bandwidth from the pad differential voltage into 0.5 pF per side, extracted | ≥ 300 | 374.7 | 305.8, ss_hot | MHz | extracted core | met |
+| pm_dm | phase margin of the differential loop | ≥ 55 | 60 | 56.9, ff_cold | deg | extracted leaves | met |
+| pm_cm | phase margin of the common-mode loop | ≥ 55 | 100.9 | 100.4, ff_cold | deg | extracted leaves | met |
+| hd3 | third harmonic at 0.6 Vppd differential output and 20 MHz | ≤ -50 | -67.26 | -51.9, ss_hot | dBc | extracted core | met |
+| hd3_swing | differential output swing at which hd3 is measured | ≥ 0.6 | 0.675 | 0.631, ff_hot | Vppd | extracted core | met |
+| gain_typ | main function at the typical corner: differential gain from the pads, whole circuit | ≥ 1.96 and ≤ 2.04 | 2.008 | 2.008, tt | V/V | extracted core | met |
+| gain | main function at every corner: differential gain from the pads, whole circuit | ≥ 1.9 and ≤ 2.1 | 2.008 | 1.963, ff_hot | V/V | extracted core | met |
+| power | supply power, idle, from a transient | ≤ 7 | 2.974 | 2.974, tt | mW | extracted core | met |
+| tlp_stress | highest gate-to-source, drain or bulk voltage of any sg13_lv device under a 1 A, 100 ns TLP in PS, PD, NS and ND, unpowered, extracted | ≤ 2.5 | 2.016 | 2.126, ss_hot | V | extracted core | met |
+| tlp_current | plateau current of each TLP mode of the tlp_stress row | ≥ 1 | 1.026 | 1.022, ss_hot | A | extracted core | met |
+| ramp_current | rail clamp current during a 10 us supply ramp from 0 | ≤ 1 | 0.0031 | 0.0036, ff_cold | mA | extracted core | met |
+| startup | output common-mode error 2 us after a 10 us supply ramp ends | ≤ 20 | 1.554 | 4.277, ss_hot | mV | extracted core | met |
+| model_bandwidth | closed-loop bandwidth of the real-number model against the transistors | ≤ 10 | 4.24 | 4.98, ss_cold | % | model, fitted to extracted | met |
+| cdm_gate | peak voltage at the amplifier's input gates under a 1.4 A, 200 ps rise, 1 ns pulse, extracted | ≤ 3 | 2.551 | 2.551, tt | V | extracted core | met (stretch) |
+| cdm_current | peak current of the cdm_gate pulse | ≥ 1.4 | 1.429 | 1.429, tt | A | extracted core | met (stretch) |
+| offset | differential output offset from mismatch, 3 sigma, reported without a limit | reported | -37.24 to 40.29 | 40.29, tt, 3sigma of 30 samples | mV | extracted core | reported |
+| model_bw | closed-loop bandwidth of the real-number model with the parameters of the corner | ≥ 300 | 390.4 | 319.2, ss_hot | MHz | model, fitted to extracted | met |
+| loop_gain | low-frequency differential loop gain, for a gain that holds over the corners | ≥ 26 | 24.13 | 22.1, ss_hot | dB | extracted leaves | pending |
+| bandwidth_ibias | closed-loop bandwidth with IBIAS at 45 and 55 uA | ≥ 300 | 362.9 / 385.0 | 297.3, ss_hot ibias=45u | MHz | extracted core | pending |
+| hd3_ibias | third harmonic at 20 MHz with IBIAS at 45 and 55 uA | ≤ -50 | -67.58 / -66.78 | -50.5, ss_hot ibias=55u | dBc | extracted core | met |
+| hd3_swing_ibias | output swing of the hd3_ibias row | ≥ 0.6 | 0.673 / 0.677 | 0.628, ff_hot ibias=45u | Vppd | extracted core | met |
+| gain_ibias | differential gain from the pads with IBIAS at 45 and 55 uA | ≥ 1.9 and ≤ 2.1 | 2.001 / 2.014 | 1.952, ff_hot ibias=45u | V/V | extracted core | met |
+| offset_ocm | output common mode in each mismatch sample, within the 20 mV that the startup row allows | ≥ 0.58 and ≤ 0.62 | 0.593 to 0.611 | 0.611, tt sample 6 | V | extracted core | met |
 <!-- end generated -->
 
 The project also holds the operating point of each small-signal bench
@@ -112,6 +138,28 @@ doc/notes/layout-protection.md) adds I x R_k to the amplifier's rail. The
 table gives the plateau voltages, averaged from 70 to 90 % of the pulse.
 
 <!-- generated: tlp -->
+| Corner | Mode | Pulse (A) | Pad (V) | Line (V) | VDD to VSS (V) | Worst sg13_lv (V), terminal |
+|---|---|---|---|---|---|---|
+| tt | PS | 1.032 | 5.34 | 4.78 | 1.92 | 1.97, gate to bulk |
+| tt | PD | 1.031 | 4.08 | 3.55 | 0.52 | 0.76, gate to bulk |
+| tt | NS | 1.026 | -3.01 | -2.55 | -0.11 | 0.88, gate to bulk |
+| tt | ND | 1.028 | -4.27 | -3.77 | 1.93 | 2.02, gate to source |
+| ss_cold | PS | 1.027 | 5.59 | 5.03 | 2.08 | 2.10, gate to bulk |
+| ss_cold | PD | 1.027 | 4.27 | 3.74 | -0.62 | 0.74, gate to bulk |
+| ss_cold | NS | 1.024 | -3.09 | -2.63 | -0.12 | 0.92, gate to bulk |
+| ss_cold | ND | 1.025 | -4.41 | -3.91 | 2.08 | 2.13, gate to source |
+| ss_hot | PS | 1.026 | 5.68 | 5.11 | 2.06 | 2.09, gate to bulk |
+| ss_hot | PD | 1.026 | 4.30 | 3.77 | 0.61 | 0.84, gate to bulk |
+| ss_hot | NS | 1.023 | -3.18 | -2.71 | -0.12 | 0.87, gate to bulk |
+| ss_hot | ND | 1.022 | -4.55 | -4.04 | 2.07 | 2.13, gate to source |
+| ff_cold | PS | 1.038 | 5.03 | 4.47 | 1.79 | 1.83, gate to bulk |
+| ff_cold | PD | 1.035 | 3.87 | 3.35 | -0.49 | 0.69, gate to bulk |
+| ff_cold | NS | 1.029 | -2.85 | -2.39 | -0.11 | 0.83, gate to bulk |
+| ff_cold | ND | 1.033 | -4.00 | -3.51 | 1.79 | 1.87, gate to source |
+| ff_hot | PS | 1.036 | 5.18 | 4.62 | 1.76 | 1.84, gate to bulk |
+| ff_hot | PD | 1.033 | 3.97 | 3.44 | 0.58 | 0.79, gate to bulk |
+| ff_hot | NS | 1.027 | -2.96 | -2.50 | -0.11 | 0.84, gate to bulk |
+| ff_hot | ND | 1.030 | -4.17 | -3.67 | 1.76 | 1.95, gate to source |
 <!-- end generated -->
 
 ND is the worst mode at every corner: the pulse enters at VDD, crosses the
@@ -125,29 +173,29 @@ below.
 
 A 1.4 A pulse with a 200 ps rise and 1 ns duration into PADP (the
 specification's stretch row, tt only) raises the amplifier's input gates to
-CDM_GATE V at most, against 3 V, with a peak current of CDM_CURRENT A
+2.55 V at most, against 3 V, with a peak current of 1.43 A
 (extracted core).
 
 ### Supply ramp
 
-During a 10 us ramp of VDD from 0, the rail clamp draws RAMP_TT mA at tt and
-RAMP_WORST mA at worst (RAMP_WHERE), three decades under the 1 mA limit, so the
+During a 10 us ramp of VDD from 0, the rail clamp draws 0.0031 mA at tt and
+0.0036 mA at worst (ff_cold), three decades under the 1 mA limit, so the
 RC trigger does not fire on a normal power-up (extracted core).
 
 ## Start-up
 
 Two microseconds after the 10 us supply ramp ends, the output common mode is
-within STARTUP_TT mV of its final value at tt and STARTUP_WORST mV at worst
-(STARTUP_WHERE), against the project's 20 mV (extracted core). The
+within 1.6 mV of its final value at tt and 4.3 mV at worst
+(ss_hot), against the 20 mV limit (extracted core). The
 common-mode loop and the bias need no start-up circuit.
 
 ## Mismatch
 
 Thirty mismatch samples with fixed seeds at tt (extracted core) give a
-differential output offset of OFFSET_LOW and +OFFSET_HIGH mV as the two 3 sigma
+differential output offset of -37.2 and +40.3 mV as the two 3 sigma
 figures about the mean. The offsets are untrimmed, and the specification
 reports this figure without a limit. The output common mode stays between
-OCM_LOW and OCM_HIGH V over the same samples.
+0.593 and 0.611 V over the same samples.
 
 ## Model
 
@@ -167,7 +215,10 @@ steps every 5 ps, 100 steps per period at 2 GHz.
 | vocm | input real | output common-mode reference (V) |
 | outp, outn | output real | output voltages (V), 0.5 pF load included |
 
-The defaults are the tt fit. The model bench (`model` in signoff/subin.toml,
+The model's inputs are the pad voltages themselves and draw no current, so
+a chip-level bench drives them with what the pads see: from a matched 100 ohm
+source, half the source's open-circuit voltage (S11 is below -17 dB at every
+corner). The defaults are the tt fit. The model bench (`model` in signoff/subin.toml,
 benches/model.py) fits every parameter at each corner from block
 simulations of the extracted leaves (the ota's AC two-port with the loop
 opened in AC only, its large-signal currents, the feedback network's
@@ -184,6 +235,13 @@ subin #(`SUBIN_PARAMS) xin (.padp(padp), .padn(padn), .vocm(vocm), .outp(outp), 
 ```
 
 <!-- generated: model -->
+| Corner | Transistors (MHz) | Model (MHz) | Error (%) | Gain, transistors | Gain, model | gm (mS) | r_out (kohm) | Output limits (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 374.5 | 390.4 | 4.24 | 2.0171 | 2.0170 | 6.35 | 27.7 | 0.064 to 1.127 |
+| ss_cold | 355.4 | 373.1 | 4.98 | 2.0351 | 2.0350 | 6.80 | 25.1 | 0.133 to 1.040 |
+| ss_hot | 305.6 | 319.2 | 4.44 | 1.9884 | 1.9882 | 5.23 | 22.0 | 0.125 to 1.024 |
+| ff_cold | 446.4 | 464.3 | 3.99 | 2.0244 | 2.0243 | 7.47 | 28.6 | 0.033 to 1.181 |
+| ff_hot | 383.8 | 398.6 | 3.85 | 1.9779 | 1.9777 | 5.79 | 22.8 | 0.045 to 1.168 |
 <!-- end generated -->
 
 The model reads about 4 to 5 % above the transistors at every corner. Its
@@ -196,10 +254,14 @@ against the same equations solved in closed form: gain, the gain at the -3 dB
 frequency and at half and twice it, the clipping levels and the common mode;
 it fails on any non-finite output. `make model-hd3` and `make model-spectrum`
 write the long records doc/model/hd3_swing.md and doc/model/spectrum_20mhz.md
-from the model. At 0.6 Vppd and 20 MHz the model gives HD3 of MODEL_HD3 dBc
-at its tt defaults, where the extracted core gives TR_HD3 dBc; the model's HD3
-comes from the ota's output conductance and its saturating transconductance
-only.
+from the model (at its tt defaults unless `PARAMS=` names a corner's run
+folder). At 0.6 Vppd and 20 MHz the model gives HD3 of -70.7 dBc at tt, where
+the extracted core gives -67.3 dBc; the model's HD3 comes from the ota's
+output conductance and its saturating transconductance only, so it is a
+guide to the trend with swing and not a replacement for the sine bench. With
+the parameters fitted at ss_hot (doc/model/hd3_swing_ss_hot.md) it gives
+-53.2 dBc at 0.59 Vppd against -51.9 dBc from the extracted core, and it
+crosses the specification's -50 dBc near 0.7 Vppd.
 
 ## Layout
 
