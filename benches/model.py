@@ -48,6 +48,20 @@ class ModelError(Exception):
 
 # decks
 
+def ac_run(sources, file, grid=AC_GRID, **vectors):
+    """Control lines of one AC run: the sources driven (a pair in antiphase, 1 V in all), then each
+    named complex vector written as NAME_re and NAME_im, as read_complex reads them."""
+    magnitude = 1 / len(sources)
+    lines = [f"alter {source} acmag={magnitude:g}" for source in sources]
+    lines += [f"alter {source} acphase=180" for source in sources[1:]]
+    lines.append(f"ac {grid}")
+    for name, expression in vectors.items():
+        lines += [f"let {name}_re = real({expression})", f"let {name}_im = imag({expression})"]
+    lines.append(f"wrdata {file} " + " ".join(f"{name}_{part}" for name in vectors for part in ("re", "im")))
+    lines += [f"alter {source} acmag=0" for source in sources]
+    return "\n".join(lines)
+
+
 def parameter_deck(header, netlist):
     """ota and feedback network of the core, the loop opened in AC at both ends of the network."""
     return f"""* SUBIN model parameters: ota and feedback network at the closed loop's operating point
@@ -108,55 +122,13 @@ let ocm_v = (v(AP) + v(AN))/2
 print sum_cm_v ocm_v
 
 * ota: gate drive with the outputs shorted, then output drive with the gates shorted
-alter VGP acmag=0.5
-alter VGN acmag=0.5
-alter VGN acphase=180
-ac {AC_GRID}
-let gm_re = real(-(i(VAN) - i(VAP)))
-let gm_im = imag(-(i(VAN) - i(VAP)))
-let yin_re = real(i(VGN) - i(VGP))
-let yin_im = imag(i(VGN) - i(VGP))
-wrdata ota_input.txt gm_re gm_im yin_re yin_im
-alter VGP acmag=0
-alter VGN acmag=0
-alter VAP acmag=0.5
-alter VAN acmag=0.5
-alter VAN acphase=180
-ac {AC_GRID}
-let yout_re = real(i(VAN) - i(VAP))
-let yout_im = imag(i(VAN) - i(VAP))
-wrdata ota_output.txt yout_re yout_im
-alter VAP acmag=0
-alter VAN acmag=0
+{ac_run(["VGP", "VGN"], "ota_input.txt", gm="-(i(VAN) - i(VAP))", yin="i(VGN) - i(VGP)")}
+{ac_run(["VAP", "VAN"], "ota_output.txt", yout="i(VAN) - i(VAP)")}
 
 * network: line drive, output drive, summing-node drive
-alter VLP acmag=0.5
-alter VLN acmag=0.5
-alter VLN acphase=180
-ac {AC_GRID}
-let ysl_re = real(i(VSN) - i(VSP))
-let ysl_im = imag(i(VSN) - i(VSP))
-wrdata network_line.txt ysl_re ysl_im
-alter VLP acmag=0
-alter VLN acmag=0
-alter VOP acmag=0.5
-alter VON acmag=0.5
-alter VON acphase=180
-ac {AC_GRID}
-let yso_re = real(i(VSN) - i(VSP))
-let yso_im = imag(i(VSN) - i(VSP))
-let yoo_re = real(i(VON) - i(VOP))
-let yoo_im = imag(i(VON) - i(VOP))
-wrdata network_output.txt yso_re yso_im yoo_re yoo_im
-alter VOP acmag=0
-alter VON acmag=0
-alter VSP acmag=0.5
-alter VSN acmag=0.5
-alter VSN acphase=180
-ac {AC_GRID}
-let yss_re = real(i(VSN) - i(VSP))
-let yss_im = imag(i(VSN) - i(VSP))
-wrdata network_sum.txt yss_re yss_im
+{ac_run(["VLP", "VLN"], "network_line.txt", ysl="i(VSN) - i(VSP)")}
+{ac_run(["VOP", "VON"], "network_output.txt", yso="i(VSN) - i(VSP)", yoo="i(VON) - i(VOP)")}
+{ac_run(["VSP", "VSN"], "network_sum.txt", yss="i(VSN) - i(VSP)")}
 quit 0
 .endc
 .end
@@ -248,25 +220,9 @@ let ocm_v = (v(OUTP) + v(OUTN))/2
 let vocm_v = v(VOCM)
 print ocm_v vocm_v
 
-alter VD acmag=1
-ac {AC_GRID}
-let gain_re = real(v(OUTP, OUTN)/v(PADP, PADN))
-let gain_im = imag(v(OUTP, OUTN)/v(PADP, PADN))
-let line_re = real(v(LINEP, LINEN))
-let line_im = imag(v(LINEP, LINEN))
-let pad_re = real(v(PADP, PADN))
-let pad_im = imag(v(PADP, PADN))
-let il_re = real(i(l.xlp.l1) - i(l.xln.l1))
-let il_im = imag(i(l.xlp.l1) - i(l.xln.l1))
-wrdata closed_loop.txt gain_re gain_im line_re line_im pad_re pad_im il_re il_im
-alter VD acmag=0
-
-alter VOC acmag=1
-ac {CM_GRID}
-let cm_re = real((v(OUTP) + v(OUTN))/2/v(VOCM))
-let cm_im = imag((v(OUTP) + v(OUTN))/2/v(VOCM))
-wrdata common_mode.txt cm_re cm_im
-alter VOC acmag=0
+{ac_run(["VD"], "closed_loop.txt", gain="v(OUTP, OUTN)/v(PADP, PADN)", line="v(LINEP, LINEN)",
+        pad="v(PADP, PADN)", il="i(l.xlp.l1) - i(l.xln.l1)")}
+{ac_run(["VOC"], "common_mode.txt", grid=CM_GRID, cm="(v(OUTP) + v(OUTN))/2/v(VOCM)")}
 
 dc VD {low} {high} {step}
 let pad_d = v(PADP) - v(PADN)

@@ -133,3 +133,12 @@ def test_printed_figure():
         model.read_printed("ocm_v = nan\n", "ocm_v")
     with pytest.raises(ModelError):
         model.read_printed("vocm_v = 0.6\n", "ocm_v")
+
+
+def test_ac_run_writes_the_columns_that_read_complex_reads():
+    lines = model.ac_run(["VAP", "VAN"], "out.txt", yout="i(VAN) - i(VAP)").split("\n")
+    assert lines[:3] == ["alter VAP acmag=0.5", "alter VAN acmag=0.5", "alter VAN acphase=180"]
+    assert "wrdata out.txt yout_re yout_im" in lines
+    assert lines[-2:] == ["alter VAP acmag=0", "alter VAN acmag=0"]
+    single = model.ac_run(["VD"], "one.txt", grid="dec 20 100k 1g", cm="v(A)")
+    assert single.startswith("alter VD acmag=1\nac dec 20 100k 1g\n")

@@ -162,9 +162,9 @@ table gives the plateau voltages, averaged from 70 to 90 % of the pulse.
 | ff_hot | ND | 1.030 | -4.17 | -3.67 | 1.76 | 1.95, gate to source |
 <!-- end generated -->
 
-ND is the worst mode at every corner: the pulse enters at VDD, crosses the
-pad stage's PMOS diode and leaves through the rail clamp, so the amplifier
-sees the clamp's voltage on its supply. The waveforms of the worst case are
+ND is the worst mode at every corner: the current leaves VDD through the
+rail clamp to VSS and reaches the pad through the stages' NMOS junctions, so
+the amplifier sees the clamp's voltage on its supply. The waveforms of the worst case are
 below.
 
 ![TLP waveforms of the worst mode](plots/tlp.png)
