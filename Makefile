@@ -14,9 +14,10 @@ all: netlists layout
 
 netlists: $(CELLS:%=build/netlist/%.spice) build/netlist/subin_core.spice
 
+# The kit's xschemrc finds its DRC script through PDK, which may name another kit here
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
-	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/netlist $<
+	PDK=ihp-sg13g2 xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/netlist $<
 	@test -s $@
 
 # The core's netlist for LVS: spice/subin_core.sp over the leaves' netlists,

@@ -392,7 +392,8 @@ def plot_schematic(context):
         done = subprocess.run(
             ["xschem", "-x", "-q", "--tcl", "set undo_type memory; set dark_colorscheme 0", "--rcfile", str(rcfile),
              "--svg", "--plotfile", str(exported), str(SCHEMATIC.relative_to(ROOT))],
-            cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=300, check=False)
+            cwd=ROOT, env={**os.environ, "PDK": "ihp-sg13g2"}, capture_output=True, text=True,
+            stdin=subprocess.DEVNULL, timeout=300, check=False)
         if done.returncode or not exported.is_file():
             raise PlotError(f"xschem wrote no SVG of {SCHEMATIC} (exit code {done.returncode}): "
                             f"{(done.stdout + done.stderr).strip()[-400:]}")

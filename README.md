@@ -44,7 +44,8 @@ ESD Protection Design for RF Applications in 40-nm CMOS Process" (Section II).
 
 Figures from `signoff run signoff/subin.toml` in `.ci/run` on a clean clone
 (the run of commit 8d037da, which added the model; the runs of 7efbd5a and
-150575f gave the same transistor figures). Every cell is drawn, so every
+150575f gave the same transistor figures, and the run of c81f3d6 the same
+values to the last digit). Every cell is drawn, so every
 whole-input bench simulates the extracted subin_core (Magic, capacitance
 only), and the stability bench the extracted leaves with the core's wiring
 between them as lumped loads. Each row was run at tt, ss_cold, ss_hot,
