@@ -59,3 +59,9 @@ ss_hot with 55 uA.
 (104 CPU minutes): subin.toml 1,013 s, of which 95 s were the fault reruns.
 Every figure in the README's table, which came from the run of 150575f,
 read the same in this run to the digits shown there.
+
+The model bench added five command runs (three small decks, the closed loop
+on the extracted core and about 20 s of Icarus each, roughly 6 CPU minutes),
+and the second fault entry of the quarter-width pair reruns the model bench
+at the five corners. .ci/run at 8d037da took 17 min 4 s and at c81f3d6
+17 min 31 s (subin.toml 991 s and 1,016 s, faults 209 s and 210 s).
