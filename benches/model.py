@@ -22,6 +22,13 @@ SUM_WIRING = "5f"
 OUT_WIRING = "24f"
 LOAD = "0.5p"
 
+# Supply and bias of the leaf decks. The transconductance deck starts from the
+# parameter deck's operating point, so both must bias the ota alike.
+LEAF_BIAS = """VDD VDD 0 {vdd}
+IB 0 IBIAS 50u
+RIB 0 IBIAS 10Meg
+VOC VOCM 0 0.6"""
+
 # loop opened for AC only: DC through the inductors, AC ground through the capacitors
 BIG_L = "1k"
 BIG_C = "1"
@@ -68,10 +75,7 @@ def parameter_deck(header, netlist):
 .include "{header}"
 .include "{netlist}"
 
-VDD VDD 0 {{vdd}}
-IB 0 IBIAS 50u
-RIB 0 IBIAS 10Meg
-VOC VOCM 0 0.6
+{LEAF_BIAS}
 
 * line held at the source's common mode
 VLP LINEP 0 dc 0.6 ac 0
@@ -142,10 +146,7 @@ def transconductance_deck(header, netlist, gate_cm, output_cm):
 .include "{header}"
 .include "{netlist}"
 
-VDD VDD 0 {{vdd}}
-IB 0 IBIAS 50u
-RIB 0 IBIAS 10Meg
-VOC VOCM 0 0.6
+{LEAF_BIAS}
 
 XOTA GP GN AP AN CMC IBIAS VDD 0 ota
 XCMFB AP AN VOCM CMC IBIAS VDD 0 cmfb
