@@ -180,8 +180,10 @@ stand in ``signoff/pending``.
        their builds remake the netlists and the GDS. The gate-via fault
        removes a via stack in ``layout/rail_clamp.tcl`` only.
      - ``[[fault]]`` entries in ``signoff/subin.toml`` (bandwidth,
-       ramp_current), ``signoff/ota.toml`` (ota_gm) and
-       ``signoff/rail_clamp.toml`` (lvs, clamp_ramp).
+       model_bw, ramp_current), ``signoff/ota.toml`` (ota_gm) and
+       ``signoff/rail_clamp.toml`` (lvs, clamp_ramp). The quarter-width pair
+       moves the model's own bandwidth to 200.5 MHz at ss_hot (CI run of
+       06c3425), since the model bench fits gm from the drawn ota.
    * - D17 (layout L3)
      - The extracted core has about 2,600 devices, so the whole-input
        benches cost about fifty times the schematic's time.
