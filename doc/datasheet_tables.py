@@ -59,13 +59,26 @@ def read_values(run):
     return values
 
 
+STRETCH_NOTE = re.compile(r"^stretch row (\S+), (met|missed|measured):")
+STRETCH_STATUS = {"met": "met (stretch)", "missed": "missed (stretch)", "measured": "reported"}
+
+
 def read_status(run):
+    """Each row's verdict as signoff's report gives it: spec items, and the notes of stretch rows."""
     path = run / "report.json"
     if not path.is_file():
         raise TableError(f"{path}: no such file")
-    items = json.loads(path.read_text())["checks"]["spec"]["items"]
-    return {item["name"]: ("pending" if item["status"] != "pass" and item.get("pending") else
-                           "met" if item["status"] == "pass" else "missed") for item in items}
+    try:
+        spec = json.loads(path.read_text())["checks"]["spec"]
+        status = {item["name"]: ("pending" if item["status"] != "pass" and item.get("pending") else
+                                 "met" if item["status"] == "pass" else "missed") for item in spec["items"]}
+        notes = spec.get("notes", [])
+    except (ValueError, KeyError, TypeError):
+        raise TableError(f"{path}: no spec check with items") from None
+    for note in notes:
+        if match := STRETCH_NOTE.match(note):
+            status[match[1]] = STRETCH_STATUS[match[2]]
+    return status
 
 
 def number(value):
@@ -119,12 +132,9 @@ def electrical(run):
                     places.setdefault(place, []).append((place, found_value))
             typical_text = " / ".join(number(worst(row, group)[1]) for group in places.values())
         bench = row["figure"].split(".")[0]
-        if row.get("stretch"):
-            judged = "reported" if limit(row) == "reported" else \
-                "met (stretch)" if ("min" not in row or value >= row["min"]) and \
-                ("max" not in row or value <= row["max"]) else "missed (stretch)"
-        else:
-            judged = status.get(name, "not run")
+        if name not in status:
+            raise TableError(f"the report gives no status for {name}")
+        judged = status[name]
         lines.append(f"| {name} | {row.get('about', '')} | {limit(row)} | {typical_text} | "
                      f"{number(value)}, {where} | {row.get('unit', '')} | {SOURCES.get(bench, DEFAULT_SOURCE)} | "
                      f"{judged} |")
@@ -146,7 +156,9 @@ def command_log(run, bench, corner):
 
 
 def tlp(run):
-    lines = ["| Corner | Mode | Pulse (A) | Pad (V) | Line (V) | VDD to VSS (V) | Worst sg13_lv (V), terminal |",
+    # the pulse is the plateau average, every voltage the extreme over the whole run
+    lines = ["| Corner | Mode | Pulse, plateau (A) | Pad, extreme (V) | Line, extreme (V) | VDD to VSS, extreme (V) | "
+             "Worst sg13_lv, extreme (V), terminal |",
              "|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
         path = command_log(run, "tlp", corner)

@@ -45,3 +45,18 @@ def test_fill_needs_every_place():
         tables.fill(text, {"tlp": "x", "model": "y"})
     with pytest.raises(TableError):
         tables.fill(text, {"model": "y"})
+
+
+def test_status_comes_from_the_report():
+    status = tables.read_status(ROOT / "tests" / "cases" / "datasheet_run")
+    assert status == {"bandwidth": "met", "loop_gain": "pending", "gain": "missed",
+                      "cdm_gate": "met (stretch)", "cdm_current": "missed (stretch)", "offset": "reported"}
+
+
+def test_report_without_spec_items_fails(tmp_path):
+    (tmp_path / "report.json").write_text('{"checks": {"lock": {"status": "pass"}}}')
+    with pytest.raises(TableError):
+        tables.read_status(tmp_path)
+    (tmp_path / "report.json").write_text('{"checks": {"spec": ')
+    with pytest.raises(TableError):
+        tables.read_status(tmp_path)

@@ -4,12 +4,12 @@ Each pad has two protection stages in the distributed arrangement of "On-Chip HB
 
 ## Cells
 
-| Cell | Device | Size | Capacitance at 0.6 V, tt |
+| Cell | Device | Size | Capacitance at 0.6 V, tt, schematic devices |
 |---|---|---|---|
-| esd_pad | MP, pad to VDD | 100 units of w = 5 um, ng = 2, l = 0.4 um (500 um, 200 fingers) | 0.17 pF |
-| esd_pad | MN, pad to VSS | 100 units of w = 7.6 um, ng = 2, l = 0.45 um (760 um, 200 fingers) | 0.36 pF |
-| esd_line | MP, line to VDD | 50 units of w = 5 um, ng = 2 (250 um) | 0.08 pF |
-| esd_line | MN, line to VSS | 50 units of w = 7 um, ng = 2 (350 um) | 0.16 pF |
+| esd_pad | MP, pad to VDD | 100 units of w = 5 um, ng = 2, l = 0.4 um (500 um, 200 fingers of 2.5 um) | 0.17 pF |
+| esd_pad | MN, pad to VSS | 100 units of w = 7.6 um, ng = 2, l = 0.45 um (760 um, 200 fingers of 3.8 um) | 0.36 pF |
+| esd_line | MP, line to VDD | 50 units of w = 5 um, ng = 2 (250 um, 100 fingers of 2.5 um) | 0.08 pF |
+| esd_line | MN, line to VSS | 50 units of w = 7 um, ng = 2 (350 um, 100 fingers of 3.5 um) | 0.16 pF |
 | termination | RP, RN | rppd, w = 20 um, l = 3.63 um, 50.6 ohm each at tt | 4 fF |
 | termination | CT | cap_cmim 58 um x 58 um, about 5 pF | |
 | rail_clamp | RT | rhigh, w = 0.5 um, l = 62 um, about 200 kohm | |
@@ -17,7 +17,7 @@ Each pad has two protection stages in the distributed arrangement of "On-Chip HB
 | rail_clamp | MDP, MDN | driver, 500 um PMOS and 20 um NMOS | |
 | rail_clamp | MC | 20,000 um, l = 0.45 um, 1000 fingers of 20 um | gate 37 pF when on |
 
-The stage devices are repeated two-finger units (kit device m = 100 or 50) and not one device with many fingers. The reason is in the next section. The sizes are those of the drawn stages (section "Stage capacitance against its share" below); the first cut's stages were 1800 um (esd_pad) and 1200 um (esd_line), and the TLP table and the match paragraph below were run with those.
+The drawn stages, with their wiring, read 650 fF (esd_pad) and 313 fF (esd_line) at tt as extracted cells, 666 and 321 fF at ss_hot. The stage devices are repeated two-finger units (kit device m = 100 or 50) and not one device with many fingers. The reason is in the next section. The sizes are those of the drawn stages (section "Stage capacitance against its share" below); the first cut's stages were 1800 um (esd_pad) and 1200 um (esd_line), and the TLP table and the match paragraph below were run with those.
 
 ## Stage devices in the kit's model
 

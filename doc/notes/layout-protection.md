@@ -6,18 +6,20 @@ The three protection cells are drawn with the kit's device generators in short M
 
 Each stage device is one generator call of m rows of 50 fingers inside one guard ring (ptap for MN, ntap in the NWell for MP). A row of an even number of fingers has a source/drain strip at both ends, so we give the even strips (0, 2, ... 50) to the rail and the odd strips to the pad or line. Each odd strip is then the shared drain of one two-finger unit, and the ends of every row are rail, next to the guard ring. Short Metal1 bridges tie the ring to the end strips.
 
-| Device | Rows x fingers | Finger |
-|---|---|---|
-| esd_pad MP | 4 x 50 | 3.5 um, l = 0.4 um |
-| esd_pad MN | 4 x 50 | 5.5 um, l = 0.45 um |
-| esd_line MP | 2 x 50 | 4 um, l = 0.4 um |
-| esd_line MN | 2 x 50 | 8 um, l = 0.45 um |
+| Device | Rows x fingers | Finger | Cell |
+|---|---|---|---|
+| esd_pad MP | 4 x 50 | 2.5 um, l = 0.4 um | 44.0 um by 39.2 um |
+| esd_pad MN | 4 x 50 | 3.8 um, l = 0.45 um | |
+| esd_line MP | 2 x 50 | 2.5 um, l = 0.4 um | 44.0 um by 23.4 um |
+| esd_line MN | 2 x 50 | 3.5 um, l = 0.45 um | |
+
+The first drawn stages had fingers of 3.5 and 5.5 um (esd_pad) and 4 and 8 um (esd_line), with the same rows. They were narrowed to the stages' capacitance shares (esd-protection.md, Stage capacitance against its share).
 
 Every row has two Metal3 bands. The lower band is the rail. It takes the rail strips through Via2 and the lower gate strip, since the gates of the stage devices sit on their own rail. The upper band takes the pad strips. The generator is asked for Metal2 on the lower 45 % of a rail strip and the upper 45 % of a pad strip only (viadrn +45, viasrc -45), so the pad's Metal2 never runs beside the rail's.
 
 Above the blocks run eight TopMetal1 straps, 2.4 um wide at a 5.5 um pitch. The even straps are the pad (or line) and run over both blocks. The odd straps are VSS over MN and VDD over MP. Where a strap crosses a band of its own net a Via3, Via4 and TopVia1 stack joins them, and Metal4 and Metal5 exist only inside these stacks. Three TopMetal2 plates span the cell: VSS over the lower half of MN, the pad across the middle, and VDD over the upper half of MP. Each plate lands on its own straps through TopVia2.
 
-The first cut had Metal2 over the whole length of every strip and the straps in Metal4 to TopMetal1 over the full height. Its extracted pad stage read 1203 fF at ss_hot. Most of the extra was side coupling between the Metal2 strips and between the stacked straps and the rail bands. The layout described above reads 909 fF.
+The first cut had Metal2 over the whole length of every strip and the straps in Metal4 to TopMetal1 over the full height. Its extracted pad stage read 1203 fF at ss_hot. Most of the extra was side coupling between the Metal2 strips and between the stacked straps and the rail bands. The same layout with the first drawn fingers read 909 fF, and with the present fingers it reads 666 fF at ss_hot (esd_line 321 fF), against shares of 680 and 350 fF.
 
 ## Rail clamp
 
