@@ -23,6 +23,7 @@ PROJECT_ROWS = ["model_bw", "loop_gain", "bandwidth_ibias", "hd3_ibias", "hd3_sw
 # where each bench's figure comes from
 SOURCES = {
     "stability": "extracted leaves",
+    "ramp": "extracted rail_clamp alone",
     "model": "model, fitted to extracted",
 }
 DEFAULT_SOURCE = "extracted core"
