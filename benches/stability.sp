@@ -11,7 +11,8 @@ SUBIN loop gain and phase margin at the ota outputs, differential and common mod
 
 * supply, bias and reference
 VDD VDD 0 {vdd}
-IB 0 IBIAS 50u
+.param ibias=50u
+IB 0 IBIAS {ibias}
 RIB 0 IBIAS 10Meg
 VOC VOC 0 0.6
 ROC VOC VOCM 1k
@@ -32,14 +33,17 @@ XLN PADN LINEN line_inductor
 XESDLP LINEP VDD 0 esd_line
 XESDLN LINEN VDD 0 esd_line
 XTERM LINEP LINEN 0 termination
+
 * The Tian probes need the leaves, whose extracted views carry their own
-* wiring, so the core's wiring between the leaves is added here as lumped
-* loads: the extracted subin_core's total capacitance on each net, coupling
-* included, less that of the leaves on the same net (signoff extract, tt).
-XCWPP PADP 0 cparasitic c=1f
-XCWPN PADN 0 cparasitic c=1f
-XCWLP LINEP 0 cparasitic c=12f
-XCWLN LINEN 0 cparasitic c=12f
+* wiring, so the core's wiring between the leaves is added here: the
+* extracted subin_core's capacitance on each net or net pair less that of
+* the leaves on the same net or pair (signoff extract). The extraction is
+* the same at every corner and holds plain capacitors, which the kit's cap
+* corner does not scale, so one set serves every corner.
+CWPP PADP 0 0.36f
+CWPN PADN 0 0.36f
+CWLP LINEP 0 11.90f
+CWLN LINEN 0 10.55f
 
 * amplifier from its leaf cells, probes between the ota and its loads
 XOTA SUMP SUMN OTAP OTAN CMC IBIAS VDD 0 ota
@@ -49,10 +53,40 @@ IPRP 0 OTAP dc 0 ac 0
 IPRN 0 OTAN dc 0 ac 0
 XCMFB OUTP OUTN VOCM CMC IBIAS VDD 0 cmfb
 XFB LINEP LINEN SUMP SUMN OUTP OUTN 0 feedback
-XCWSP SUMP 0 cparasitic c=5f
-XCWSN SUMN 0 cparasitic c=5f
-XCWOP OUTP 0 cparasitic c=24f
-XCWON OUTN 0 cparasitic c=24f
+
+* Core couplings between the summing, folding and output nets. The folding
+* nodes are no ports of the ota, so they are reached by ngspice's flattened
+* names xota.fp and xota.fn. Signs are those of the differential loop.
+* across Rf, negative feedback
+CWSPON SUMP OUTN 0.996f
+CWSNOP SUMN OUTP 0.460f
+* summing node to the output of its own side, positive feedback
+CWSPOP SUMP OUTP 0.006f
+CWSNON SUMN OUTN 0.007f
+* folding node to the output of its own cascode, positive feedback
+CWFPON xota.fp OUTN 0.653f
+CWFNOP xota.fn OUTP 0.152f
+* folding node to the other output, negative feedback
+CWFPOP xota.fp OUTP 0.088f
+CWFNON xota.fn OUTN 0.129f
+* summing node to its own folding node, negative feedback across the pair
+CWSPFP SUMP xota.fp 0.068f
+CWSNFN SUMN xota.fn 0.222f
+* summing node to the other folding node, positive feedback
+CWSPFN SUMP xota.fn 0.026f
+CWSNFP SUMN xota.fp 0.149f
+* between the two sides
+CWSS SUMP SUMN 0.356f
+CWOO OUTP OUTN 0.265f
+
+* Rest of the core wiring to ground. The folding nodes keep none, since the
+* core adds only the couplings above there.
+CWSP SUMP 0 3.708f
+CWSN SUMN 0 3.244f
+CWOP OUTP 0 20.413f
+CWON OUTN 0 22.008f
+
+* ADC sampling capacitors
 CLP OUTP 0 0.5p
 CLN OUTN 0 0.5p
 
