@@ -159,13 +159,17 @@ foreach {name x} {RSP 4.0 RSN 9.5} {
     lappend span(1,CMS) $x
 }
 
-# sense bypass caps above the resistors, OUT on the top plates
+# Sense bypass caps above the resistors, OUT on the top plates. They keep
+# the centres, ports and outline of the 6 um caps they replace, so the core
+# connects to the cell as before.
 set capy [expr {$resy + $rlen / 2.0 + 0.24 + 6.0}]
+set capw 2.0
+set caph [expr {$capw / 2.0 + 0.6}]
 foreach {name x} {CSP 3.6 CSN 14.1} {
-    box [expr {$x - 3.6}]um [expr {$capy - 3.6}]um [expr {$x - 3.6}]um [expr {$capy - 3.6}]um
-    magic::gencell sg13g2::cap_cmim $name w 6 l 6
+    box [expr {$x - $caph}]um [expr {$capy - $caph}]um [expr {$x - $caph}]um [expr {$capy - $caph}]um
+    magic::gencell sg13g2::cap_cmim $name w $capw l $capw
 }
-rect metal5 7.0 [expr {$capy - 3.6}] 10.6 [expr {$capy + 3.6}]
+rect metal5 [expr {3.6 + $caph - 0.5}] [expr {$capy - $caph}] [expr {14.1 - $caph + 0.5}] [expr {$capy + $caph}]
 set topy [expr {$resy + $rlen / 2.0 + 0.24}]
 foreach {x cx} {4.0 3.6 9.5 14.1} {
     rect metal2 [expr {$x - 1.0}] [expr {$topy - 0.3}] [expr {$x + 1.0}] [expr {$topy + 1.6}]
@@ -174,11 +178,14 @@ foreach {x cx} {4.0 3.6 9.5 14.1} {
     }
     rect metal6 [expr {min($x - 1.42, $cx)}] [expr {$topy - 0.72}] [expr {max($x + 1.42, $cx)}] $capy
 }
+# OUTN's top plate up to its port at the top edge
+rect metal6 11.3 $capy 16.9 [expr {$capy + 3.6}]
 
 # CMS up between the resistors to the caps' joined bottom plates
-rect metal4 7.4 [expr {$cmsy - 0.3}] 8.2 [expr {$capy - 1.0}]
+set cmsvia [expr {$capy - $caph + 0.2}]
+rect metal4 7.4 [expr {$cmsy - 0.3}] 8.2 [expr {$cmsvia + 1.6}]
 rect via3 7.4 [expr {$cmsy - 0.3}] 8.2 [expr {$cmsy + 0.3}]
-rect via4 7.4 [expr {$capy - 2.6}] 8.2 [expr {$capy - 1.0}]
+rect via4 7.4 $cmsvia 8.2 [expr {$cmsvia + 1.6}]
 lappend span(1,CMS) 7.8
 
 # servo integrator: 2 x 2 units of 18 um, bottom plates on one VDD sheet
