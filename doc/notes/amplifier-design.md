@@ -45,12 +45,13 @@ The cmfb has two paths into CMC:
 
 | Path | Devices | Role |
 |---|---|---|
-| fast | MA, MB pair at 40 uA each, PA diode, PC mirror at 0.6 of PA | sets the loop above a few MHz, about 100 MHz crossover |
+| fast | MA, MB pair at 40 uA each, PA diode, PC mirror at 0.6 of PA | sets the loop above a few MHz, crossover 42 to 67 MHz over the corners |
 | servo | MSA, MSB pair at 5 uA each, PSD and PSM mirror, 2 pF integrator CH, trim source PTR | removes the DC error |
 
-The sense resistors are 163 kohm rhigh with about 60 fF across each. The
-servo's unity gain is near 5 MHz, far below the fast loop's crossover, so the
-common-mode phase margin is set by the fast path alone.
+The sense resistors are 163 kohm rhigh with about 6 fF across each (see
+"Sense bypass capacitors" below). The servo's unity gain is near 5 MHz, far
+below the fast loop's crossover, so the common-mode phase margin is set by
+the fast path alone.
 
 ## Results at the corners (schematic)
 
@@ -225,3 +226,127 @@ degrees of pm_dm at ff_cold on the schematic. The extracted layout has no
 such margin, so the lift is unchanged. The offset is a reported row with
 no limit, so this is an improvement for a later revision and not an open
 item.
+
+## Third cut: margins over the bias range, core coupling and the sense bypass
+
+### Phase margins over the bias range
+
+The stability bench now takes IBIAS from the `ibias` parameter as the ac and
+sine benches do, and the project rows pm_dm_ibias and pm_cm_ibias hold both
+phase margins with IBIAS at 45 and 55 uA at every corner. The loop_gain row
+is still run at 50 uA only. The table at the end of this section has the
+figures at all three bias points.
+
+### Core coupling in the stability bench
+
+The stability bench builds the amplifier from its extracted leaves, so the
+core's own wiring between the leaves has to be added to the deck. It used to
+be lumped to ground (5 fF on each summing node, 24 fF on each output). Now
+each capacitance between two of the summing, folding and output nets is
+placed between those nets, and only the rest of each net's wiring goes to
+ground. Each value is the extracted subin_core's capacitance for the net or
+pair less that of the ota, feedback and cmfb leaves for the same net or pair
+(`signoff extract`, the cmfb with its 2 um sense bypass). The extraction is
+the same at every corner, and Magic writes it as plain capacitors that the
+kit's cap corner does not scale, so the deck uses plain capacitors and one
+set serves every corner.
+
+| Pair | fF | Differential loop |
+|---|---|---|
+| SUMP to OUTN, SUMN to OUTP | 0.996, 0.460 | negative feedback, across Rf |
+| SUMP to OUTP, SUMN to OUTN | 0.006, 0.007 | positive feedback |
+| FP to OUTN, FN to OUTP | 0.653, 0.152 | positive feedback, around the cascode |
+| FP to OUTP, FN to OUTN | 0.088, 0.129 | negative feedback |
+| SUMP to FP, SUMN to FN | 0.068, 0.222 | negative feedback, across the pair |
+| SUMP to FN, SUMN to FP | 0.026, 0.149 | positive feedback |
+| SUMP to SUMN, OUTP to OUTN | 0.356, 0.265 | none, load only |
+| FP to FN | 0.000 | none |
+
+The rest to ground is 3.71 and 3.24 fF on SUMP and SUMN and 20.41 and
+22.01 fF on OUTP and OUTN. The folding nodes get no load to ground, since the
+core adds only the couplings above there. FP and FN are no ports of the ota,
+so the deck reaches them by ngspice's flattened names xota.fp and xota.fn.
+tests/test_flat_node.py runs a small deck in which a resistor and a
+capacitor on such a name load the node inside the instance, and in the
+stability deck itself 0.3 pF on xota.fp and xota.fn took pm_dm at ff_cold
+from 57.3 to 53.5 degrees.
+
+The coupling is negative feedback on balance. Moving the same capacitances to
+ground on both of their nets gives 0.47 degrees less pm_dm at ff_cold with
+50 and 55 uA (ngspice by hand on the decks of the runs in the table below).
+With the couplings in place and the cmfb as it was, pm_dm at ff_cold read
+57.9, 57.3 and 56.9 degrees with 45, 50 and 55 uA, against 56.9 degrees at
+50 uA with the lumped loads.
+
+### Peaking of the ac bench against pm_dm
+
+The ac bench simulates the whole extracted core, so any coupling that the
+stability deck missed would show in its closed-loop peaking. The peaking is
+the largest gain_db of ac_curve.txt less its value at 1 MHz. We compare it
+with the peaking of a two-pole loop that has the same phase margin:
+
+| IBIAS, ff_cold | pm_dm, deg | Peaking, dB | Two-pole loop, dB |
+|---|---|---|---|
+| 45 uA | 57.26 | 0.734 | 0.554 |
+| 50 uA | 56.76 | 0.767 | 0.610 |
+| 55 uA | 56.36 | 0.795 | 0.656 |
+
+The bench peaks 0.14 to 0.18 dB more than the two-pole loop at ff_cold, and
+0.11 to 0.31 dB more at the other corners, where the margins are larger. The
+pads, the line and the Rf Cf zero shape the gain from the pads as well, so
+the peaking is no exact reading of the margin. It follows pm_dm over the bias
+range, and its excess at ff_cold is no larger than elsewhere, which is what
+we would expect if the stability deck holds all the coupling that matters.
+Two degrees of margin hidden in the core would add about 0.2 dB.
+
+### Sense bypass capacitors
+
+CSP and CSN sit across the sense resistors and give the common-mode loop a
+zero against the pole of the sense node. For a differential signal the
+sense node is a null, so each output carries them as load. At 6 um (about
+55 fF each) they were 8 % of each output's capacitance and held pm_cm near
+100 degrees, far more than the loop needs. We changed their size in the
+extracted netlists of the stability runs with the couplings in place and of
+the ac runs before the change, and ran those decks by hand:
+
+| CSP, CSN | pm_cm, worst of 15 | pm_dm, ff_cold, 55 uA | bw_mhz, ss_hot, 45 uA |
+|---|---|---|---|
+| none | 57.5, ff_cold, 55 uA | 56.30 | 313.1 |
+| 2 um | 71.7, ff_cold, 55 uA | 56.37 | 311.1 |
+| 3 um | 82.7, ff_hot, 55 uA | 56.45 | 308.8 |
+| 6 um, as drawn before | 100.0, ff_cold, 55 uA | 56.91 | 297.3 |
+
+Without the capacitors pm_cm keeps only 2.5 degrees over its limit, so they
+stay, at 2 um, the smallest unit that the kit's generator draws (about 6 fF).
+They keep their centres in the cmfb layout, so the cell's outline and ports
+are unchanged. The output load costs some pm_dm as well as bandwidth, so
+pm_dm moves down by about half a degree with it.
+
+### Results
+
+From `signoff sim signoff/subin.toml` of the stability and ac benches at
+commit da74000 with `--at ibias=45u,50u,55u`, the extracted leaves (stability)
+and the extracted core (ac). Peaking as above.
+
+| Corner | IBIAS, uA | pm_dm, deg | pm_cm, deg | loop_gain_db | bw_mhz | Peaking, dB |
+|---|---|---|---|---|---|---|
+| tt | 45 | 60.20 | 74.50 | 23.84 | 378.6 | 0.464 |
+| tt | 50 | 59.79 | 74.12 | 24.14 | 390.3 | 0.484 |
+| tt | 55 | 59.52 | 73.85 | 24.37 | 401.0 | 0.496 |
+| ss_cold | 45 | 60.58 | 77.75 | 24.55 | 361.3 | 0.357 |
+| ss_cold | 50 | 60.56 | 77.86 | 24.71 | 370.8 | 0.347 |
+| ss_cold | 55 | 60.65 | 77.96 | 24.81 | 379.0 | 0.333 |
+| ss_hot | 45 | 64.16 | 78.31 | 22.00 | 311.3 | 0.219 |
+| ss_hot | 50 | 64.09 | 78.17 | 22.10 | 320.1 | 0.217 |
+| ss_hot | 55 | 64.23 | 78.09 | 22.11 | 327.1 | 0.205 |
+| ff_cold | 45 | 57.26 | 71.88 | 24.68 | 449.4 | 0.734 |
+| ff_cold | 50 | 56.76 | 71.48 | 25.06 | 463.3 | 0.767 |
+| ff_cold | 55 | 56.36 | 71.14 | 25.37 | 476.1 | 0.795 |
+| ff_hot | 45 | 61.37 | 74.83 | 21.98 | 385.8 | 0.479 |
+| ff_hot | 50 | 60.60 | 73.93 | 22.40 | 399.5 | 0.527 |
+| ff_hot | 55 | 59.98 | 73.18 | 22.74 | 411.8 | 0.565 |
+
+bandwidth_ibias is met at every corner, with 311.3 MHz at ss_hot with 45 uA
+as its worst. The thinnest margin is now pm_dm at ff_cold with 55 uA (1.4
+degrees). The loop gain with 45 uA at ff_hot (21.98 dB) is lower than the
+loop_gain row's worst at 50 uA. S11 at ss_hot reads -17.55 dB, as in the last CI run.

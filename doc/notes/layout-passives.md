@@ -85,18 +85,23 @@ that appear in more than one channel climb on their own Metal4 column to the
 right of the rows, and VOCM, CMC and VBN carry on down to the bottom edge.
 
 The sense resistors RSP and RSN (rhigh, 0.5 x 57 um) stand on the left, with
-their lower ends directly on the CMS track. CSP and CSN sit above their upper
-ends, and CMS reaches the caps' joined bottom plates on a Metal4 column between
-the resistors. The integrator CH (36 um) is four units of 18 um on one Metal5
-sheet (VDD) above the PMOS row, as in the schematic. SRV reaches the top
-plates through a TopMetal1 strap from its Metal4 column.
+their lower ends directly on the CMS track. CSP and CSN (2 x 2 um, the
+generator's smallest) sit above their upper ends, and CMS reaches the caps'
+joined bottom plates on a Metal4 column between the resistors. The caps were
+6 x 6 um at first and were made smaller for the amplifier's bandwidth
+(amplifier-design.md, "Sense bypass capacitors"). They kept their centres,
+and a TopMetal1 strap joins CSN's top plate to the OUTN port, so the cell's
+outline and ports are the same as before. The integrator CH (36 um) is four
+units of 18 um on one Metal5 sheet (VDD) above the PMOS row, as in the
+schematic. SRV reaches the top plates through a TopMetal1 strap from its
+Metal4 column.
 
-Cell: 73.4 x 87.5 um.
+Cell: 73.4 x 89.5 um.
 
 | Port | Layer | Label at (um) | Shape |
 |---|---|---|---|
-| OUTP | TopMetal1 | (1.3, 80.52) | 2.6 um wide, at the left edge |
-| OUTN | TopMetal1 | (14.1, 86.68) | 5.6 x 1.6 um, at the top edge |
+| OUTP | TopMetal1 | (1.3, 82.52) | 2.6 um wide, at the left edge |
+| OUTN | TopMetal1 | (14.1, 88.68) | 5.6 x 1.6 um, at the top edge |
 | VOCM | Metal4 | (68.5, 0.5) | column, 0.8 um wide, at the bottom edge |
 | CMC | Metal4 | (65.7, 0.5) | column, 0.8 um wide, at the bottom edge |
 | VBN | Metal4 | (69.9, 0.5) | column, 0.8 um wide, at the bottom edge |
