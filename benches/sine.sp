@@ -23,18 +23,23 @@ CLN OUTN 0 0.5p
 
 XDUT PADP PADN OUTP OUTN VOCM IBIAS VDD 0 subin
 
-.save v(PADP) v(PADN) v(OUTP) v(OUTN)
+.save v(PADP) v(PADN) v(OUTP) v(OUTN) v(xdut.xcore.xota_fn) v(xdut.xcore.xota_fp)
 
 * Four periods to settle, then eight periods on a uniform grid of 2048
 * points, so the record holds the tones on exact bins.
 .control
 tran 0.1953125n 600n 200n 0.1953125n
-linearize v(PADP) v(PADN) v(OUTP) v(OUTN)
+linearize v(PADP) v(PADN) v(OUTP) v(OUTN) v(xdut.xcore.xota_fn) v(xdut.xcore.xota_fp)
 let pad = v(PADP) - v(PADN)
 let out = v(OUTP) - v(OUTN)
+
+* output common mode and the PMOS cascodes, source to drain
+let ocm = (v(OUTP) + v(OUTN))/2
+let fn_outp = v(xdut.xcore.xota_fn) - v(OUTP)
+let fp_outn = v(xdut.xcore.xota_fp) - v(OUTN)
 set numdgt=12
 set wr_singlescale
 set wr_vecnames
-wrdata sine.txt pad out
+wrdata sine.txt pad out ocm fn_outp fp_outn
 .endc
 .end

@@ -52,7 +52,8 @@ def record(folder, pad_vppd, periods, name):
     out.unlink(missing_ok=True)
     run(["vvp", "-n", "sine.vvp", f"+frequency={FREQUENCY:g}", f"+amplitude={pad_vppd:.6f}",
          f"+periods={periods}", f"+out={out.name}"], folder)
-    return sine_fft.load(out)
+    data = sine_fft.load(out, sine_fft.SIGNAL)
+    return data["time"], data["pad"], data["out"]
 
 
 def harmonics(time, out, f0=FREQUENCY):

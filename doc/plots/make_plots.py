@@ -271,7 +271,8 @@ def plot_gain(context):
 
 def plot_spectrum(context):
     folder = bench_folder(context, "sine", "tt")
-    time, pad, out = sine_fft.load(folder / "sine.txt")
+    record = sine_fft.load(folder / "sine.txt")
+    time, pad, out = record["time"], record["pad"], record["out"]
     points, periods = sine_fft.coherent(time)
     hd3, _, _ = sine_fft.analyse(time, pad, out)
     spectrum = np.abs(np.fft.rfft(out[:points]))
