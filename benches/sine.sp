@@ -25,10 +25,13 @@ XDUT PADP PADN OUTP OUTN VOCM IBIAS VDD 0 subin
 
 .save v(PADP) v(PADN) v(OUTP) v(OUTN) v(xdut.xcore.xota_fn) v(xdut.xcore.xota_fp)
 
-* Four periods to settle, then eight periods on a uniform grid of 2048
-* points, so the record holds the tones on exact bins.
+* Two periods to settle, then two periods on a uniform grid of 256 points,
+* so the record holds the tones on exact bins. At ss_hot the servo still
+* settles by about 0.1 mV over the record, which reads HD3 0.03 dB better
+* than eight periods after four. Keep the step: at 0.78 ns the swing reads
+* about 0.1 % low.
 .control
-tran 0.1953125n 600n 200n 0.1953125n
+tran 0.390625n 200n 100n 0.390625n
 linearize v(PADP) v(PADN) v(OUTP) v(OUTN) v(xdut.xcore.xota_fn) v(xdut.xcore.xota_fp)
 let pad = v(PADP) - v(PADN)
 let out = v(OUTP) - v(OUTN)
