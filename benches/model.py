@@ -16,8 +16,9 @@ TONES_BENCH = ROOT / "model" / "subin_tones_tb.sv"
 INDUCTOR = ROOT / "spice" / "line_inductor.sp"
 PAD = ROOT / "spice" / "bond_pad.sp"
 
-# The leaves' wiring inside the core, as lumped loads (the stability bench's
-# figures: extracted core less its leaves, tt)
+# The leaves' wiring inside the core, as lumped loads to ground: the
+# extracted core less its leaves, coupling included (tt, before the stability
+# bench placed the couplings between their nets)
 SUM_WIRING = "5f"
 OUT_WIRING = "24f"
 LOAD = "0.5p"

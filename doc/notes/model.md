@@ -29,8 +29,10 @@ netlists:
   short-circuit transconductance and input admittance, its output admittance
   (the 0.5 pF load, the cmfb and the core's output wiring included), and the
   network's admittances from the line, the output and the summing node. The
-  core's wiring between the leaves is added as the same lumped loads that
-  the stability bench uses.
+  core's wiring between the leaves is added as lumped loads to ground (5 fF
+  on each summing node and 24 fF on each output, couplings included). The
+  stability bench now places the couplings between their nets; the fit keeps
+  the lumped loads, whose error is well inside the model_bandwidth limit.
 - The same ota with its outputs held at the operating point: the
   short-circuit current against a gate sweep of +/-0.4 V (gm_limit, a least-
   squares tanh up to 70 % of the largest current) and the output current
