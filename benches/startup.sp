@@ -4,7 +4,8 @@ SUBIN output common mode after a supply ramp from 0
 
 * 10 us supply ramp from 0, bias and reference present throughout
 VDD VDD 0 pwl(0 0 10u {vdd})
-IB 0 IBIAS 50u
+.param ibias=50u
+IB 0 IBIAS {ibias}
 RIB 0 IBIAS 10Meg
 VOC VOC 0 0.6
 ROC VOC VOCM 1k
@@ -23,8 +24,14 @@ XDUT PADP PADN OUTP OUTN VOCM IBIAS VDD 0 subin
 
 .save v(OUTP) v(OUTN) v(VOCM)
 
+* ngspice here defaults to SPARSE, which spends about 10 s of each run
+* reordering the core's matrix. KLU takes the same steps in a fraction of it.
+.option klu
+
+* Largest step 100 ns: the ramp and the servo's settling are slow, and the
+* error control still shortens the step wherever the circuit moves faster.
 .control
-tran 5n 12u 0 20n uic
+tran 5n 12u 0 100n uic
 let ocm = (v(OUTP) + v(OUTN))/2
 meas tran ocm_end find ocm at=12u
 meas tran vocm_end find v(VOCM) at=12u

@@ -23,10 +23,13 @@ MODES = {"ps": (1, "vss"), "pd": (1, "vdd"), "ns": (-1, "vss"), "nd": (-1, "vdd"
 # TLP source
 SOURCE_OHMS = 50.0
 DELAY, RISE, WIDTH, FALL = 5e-9, 10e-9, 100e-9, 10e-9
-STOP, STEP = 200e-9, 0.1e-9
+STOP, STEP = 140e-9, 0.1e-9
 # largest internal step: the edges are resolved by ngspice's own error
 # control, and the flat top needs no finer grid
-MAX_STEP = 0.5e-9
+MAX_STEP = 2e-9
+# ngspice here defaults to SPARSE, which spends about 12 s of each run
+# reordering the core's matrix; KLU takes the same steps in a fraction of it.
+SOLVER = "klu"
 LOAD = "0.5p"
 FLOAT = "1G"
 
@@ -34,6 +37,11 @@ FLOAT = "1G"
 WINDOW = (DELAY + RISE + 0.7 * WIDTH, DELAY + RISE + 0.9 * WIDTH)
 # The rail is also read 5 ns before the fall, to show that the clamp is still on.
 LATE = DELAY + RISE + WIDTH - 5e-9
+
+# The run ends 15 ns after the fall, when every figure has peaked. A peak in
+# its last 10 ns means that the run was cut too short, so the bench stops
+# with an error.
+TAIL = 10e-9
 
 # The extraction keeps capacitance only, so the rails inside the core are
 # ideal nodes. The amplifier's supply branches off at the clamp's terminals,
@@ -229,21 +237,35 @@ class Result:
         return self.stress.volts + self.strap_volts
 
 
+def late_peaks(time, peaks, tail=TAIL):
+    """The names of the peaks, given as {name: time}, that fall in the last tail seconds of the run."""
+    return [name for name, at in peaks.items() if at > time[-1] - tail]
+
+
 def measure(waves, devices, mode, stop=STOP, strap_ohms=CLAMP_STRAP_OHMS):
     time = wave(waves, "time")
     if time[-1] < stop * (1 - 1e-6):
         raise TlpError(f"the transient stopped at {time[-1]:g} s, not {stop:g} s")
     reference = wave(waves, MODES[mode][1])
     pad = wave(waves, "padp") - reference
+    line = wave(waves, LINE) - reference
     rail = wave(waves, SUPPLY) - wave(waves, GROUND)
     inside = (time >= WINDOW[0]) & (time <= WINDOW[1])
     amps = plateau_current(time, wave(waves, "i(vtlp)"), *WINDOW)
+    stress = worst_stress(gate_stress(waves, device) for device in devices)
+
+    peaks = {"worst gate voltage": stress.time}
+    peaks.update((name, float(time[np.argmax(np.abs(values))])) for name, values in (("pad", pad), ("line", line), ("rail", rail)))
+    if late := late_peaks(time, peaks):
+        raise TlpError(f"{mode.upper()}: the {', '.join(late)} peaks in the last {TAIL * 1e9:g} ns of the run, "
+                       "so the run ends too soon")
+
     return Result(
         mode=mode,
-        stress=worst_stress(gate_stress(waves, device) for device in devices),
+        stress=stress,
         amps=amps,
         pad=extreme(pad),
-        line=extreme(wave(waves, LINE) - reference),
+        line=extreme(line),
         rail=extreme(rail),
         rail_late=float(np.interp(LATE, time, rail)),
         dut_volts=float(np.mean(np.abs(pad[inside]))),
@@ -283,6 +305,7 @@ def deck(mode, amplitude, devices, header, netlist, top, raw):
         f"COUTN OUTN VSS {LOAD}",
         "",
         *(".save " + " ".join(saves[start:start + 8]) for start in range(0, len(saves), 8)),
+        f".option {SOLVER}",
         f".tran {STEP:g} {STOP:g} 0 {MAX_STEP:g}",
         ".control",
         "set filetype=ascii",

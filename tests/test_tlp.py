@@ -195,6 +195,37 @@ def test_larger_strap_gives_larger_stress():
     assert high.lv_stress - low.lv_stress == pytest.approx(0.18, abs=1e-9)
 
 
+def late_waves(bump, at):
+    waves = nd_waves(1.0)
+    waves[bump] = waves[bump] + triangle(2.0 if bump == "vdd" else -4.0, at, half_width=2e-9)
+    return waves
+
+
+@pytest.mark.parametrize("bump, figure", [("ga", "stress"), ("vdd", "rail"), ("padp", "pad"), ("xdut.linep", "line")])
+def test_late_peak_fails(bump, figure):
+    # a bump larger than the plateau's value, 5 ns before the end of the 200 ns run
+    with pytest.raises(tlp.TlpError, match="ends too soon"):
+        tlp.measure(late_waves(bump, 195e-9), [DEVICE_A], "nd")
+    # the same bump on the plateau is measured
+    plain, early = (tlp.measure(waves, [DEVICE_A], "nd") for waves in (nd_waves(1.0), late_waves(bump, 100e-9)))
+    value = {"stress": lambda result: result.stress.volts, "rail": lambda result: result.rail,
+             "pad": lambda result: -result.pad, "line": lambda result: -result.line}[figure]
+    assert value(early) == pytest.approx(value(plain) + (2.0 if bump == "vdd" else 4.0), abs=1e-9)
+
+
+def test_late_peaks():
+    time = np.linspace(0, 140e-9, 141)
+    peaks = {"early": 125e-9, "edge": 130e-9, "late": 131e-9}
+    assert tlp.late_peaks(time, peaks, tail=10e-9) == ["late"]
+
+
+def test_run_outlasts_the_pulse():
+    fall_end = tlp.DELAY + tlp.RISE + tlp.WIDTH + tlp.FALL
+    assert tlp.STOP - tlp.TAIL >= fall_end + 5e-9
+    text = tlp.deck("ps", 56.0, [DEVICE_A], "h.spice", "c.spice", "subin.sp", "out.raw")
+    assert "\n.option klu\n.tran 1e-10 1.4e-07 0 2e-09\n" in text
+
+
 def test_read_raw():
     waves = tlp.read_raw(CASES / "tlp_small_raw.txt")
     assert sorted(waves) == ["i(vtlp)", "time", "xdut.linep"]
