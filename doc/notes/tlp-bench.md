@@ -4,7 +4,7 @@ The tlp bench (benches/tlp.py) puts the whole input, unpowered, under a 1 A tran
 
 ## Modes
 
-Each mode is one transient of 200 ns with a 0.1 ns step limit. The pulse source is an ideal pulse behind 50 ohm with 10 ns edges and a 100 ns plateau. Each output carries 0.5 pF to VSS.
+Each mode is one transient of 140 ns with a largest internal step of 2 ns. The pulse source is an ideal pulse behind 50 ohm with 10 ns edges and a 100 ns plateau. Each output carries 0.5 pF to VSS.
 
 | Mode | PADP | Reference (ground) | Through 1 Gohm to ground |
 |---|---|---|---|
@@ -13,7 +13,7 @@ Each mode is one transient of 200 ns with a 0.1 ns step limit. The pulse source 
 | NS | negative | VSS | VDD, PADN, VOCM, IBIAS |
 | ND | negative | VDD | VSS, PADN, VOCM, IBIAS |
 
-The first run uses 54 V. When the plateau current (the mean of |I| from 70 % to 90 % of the plateau) falls outside 1.00 to 1.06 A, the amplitude is set to 50 ohm x 1.02 A plus the measured DUT voltage and the mode is run again, three runs at most. Two modes run at once.
+The first run uses 50 ohm x 1.02 A plus the DUT voltage that the schematic settled on at tt (56.9 V in PS, 55.6 V in PD and ND, 54.3 V in NS). When the plateau current (the mean of |I| from 70 % to 90 % of the plateau) falls outside 1.00 to 1.06 A, the amplitude is set to 50 ohm x 1.02 A plus the measured DUT voltage and the mode is run again, three runs at most. Two modes run at once.
 
 ## Figures
 
@@ -27,8 +27,35 @@ For each mode, in the order PS, PD, NS, ND, the bench prints:
 | MODE_vline_v | LINEP against the reference rail, likewise |
 | MODE_rail_v | VDD_A - VSS_A at the amplifier's supply pins, likewise |
 | MODE_rail_late_v | VDD_A - VSS_A 5 ns before the fall, which shows whether the clamp is still on |
+| MODE_strap_v | the drop of pulse_a in the clamp's straps (R_k), added to lv_stress_v in PS and ND |
 
 A comment line after each mode names the worst device, its terminal pair and the time of the peak. The bench's decks, logs and ASCII raw files stay in the run folder as tlp_MODE_RUN.*.
+
+## Run length, step and solver
+
+The run ends at 140 ns, 15 ns after the fall. In the 200 ns runs at all five corners every printed figure peaked by 128 ns (the PD rail last, at 126 to 128 ns), and the bench stops with an error when the worst gate voltage, the pad, the line node or the rail peaks in the last 10 ns of a run. ngspice's error control shortens the step on the edges, so the 2 ns limit acts only on the plateau and the tail. The decks select the KLU solver. The SPARSE solver, which ngspice uses here by default, spent about 12 s of each run reordering the core's matrix, and KLU takes the same steps to the same figures.
+
+Each change was compared with the bench as it stood before (200 ns, 0.5 ns, SPARSE) on the same extracted netlists. The four modes of a corner ran one after another on one core, and the time is the ngspice CPU time (user and sys) of the four.
+
+| Variant | ss_hot | ss_cold | Largest change of a printed figure |
+|---|---|---|---|
+| 200 ns, 0.5 ns, SPARSE (before) | 195 s | 189 s | |
+| KLU | 125 s | 128 s | none in the fourth decimal |
+| KLU, 140 ns | 108 s | 108 s | none in the fourth decimal |
+| KLU, 140 ns, 2 ns (the bench) | 81 s | 82 s | +2.0 mV, ND rail at ss_cold |
+| KLU, 140 ns, 5 ns | 94 s | 95 s | -4.1 mV, ND rail at ss_hot |
+
+A 5 ns limit took longer than 2 ns, although it kept fewer time points. The worst lv_stress_v of each corner on the extracted core, after from `signoff sim signoff/subin.toml tlp` and before from the previous bench on the same netlists, is:
+
+| Corner | Worst mode | Before | After | pulse_a, least mode |
+|---|---|---|---|---|
+| tt | ND | 2.0158 V | 2.0158 V | 1.0262 A, both |
+| ss_cold | ND | 2.1251 V | 2.1265 V | 1.0245 A, both |
+| ss_hot | ND | 2.1259 V | 2.1258 V | 1.0221 A, both |
+| ff_cold | ND | 1.8659 V | 1.8688 V | 1.0294 A, both |
+| ff_hot | ND | 1.9548 V | 1.9547 V | 1.0271 A, both |
+
+No pulse_a moved in the fourth decimal, and every mode at every corner was sized in its first run. The peak on the edge moves by a few millivolts with the placement of the time points, which is the resolution of the ND figure in either bench.
 
 ## First results
 
