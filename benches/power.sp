@@ -24,10 +24,6 @@ XDUT PADP PADN OUTP OUTN VOCM IBIAS VDD 0 subin
 
 .save v(VDD) i(VDD) v(IBIAS)
 
-* ngspice here defaults to SPARSE, which spends about 10 s of each run
-* reordering the core's matrix. KLU takes the same steps in a fraction of it.
-.option klu
-
 * The transient starts from the operating point and the inputs are idle, so
 * 1 us in 10 ns steps holds the same average as a longer, finer record.
 * The bias pin's share is the power that the bench's current source

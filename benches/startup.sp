@@ -24,10 +24,6 @@ XDUT PADP PADN OUTP OUTN VOCM IBIAS VDD 0 subin
 
 .save v(OUTP) v(OUTN) v(VOCM)
 
-* ngspice here defaults to SPARSE, which spends about 10 s of each run
-* reordering the core's matrix. KLU takes the same steps in a fraction of it.
-.option klu
-
 * Largest step 100 ns: the ramp and the servo's settling are slow, and the
 * error control still shortens the step wherever the circuit moves faster.
 .control

@@ -27,9 +27,6 @@ STOP, STEP = 140e-9, 0.1e-9
 # largest internal step: the edges are resolved by ngspice's own error
 # control, and the flat top needs no finer grid
 MAX_STEP = 2e-9
-# ngspice here defaults to SPARSE, which spends about 12 s of each run
-# reordering the core's matrix; KLU takes the same steps in a fraction of it.
-SOLVER = "klu"
 LOAD = "0.5p"
 FLOAT = "1G"
 
@@ -305,7 +302,6 @@ def deck(mode, amplitude, devices, header, netlist, top, raw):
         f"COUTN OUTN VSS {LOAD}",
         "",
         *(".save " + " ".join(saves[start:start + 8]) for start in range(0, len(saves), 8)),
-        f".option {SOLVER}",
         f".tran {STEP:g} {STOP:g} 0 {MAX_STEP:g}",
         ".control",
         "set filetype=ascii",

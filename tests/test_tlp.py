@@ -223,7 +223,7 @@ def test_run_outlasts_the_pulse():
     fall_end = tlp.DELAY + tlp.RISE + tlp.WIDTH + tlp.FALL
     assert tlp.STOP - tlp.TAIL >= fall_end + 5e-9
     text = tlp.deck("ps", 56.0, [DEVICE_A], "h.spice", "c.spice", "subin.sp", "out.raw")
-    assert "\n.option klu\n.tran 1e-10 1.4e-07 0 2e-09\n" in text
+    assert "\n.tran 1e-10 1.4e-07 0 2e-09\n" in text
 
 
 def test_read_raw():

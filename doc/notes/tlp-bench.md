@@ -33,7 +33,7 @@ A comment line after each mode names the worst device, its terminal pair and the
 
 ## Run length, step and solver
 
-The run ends at 140 ns, 15 ns after the fall. In the 200 ns runs at all five corners every printed figure peaked by 128 ns (the PD rail last, at 126 to 128 ns), and the bench stops with an error when the worst gate voltage, the pad, the line node or the rail peaks in the last 10 ns of a run. ngspice's error control shortens the step on the edges, so the 2 ns limit acts only on the plateau and the tail. The decks select the KLU solver. The SPARSE solver, which ngspice uses here by default, spent about 12 s of each run reordering the core's matrix, and KLU takes the same steps to the same figures.
+The run ends at 140 ns, 15 ns after the fall. In the 200 ns runs at all five corners every printed figure peaked by 128 ns (the PD rail last, at 126 to 128 ns), and the bench stops with an error when the worst gate voltage, the pad, the line node or the rail peaks in the last 10 ns of a run. ngspice's error control shortens the step on the edges, so the 2 ns limit acts only on the plateau and the tail. The decks take the KLU solver from the sign-off's header ([spice] options in signoff/subin.toml). The SPARSE solver, which ngspice uses here by default, spent about 12 s of each run reordering the core's matrix, and KLU takes the same steps to the same figures.
 
 Each change was compared with the bench as it stood before (200 ns, 0.5 ns, SPARSE) on the same extracted netlists. The four modes of a corner ran one after another on one core, and the time is the ngspice CPU time (user and sys) of the four.
 
