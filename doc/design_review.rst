@@ -5,7 +5,11 @@ The plan of SUBIN was reviewed before design work started, and a second
 reading of the plan and the specification added D11 and D12. The servo path
 that the first transistor cut added to cmfb changed the architecture, so it
 was reviewed in the same way, which gave D13 and D14. D15 to D19 are the
-findings L1 to L5 of the review of the layout phase. Each finding
+findings L1 to L5 of the review of the layout phase. D20 to D25 are the
+findings R5 to R8, R10 and R11 of the review of the drawn design; its
+findings R1 to R4 and R9, and the reviews of the amplifier revision and of
+the 3.3 V I/O variant, wait for later work and stand in ``signoff/pending``.
+Each finding
 below was worked as a concrete failing case by hand. The table keeps the
 failing case, its severity, the fix in the design and the test or run that
 covers it. Rows marked *pending* wait for a part that is not built yet and
@@ -29,8 +33,8 @@ stand in ``signoff/pending``.
        because the input is specified as a folded cascode.
      - ``sine.gain`` at every corner (rows gain_typ, gain), and
        ``stability.loop_gain_db`` held to 26 dB or more by the project row
-       loop_gain, which is unmet (22.7 dB at ss_hot after four recorded
-       attempts) and pending. The gain rows hold because the unit ratio is
+       loop_gain, which is unmet after five recorded attempts and stands
+       in ``signoff/pending`` with its best figure. The gain rows hold because the unit ratio is
        centred for the loop gain that the folded cascode reaches.
    * - D2
      - An input pair sized at L of 0.5 um or more has 0.35 to 0.5 pF of
@@ -215,3 +219,78 @@ stand in ``signoff/pending``.
        less the leaves' own: 1, 12, 5 and 24 fF (13 fF on the line nodes
        before the stages were narrowed).
      - Row pm_dm at ff_cold with those loads and the extracted leaves.
+   * - D20 (drawn R5)
+     - The stability, start-up and power benches fixed IBIAS at 50 uA, so
+       the phase margins and the start-up were never run at 45 or 55 uA,
+       while the documents said that every row was. At ff_cold with 55 uA
+       the margin moves by about a degree against 1.9 degrees of room.
+     - serious
+     - ``stability.sp``, ``startup.sp`` and ``power.sp`` take the ``ibias``
+       parameter, and the rows pm_dm_ibias, pm_cm_ibias and startup_ibias
+       hold them at 45 and 55 uA. The README lists the rows run at each bias.
+     - Rows pm_dm_ibias, pm_cm_ibias and startup_ibias at every corner.
+   * - D21 (drawn R6)
+     - The sine bench saved only the pads and outputs. After a failed
+       operating point the servo integrator may still be slewing when the
+       record starts, and a low output common mode reads as a better HD3
+       (about 0.15 dB per mV at ss_hot).
+     - serious
+     - The bench prints the output common mode's mean (``ocm_mean_v``) and
+       its drift over the record (``ocm_drift_mv``, last period less
+       first), and the least voltage across the PMOS cascodes
+       (``cascode_min_v``). Rows hold the mean to 0.59 to 0.61 V and the
+       drift to 0.5 mV either way, which allows at most about 0.1 dB of HD3.
+       A servo node started 13 to 80 mV off at ss_hot with 55 uA fails the
+       drift row.
+     - Rows sine_ocm, sine_ocm_drift, sine_ocm_ibias and
+       sine_ocm_drift_ibias at every corner, and ``tests/test_sine_fft.py``.
+   * - D22 (drawn R7)
+     - The stability deck lumped the core's wiring to ground, so a coupling
+       from a summing node to the output of its own side (positive
+       feedback, about 0.7 degrees per fF) would stay hidden.
+     - serious
+     - Each coupling of the extracted core between the summing, folding and
+       output nets, less the leaves' own, sits between its nets in the
+       deck (the folding nodes by their flattened names), with only the
+       rest to ground. The couplings are negative feedback on balance. The
+       ac bench's peaking at ff_cold follows pm_dm over the bias range
+       (amplifier-design note).
+     - Rows pm_dm and pm_dm_ibias at ff_cold, ``tests/test_flat_node.py``,
+       and the peaking comparison in the amplifier-design note.
+   * - D23 (drawn R8)
+     - The cmfb's sense bypass capacitors (6 um, about 55 fF) loaded each
+       output differentially, and bandwidth_ibias missed at ss_hot with
+       45 uA (297.3 MHz).
+     - serious
+     - The capacitors are 2 um (about 6 fF), the smallest unit that the
+       kit's generator draws, sized for pm_cm; without them pm_cm keeps
+       2.5 degrees of room. The out-of-reach records of bandwidth_ibias
+       are dropped from its row.
+     - Row bandwidth_ibias at every corner, rows pm_cm and pm_cm_ibias, and
+       ``signoff/cmfb.toml``.
+   * - D24 (drawn R10)
+     - The documents gave the loop gain as 22.1, 22.7 and 22.8 dB, listed
+       the offset as pending, labelled the ramp row as the extracted core,
+       called the TLP table's extremes plateau averages, rested the ota_gm
+       floor on a figure that no run named, and kept first-cut stage sizes.
+     - serious
+     - The README, the datasheet and the notes take their figures from one
+       CI run and name it. The offset is a reported figure. The datasheet
+       generator reads every status, stretch rows too, from the sign-off
+       report, names the ramp row's source as the rail_clamp alone and the
+       TLP columns as plateau or extreme. The ota_gm floor (5.13 mS) is
+       derived from two named runs. The stage notes give the drawn sizes.
+     - ``tests/test_datasheet_tables.py``, and the documents read against
+       the values of the final CI run.
+   * - D25 (drawn R11)
+     - A clean-clone CI run took 32 min 44 s, most of it in the fifteen
+       sine transients and the five TLP runs on the extracted core.
+     - serious
+     - The sine bench settles for two periods and records two on a 0.39 ns
+       grid, the tlp bench stops at 140 ns with a 2 ns largest step, the
+       start-up and power transients take longer steps, and every
+       whole-input bench solves with KLU. Each cut was compared with the
+       bench before it at two corners or more (ci-time note). No corner,
+       bias point or mode was dropped.
+     - The wall and CPU time of every configuration and of the whole run,
+       printed by ``.ci/run``.

@@ -138,8 +138,9 @@ L = 0.5 um.
 | 3 | input pair 72 um | 23.1 | pm_dm 59.2 at ff_cold, not kept |
 | 4 | folding sources 400 um at L = 0.4 um | 22.9 | pm_dm 59.3 at ff_cold, not kept |
 
-The best figure is 22.8 dB at ss_hot with the design as it stands (25.3 dB at
-ff_cold). The stability bench also prints loop_gain_20m_db, the loop gain at
+On the schematic, the design as it stood after these four attempts read
+22.8 dB at ss_hot (25.3 dB at ff_cold). Attempt 5 is on the extracted
+layout below, and the row's present figure stands in signoff/pending. The stability bench also prints loop_gain_20m_db, the loop gain at
 the test frequency: 20.4 dB at ss_hot and 22.2 dB at tt. The gain rows hold
 because the unit ratio is centred for this loop gain. A fast gain-boosting
 amplifier on each PMOS cascode would meet the row. A slow booster would show
@@ -196,9 +197,10 @@ Cf trades the phase margin straight against the bandwidth, so it cannot
 close both. More folding current moves the folding-node pole up through the
 cascodes' gm, which buys the phase margin without losing bandwidth, at the
 cost of HD3 at the top of the bias range. The bandwidth with IBIAS 10 % low
-at ss_hot stays 2 MHz short and is pending with these three attempts. The
-loop gain (attempt 5 of that row) is 25.1 dB at ff_cold and 22.1 dB at
-ss_hot in the CI run, still under the project's 26 dB.
+at ss_hot stayed 2 MHz short after these three attempts, and was met only
+by the smaller sense bypass capacitors of the third cut below. The loop
+gain's attempt 5 is these sizes, and the row stays under the project's
+26 dB (its figure is in signoff/pending).
 
 ## Output offset
 
