@@ -51,9 +51,9 @@ with `signoff sim signoff/subin.toml BENCH --corner C`:
 | startup, tt and ss_hot | 1.5535, 4.2765 mV | 1.5535, 4.2765 mV | about 200 s, 80 s for both |
 | ramp, tt, ss_hot, ff_cold | 3.1185, 2.6303, 3.5845 uA | 3.1177, 2.6304, 3.5822 uA | 25 s for all three |
 
-The sine bench (15 runs, the largest share) was left alone, because its
-step sets the accuracy of the HD3 figure, which has 0.5 dB of margin at
-ss_hot with 55 uA.
+The sine bench (15 runs, the largest share) was left alone at that time,
+because its step sets the accuracy of the HD3 figure, which has 0.5 dB of
+margin at ss_hot with 55 uA. It was cut later (below).
 
 .ci/run on a clean clone at 7efbd5a, with both fixes, took 17 min 34 s
 (104 CPU minutes): subin.toml 1,013 s, of which 95 s were the fault reruns.
@@ -65,3 +65,84 @@ on the extracted core and about 20 s of Icarus each, roughly 6 CPU minutes),
 and the second fault entry of the quarter-width pair reruns the model bench
 at the five corners. .ci/run at 8d037da took 17 min 4 s and at c81f3d6
 17 min 31 s (subin.toml 991 s and 1,016 s, faults 209 s and 210 s).
+
+## Failure: 32 minutes on a clean clone, and ten more start-up runs
+
+A clean-clone run of .ci/run at 763610f took 32 min 37 s on a slower
+machine, with 188 CPU minutes. Of its 161 CPU minutes of benches, the 15
+sine runs took 87, the five TLP runs 25, the model 10, start-up 10, the
+offset samples 8 and the ac runs 7. The start-up bench then gained its two
+bias points, which would have added ten runs. The cuts below bring the run
+down without dropping a corner, a bias point or a mode. Each was compared
+with the bench before it on the same extracted netlists; the CPU times are
+user plus system time of one run on this machine.
+
+KLU. The whole-input benches now solve with ngspice's KLU in place of its
+default sparse solver ([spice] options in signoff/subin.toml). With
+`signoff sim` at one corner each, every figure read the same to all printed
+digits, and the time fell as follows:
+
+| Bench, corner | Before | KLU |
+|---|---|---|
+| ac, ss_hot (three bias points) | 57.8 s | 39.1 s |
+| stability, ff_cold | 16.8 s | 10.7 s |
+| s11, ss_hot | 32.0 s | 25.1 s |
+| cdm, tt | 110.2 s | 90.1 s |
+| ramp, ss_hot | 23.3 s | 20.1 s |
+| model, tt | 83.2 s | 59.3 s |
+| power, tt | 125.9 s | 99.2 s |
+| sine, tt (three bias points) | 529 s | 512 s |
+
+The sine bench gains little from KLU because its time is in the device
+evaluations at each of its many time points.
+
+Sine. Two periods settle and two periods are recorded on a uniform grid of
+0.39 ns (256 points), in place of four and eight periods on 0.195 ns. The
+record stays coherent, so the tones stay on exact bins. Variants at tt,
+ss_hot and ff_hot, each at 50, 45 and 55 uA (ngspice on the generated decks,
+default solver):
+
+| Settling + record, step | CPU per run | Largest change of hd3_dbc, out_vppd, gain |
+|---|---|---|
+| 4 + 8 periods, 0.195 ns (before) | 197 s | |
+| 2 + 2 periods, 0.195 ns | 66 s | 0.017 dB, 0.003 %, 0.00005 |
+| 2 + 2 periods, 0.39 ns (kept) | 45 s | 0.025 dB, 0.025 %, 0.00003 |
+| 2 + 2 periods, 0.78 ns | 26 s | 0.050 dB, 0.117 %, 0.00009 |
+| 1 + 2 periods, 0.39 ns | 35 s | 0.046 dB, 0.025 %, 0.00009 |
+
+At ss_hot with 55 uA, the thinnest HD3 margin, the kept deck reads
+-50.525 dBc against -50.500 dBc. One settling period would save another
+10 s a run, but it doubles the drift that the new sine_ocm_drift row holds
+at ss_hot, so two were kept.
+
+TLP. The run stops at 140 ns, 15 ns after the pulse's fall, with a largest
+step of 2 ns in place of 0.5 ns, and the bench stops with an error if any
+figure peaks in the last 10 ns of a run. In the 200 ns runs every printed
+figure had peaked by 128 ns. Four modes of one corner, run one after
+another:
+
+| Variant | ss_hot | ss_cold | Largest change of a printed figure |
+|---|---|---|---|
+| 200 ns, 0.5 ns, sparse solver (before) | 195 s | 189 s | |
+| KLU | 125 s | 128 s | none in the fourth decimal |
+| KLU, 140 ns | 108 s | 108 s | none in the fourth decimal |
+| KLU, 140 ns, 2 ns (kept) | 81 s | 82 s | +2.0 mV, ND rail at ss_cold |
+
+Over all five corners and four modes the largest changes were 2.9 mV of
+lv_stress_v (ff_cold ND) and 2.6 mV of rail voltage, and no pulse_a moved
+in the fourth decimal. ND's worst figure sits on the pulse edge, so it
+moves with the placement of the time points by a few millivolts.
+
+Start-up and power. The start-up transient takes a largest step of 100 ns
+in place of 20 ns, and the power bench averages 0.5 to 1 us of a 1 us run
+in 10 ns steps in place of 1 to 2 us in 1 ns steps:
+
+| Bench, corner | Before | Kept | Figure before, after |
+|---|---|---|---|
+| startup, tt | 44.6 s | 16.8 s | 1.5535 mV, the same |
+| startup, ss_hot | 44.3 s | 16.3 s | 4.2765 mV, the same |
+| power, tt | 86.3 s | 8.7 s | 2.973648 mW, the same |
+
+A 200 ns largest step in the start-up bench moved ss_hot to 4.2764 mV and
+saved little more, so 100 ns was kept.
+
