@@ -188,6 +188,9 @@ def closed_loop_deck(header, netlist):
     return f"""* SUBIN closed loop for the model: pads to outputs, VOCM to output common mode, swing sweep
 .include "{header}"
 .include "{netlist}"
+* KLU, which the header selects, meets a singular matrix at a PSP noise node
+* in the swing sweep at ff_hot, so this deck keeps ngspice's sparse solver.
+.option sparse
 .include "{INDUCTOR}"
 .include "{PAD}"
 

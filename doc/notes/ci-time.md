@@ -94,7 +94,11 @@ digits, and the time fell as follows:
 | sine, tt (three bias points) | 529 s | 512 s |
 
 The sine bench gains little from KLU because its time is in the device
-evaluations at each of its many time points.
+evaluations at each of its many time points. The model bench's closed-loop
+deck keeps the sparse solver: in the first CI run with KLU its swing sweep
+at ff_hot met a singular matrix at a PSP noise node, which the bench
+rightly treats as a failed run, and with the sparse solver the same deck
+runs clean.
 
 Sine. Two periods settle and two periods are recorded on a uniform grid of
 0.39 ns (256 points), in place of four and eight periods on 0.195 ns. The
