@@ -23,6 +23,11 @@ SUM_WIRING = "5f"
 OUT_WIRING = "24f"
 LOAD = "0.5p"
 
+# KLU, which the sign-off's header selects, met singular matrices at PSP noise
+# nodes in these decks (the swing sweep at ff_hot, the quarter-width pair's
+# operating point at ff_cold), so the model's decks keep the sparse solver.
+SPARSE = ".option sparse"
+
 # Supply and bias of the leaf decks. The transconductance deck starts from the
 # parameter deck's operating point, so both must bias the ota alike.
 LEAF_BIAS = """VDD VDD 0 {vdd}
@@ -75,6 +80,7 @@ def parameter_deck(header, netlist):
     return f"""* SUBIN model parameters: ota and feedback network at the closed loop's operating point
 .include "{header}"
 .include "{netlist}"
+{SPARSE}
 
 {LEAF_BIAS}
 
@@ -146,6 +152,7 @@ def transconductance_deck(header, netlist, gate_cm, output_cm):
     return f"""* SUBIN model parameters: large-signal currents of the ota
 .include "{header}"
 .include "{netlist}"
+{SPARSE}
 
 {LEAF_BIAS}
 
@@ -188,9 +195,7 @@ def closed_loop_deck(header, netlist):
     return f"""* SUBIN closed loop for the model: pads to outputs, VOCM to output common mode, swing sweep
 .include "{header}"
 .include "{netlist}"
-* KLU, which the header selects, meets a singular matrix at a PSP noise node
-* in the swing sweep at ff_hot, so this deck keeps ngspice's sparse solver.
-.option sparse
+{SPARSE}
 .include "{INDUCTOR}"
 .include "{PAD}"
 

@@ -8,7 +8,7 @@ and 300 MHz or more of closed-loop bandwidth. It runs from 1.2 V (1.08 to
 1.32 V) over -20 to 85 C and draws about 3 mW.
 
 Every figure on this page comes from `signoff run signoff/subin.toml` in
-.ci/run on a clean clone, in the run of commit 8d037da, unless it names another
+.ci/run on a clean clone, in the run of commit RUNCOMMIT, unless it names another
 run. Each table says whether a figure comes from the extracted layout, from
 the extracted leaves, or from the real-number model. The corners are tt
 (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_cold
@@ -76,43 +76,56 @@ Every row of the specification, then the main rows of the project's own.
 corners, with where it was found. The source "extracted core" is the drawn
 core extracted by Magic (capacitance only) with the bond pads and line
 inductors around it; "extracted leaves" is the stability bench, which needs
-the leaves apart to open the loops and adds the core's wiring between them as
-lumped loads.
+the leaves apart to open the loops and adds the core's wiring between them
+from the extracted core, with its couplings between the summing, folding and
+output nets placed between those nets; "extracted rail_clamp alone" is the
+ramp bench. The _ibias rows repeat a row with IBIAS at 45 and 55 uA.
 
 <!-- generated: electrical -->
 | Row | What | Limit | Typical (tt) | Worst, where | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|
 | s11 | differential S11 from 10 MHz to 2 GHz at the pads, extracted | ≤ -12 | -20.97 | -17.55, ss_hot | dB | extracted core | met |
-| bandwidth | closed-loop -3 dB bandwidth from the pad differential voltage into 0.5 pF per side, extracted | ≥ 300 | 374.7 | 305.8, ss_hot | MHz | extracted core | met |
-| pm_dm | phase margin of the differential loop | ≥ 55 | 60 | 56.9, ff_cold | deg | extracted leaves | met |
-| pm_cm | phase margin of the common-mode loop | ≥ 55 | 100.9 | 100.4, ff_cold | deg | extracted leaves | met |
-| hd3 | third harmonic at 0.6 Vppd differential output and 20 MHz | ≤ -50 | -67.26 | -51.9, ss_hot | dBc | extracted core | met |
+| bandwidth | closed-loop -3 dB bandwidth from the pad differential voltage into 0.5 pF per side, extracted | ≥ 300 | 390.3 | 320.1, ss_hot | MHz | extracted core | met |
+| pm_dm | phase margin of the differential loop | ≥ 55 | 59.79 | 56.76, ff_cold | deg | extracted leaves | met |
+| pm_cm | phase margin of the common-mode loop | ≥ 55 | 74.12 | 71.48, ff_cold | deg | extracted leaves | met |
+| hd3 | third harmonic at 0.6 Vppd differential output and 20 MHz | ≤ -50 | -67.25 | -52.31, ss_hot | dBc | extracted core | met |
 | hd3_swing | differential output swing at which hd3 is measured | ≥ 0.6 | 0.675 | 0.631, ff_hot | Vppd | extracted core | met |
-| gain_typ | main function at the typical corner: differential gain from the pads, whole circuit | ≥ 1.96 and ≤ 2.04 | 2.008 | 2.008, tt | V/V | extracted core | met |
-| gain | main function at every corner: differential gain from the pads, whole circuit | ≥ 1.9 and ≤ 2.1 | 2.008 | 1.963, ff_hot | V/V | extracted core | met |
+| gain_typ | main function at the typical corner: differential gain from the pads, whole circuit | ≥ 1.96 and ≤ 2.04 | 2.009 | 2.009, tt | V/V | extracted core | met |
+| gain | main function at every corner: differential gain from the pads, whole circuit | ≥ 1.9 and ≤ 2.1 | 2.009 | 1.963, ff_hot | V/V | extracted core | met |
 | power | supply power, idle, from a transient | ≤ 7 | 2.974 | 2.974, tt | mW | extracted core | met |
-| tlp_stress | highest gate-to-source, drain or bulk voltage of any sg13_lv device under a 1 A, 100 ns TLP in PS, PD, NS and ND, unpowered, extracted | ≤ 2.5 | 2.016 | 2.126, ss_hot | V | extracted core | met |
+| tlp_stress | highest gate-to-source, drain or bulk voltage of any sg13_lv device under a 1 A, 100 ns TLP in PS, PD, NS and ND, unpowered, extracted | ≤ 2.5 | 2.016 | 2.127, ss_cold | V | extracted core | met |
 | tlp_current | plateau current of each TLP mode of the tlp_stress row | ≥ 1 | 1.026 | 1.022, ss_hot | A | extracted core | met |
-| ramp_current | rail clamp current during a 10 us supply ramp from 0 | ≤ 1 | 0.0031 | 0.0036, ff_cold | mA | extracted core | met |
+| ramp_current | rail clamp current during a 10 us supply ramp from 0 | ≤ 1 | 0.0031 | 0.0036, ff_cold | mA | extracted rail_clamp alone | met |
 | startup | output common-mode error 2 us after a 10 us supply ramp ends | ≤ 20 | 1.554 | 4.277, ss_hot | mV | extracted core | met |
-| model_bandwidth | closed-loop bandwidth of the real-number model against the transistors | ≤ 10 | 4.24 | 4.98, ss_cold | % | model, fitted to extracted | met |
-| cdm_gate | peak voltage at the amplifier's input gates under a 1.4 A, 200 ps rise, 1 ns pulse, extracted | ≤ 3 | 2.551 | 2.551, tt | V | extracted core | met (stretch) |
+| model_bandwidth | closed-loop bandwidth of the real-number model against the transistors | ≤ 10 | 4.35 | 5.12, ss_cold | % | model, fitted to extracted | met |
+| cdm_gate | peak voltage at the amplifier's input gates under a 1.4 A, 200 ps rise, 1 ns pulse, extracted | ≤ 3 | 2.552 | 2.552, tt | V | extracted core | met (stretch) |
 | cdm_current | peak current of the cdm_gate pulse | ≥ 1.4 | 1.429 | 1.429, tt | A | extracted core | met (stretch) |
-| offset | differential output offset from mismatch, 3 sigma, reported without a limit | reported | -37.24 to 40.29 | 40.29, tt, 3sigma of 30 samples | mV | extracted core | reported |
-| model_bw | closed-loop bandwidth of the real-number model with the parameters of the corner | ≥ 300 | 390.4 | 319.2, ss_hot | MHz | model, fitted to extracted | met |
+| offset | differential output offset from mismatch, 3 sigma, reported without a limit | reported | -27.34 to 28.64 | 28.64, tt, 3sigma of 30 samples | mV | extracted core | reported |
+| model_bw | closed-loop bandwidth of the real-number model with the parameters of the corner | ≥ 300 | 407.1 | 334.4, ss_hot | MHz | model, fitted to extracted | met |
 | loop_gain | low-frequency differential loop gain, for a gain that holds over the corners | ≥ 26 | 24.13 | 22.1, ss_hot | dB | extracted leaves | pending |
-| bandwidth_ibias | closed-loop bandwidth with IBIAS at 45 and 55 uA | ≥ 300 | 362.9 / 385.0 | 297.3, ss_hot ibias=45u | MHz | extracted core | pending |
-| hd3_ibias | third harmonic at 20 MHz with IBIAS at 45 and 55 uA | ≤ -50 | -67.58 / -66.78 | -50.5, ss_hot ibias=55u | dBc | extracted core | met |
+| bandwidth_ibias | closed-loop bandwidth with IBIAS at 45 and 55 uA | ≥ 300 | 378.5 / 401.0 | 311.3, ss_hot ibias=45u | MHz | extracted core | met |
+| hd3_ibias | third harmonic at 20 MHz with IBIAS at 45 and 55 uA | ≤ -50 | -67.56 / -66.77 | -50.99, ss_hot ibias=55u | dBc | extracted core | met |
 | hd3_swing_ibias | output swing of the hd3_ibias row | ≥ 0.6 | 0.673 / 0.677 | 0.628, ff_hot ibias=45u | Vppd | extracted core | met |
-| gain_ibias | differential gain from the pads with IBIAS at 45 and 55 uA | ≥ 1.9 and ≤ 2.1 | 2.001 / 2.014 | 1.952, ff_hot ibias=45u | V/V | extracted core | met |
-| offset_ocm | output common mode in each mismatch sample, within the 20 mV that the startup row allows | ≥ 0.58 and ≤ 0.62 | 0.593 to 0.611 | 0.611, tt sample 6 | V | extracted core | met |
+| gain_ibias | differential gain from the pads with IBIAS at 45 and 55 uA | ≥ 1.9 and ≤ 2.1 | 2.002 / 2.014 | 1.952, ff_hot ibias=45u | V/V | extracted core | met |
+| pm_dm_ibias | phase margin of the differential loop with IBIAS at 45 and 55 uA | ≥ 55 | 60.2 / 59.52 | 56.36, ff_cold ibias=55u | deg | extracted leaves | met |
+| pm_cm_ibias | phase margin of the common-mode loop with IBIAS at 45 and 55 uA | ≥ 55 | 74.5 / 73.85 | 71.14, ff_cold ibias=55u | deg | extracted leaves | met |
+| startup_ibias | output common-mode error 2 us after a 10 us supply ramp ends, with IBIAS at 45 and 55 uA | ≤ 20 | 1.553 / 1.566 | 5.125, ss_hot ibias=55u | mV | extracted core | met |
+| offset_ocm | output common mode in each mismatch sample, within the 20 mV that the startup row allows | ≥ 0.58 and ≤ 0.62 | 0.595 to 0.61 | 0.61, tt sample 4 | V | extracted core | met |
+| sine_ocm | mean output common mode over the sine record: the servo holds it within 5 mV of VOCM = 0.6 V at every corner and bias, and 10 mV off is a servo away from its operating point, worth 1.5 dB of HD3 at ss_hot | ≥ 0.59 and ≤ 0.61 | 0.602 | 0.604, ss_hot | V | extracted core | met |
+| sine_ocm_drift | output common mode's mean over the record's last period less that over its first: a servo still settling reads HD3 about 0.2 dB off per mV of drift at ss_hot, so 0.5 mV costs at most a fifth of the 0.5 dB margin at 55 uA | ≥ -0.5 and ≤ 0.5 | 0.0108 | 0.0926, ss_hot | mV | extracted core | met |
+| sine_ocm_ibias | sine_ocm with IBIAS at 45 and 55 uA | ≥ 0.59 and ≤ 0.61 | 0.602 / 0.602 | 0.605, ss_hot ibias=55u | V | extracted core | met |
+| sine_ocm_drift_ibias | sine_ocm_drift with IBIAS at 45 and 55 uA | ≥ -0.5 and ≤ 0.5 | 0.0108 / 0.0109 | 0.098, ss_hot ibias=55u | mV | extracted core | met |
 <!-- end generated -->
 
 The project also holds the operating point of each small-signal bench
 (rows s11_ocm, ac_ocm and stability_ocm on the output common mode, *_sum on
 the summing nodes and *_cmc on the common-mode control gate), because ngspice
 carries on with a transient operating point when DC fails. All of them were
-met at every corner in the same run.
+met at every corner in the same run. The sine bench's own operating point is
+held by sine_ocm and sine_ocm_drift above: a servo left away from its
+operating point would otherwise read as a better HD3. The same bench prints
+the least voltage across the PMOS cascodes over its record, with no limit:
+0.134 V at worst (ss_cold, 55 uA).
 
 ## Curves
 
@@ -135,10 +148,15 @@ reference rail. The bench sizes the pulse for a plateau of 1.02 A and reads
 every sg13_lv device of the extracted core. In PS and ND the clamp's strap
 and via resistance R_k (56 mohm, computed from the drawn straps in
 doc/notes/layout-protection.md) adds I x R_k to the amplifier's rail. The
-table gives the plateau voltages, averaged from 70 to 90 % of the pulse.
+pulse current is the plateau average from 70 to 90 % of the pulse. The pad,
+line, rail and sg13_lv voltages are extremes over the whole run, so the ND
+rail column holds its peak on the 10 ns edge, well above the 1.12 to
+1.34 V that the bench prints late in the pulse (nd_rail_late_v). Only capacitance is extracted, and the resistance of
+the path through the stages and buses other than R_k is not yet in these
+figures.
 
 <!-- generated: tlp -->
-| Corner | Mode | Pulse (A) | Pad (V) | Line (V) | VDD to VSS (V) | Worst sg13_lv (V), terminal |
+| Corner | Mode | Pulse, plateau (A) | Pad, extreme (V) | Line, extreme (V) | VDD to VSS, extreme (V) | Worst sg13_lv, extreme (V), terminal |
 |---|---|---|---|---|---|---|
 | tt | PS | 1.032 | 5.34 | 4.78 | 1.92 | 1.97, gate to bulk |
 | tt | PD | 1.031 | 4.08 | 3.55 | 0.52 | 0.76, gate to bulk |
@@ -180,22 +198,25 @@ specification's stretch row, tt only) raises the amplifier's input gates to
 
 During a 10 us ramp of VDD from 0, the rail clamp draws 0.0031 mA at tt and
 0.0036 mA at worst (ff_cold), three decades under the 1 mA limit, so the
-RC trigger does not fire on a normal power-up (extracted core).
+RC trigger does not fire on a normal power-up (extracted rail_clamp alone).
 
 ## Start-up
 
 Two microseconds after the 10 us supply ramp ends, the output common mode is
 within 1.6 mV of its final value at tt and 4.3 mV at worst
-(ss_hot), against the 20 mV limit (extracted core). The
+(ss_hot), against the 20 mV limit (extracted core). With IBIAS at 45 and
+55 uA the worst is 5.1 mV (ss_hot, 55 uA). The
 common-mode loop and the bias need no start-up circuit.
 
 ## Mismatch
 
 Thirty mismatch samples with fixed seeds at tt (extracted core) give a
-differential output offset of -37.2 and +40.3 mV as the two 3 sigma
+differential output offset of -27.3 and +28.6 mV as the two 3 sigma
 figures about the mean. The offsets are untrimmed, and the specification
 reports this figure without a limit. The output common mode stays between
-0.593 and 0.611 V over the same samples.
+0.595 and 0.610 V over the same samples. The draws follow the extracted
+devices' order, so a change to any drawn cell draws new samples, and 30
+samples leave the 3 sigma figure uncertain by about 13 %.
 
 ## Model
 
@@ -237,17 +258,16 @@ subin #(`SUBIN_PARAMS) xin (.padp(padp), .padn(padn), .vocm(vocm), .outp(outp), 
 <!-- generated: model -->
 | Corner | Transistors (MHz) | Model (MHz) | Error (%) | Gain, transistors | Gain, model | gm (mS) | r_out (kohm) | Output limits (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 374.5 | 390.4 | 4.24 | 2.0171 | 2.0170 | 6.35 | 27.7 | 0.064 to 1.127 |
-| ss_cold | 355.4 | 373.1 | 4.98 | 2.0351 | 2.0350 | 6.80 | 25.1 | 0.133 to 1.040 |
-| ss_hot | 305.6 | 319.2 | 4.44 | 1.9884 | 1.9882 | 5.23 | 22.0 | 0.125 to 1.024 |
-| ff_cold | 446.4 | 464.3 | 3.99 | 2.0244 | 2.0243 | 7.47 | 28.6 | 0.033 to 1.181 |
-| ff_hot | 383.8 | 398.6 | 3.85 | 1.9779 | 1.9777 | 5.79 | 22.8 | 0.045 to 1.168 |
+| tt | 390.1 | 407.1 | 4.35 | 2.0171 | 2.0170 | 6.35 | 27.7 | 0.064 to 1.127 |
+| ss_cold | 370.6 | 389.6 | 5.12 | 2.0351 | 2.0350 | 6.80 | 25.1 | 0.133 to 1.040 |
+| ss_hot | 319.9 | 334.4 | 4.54 | 1.9884 | 1.9882 | 5.23 | 22.0 | 0.125 to 1.024 |
+| ff_cold | 463.1 | 482.0 | 4.08 | 2.0243 | 2.0243 | 7.47 | 28.6 | 0.033 to 1.181 |
+| ff_hot | 399.4 | 414.4 | 3.75 | 1.9779 | 1.9777 | 5.79 | 22.8 | 0.045 to 1.168 |
 <!-- end generated -->
 
 The model reads about 4 to 5 % above the transistors at every corner. Its
-fit takes the leaves with the core's wiring as lumped loads, as the stability
-bench does, while the transistors' figure comes from the extracted core as a
-whole.
+fit takes the leaves with the core's wiring as lumped loads to ground,
+while the transistors' figure comes from the extracted core as a whole.
 
 `make model-test` runs the model's self-checking testbench (model/subin_tb.sv)
 against the same equations solved in closed form: gain, the gain at the -3 dB
@@ -260,8 +280,9 @@ the extracted core gives -67.3 dBc; the model's HD3 comes from the ota's
 output conductance and its saturating transconductance only, so it is a
 guide to the trend with swing and not a replacement for the sine bench. With
 the parameters fitted at ss_hot (doc/model/hd3_swing_ss_hot.md) it gives
--53.2 dBc at 0.59 Vppd against -51.9 dBc from the extracted core, and it
-crosses the specification's -50 dBc near 0.7 Vppd.
+-53.2 dBc at 0.59 Vppd against -51.9 dBc from the extracted core in the run
+of 8d037da, and it crosses the specification's -50 dBc near 0.7 Vppd. Those
+records came before the smaller sense bypass capacitors of the cmfb.
 
 ## Layout
 
@@ -299,25 +320,28 @@ the core pass the kit's DRC and an LVS match in their own configurations.
   common mode follows it through the common-mode loop, whose -3 dB frequency
   is in the tens of MHz.
 - **IBIAS.** 50 uA sunk into the pin from a current source with 10 Mohm or
-  more of output resistance. Every row was also run at 45 and 55 uA; the
-  bandwidth falls 3 MHz short at ss_hot with 45 uA (see below).
+  more of output resistance. The bandwidth, HD3, swing, gain, phase margins,
+  start-up and the sine bench's operating point were also run at 45 and
+  55 uA at every corner, and all of them hold there.
 - **Outputs.** Each output is designed for 0.5 pF to VSS. The common-mode
   loop and the phase margin assume that load; a larger load lowers the
   bandwidth, a smaller one the phase margin.
 
 ## Open items
 
-These stand in signoff/pending, with their best figures:
+These stand in signoff/pending:
 
-- **Loop gain.** The differential loop gain at low frequency is 22 to 25 dB
-  against the project's 26 dB (worst at ss_hot). The folding sources limit
-  the ota's output resistance. The gain rows hold because the feedback ratio
+- **Loop gain.** The differential loop gain at low frequency is 22.1 dB at
+  ss_hot and 24.1 dB at tt against the project's 26 dB. The folding sources
+  limit the ota's output resistance, and only about 0.7 of the pair's signal
+  current reaches the cascodes. The gain rows hold because the feedback ratio
   is centred for this loop gain. Five attempts are recorded in
-  doc/notes/amplifier-design.md.
-- **Bandwidth at 45 uA.** With IBIAS 10 % low, the bandwidth at ss_hot is
-  297.3 MHz against 300 MHz. The phase margin at ff_cold and this row pull the
-  loop's crossover in opposite directions; three attempts are recorded.
-- **Output offset.** Untrimmed; the lift sources and the input pair dominate.
-  Longer lift devices would lower it but cost phase margin that the layout
-  has no room for.
+  doc/notes/amplifier-design.md; boosted PMOS cascodes are the planned fix.
+- **Protection at the drawn path's resistance.** The TLP figures carry the
+  clamp's strap resistance but not the rest of each mode's path, only PADP
+  is pulsed, the rail's peak on the 10 ns edge has no row, and the clamp's
+  N+ rows are farther from a tie than the kit's latch-up rule LU.b allows,
+  which its DRC deck does not flag. The kit's sg13_hv model has no drain
+  breakdown, so the pad's voltage in PS (about 5.5 V above VSS) needs the
+  process's ESD data.
 - **3.3 V I/O variant.** Later work, not started.
