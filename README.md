@@ -43,7 +43,7 @@ ESD Protection Design for RF Applications in 40-nm CMOS Process" (Section II).
 ## Results
 
 Figures from `signoff run signoff/subin.toml` in `.ci/run` on a clean clone
-with an empty HOME, in the run of commit RUNCOMMIT. Every cell is drawn, so every
+with an empty HOME, in the run of commit 514c991. Every cell is drawn, so every
 whole-input bench simulates the extracted subin_core (Magic, capacitance
 only). The stability bench simulates the extracted leaves, with the core's
 wiring between them added from the extracted core and its couplings between
@@ -67,12 +67,12 @@ alone. The rows after offset are the project's own.
 | tlp_current | ≥ 1.0 A | 1.026 (least mode) | 1.022, ss_hot | extracted | met |
 | ramp_current | ≤ 1.0 mA | 0.0031 | 0.0036, ff_cold | extracted rail_clamp alone | met |
 | startup | ≤ 20 mV | 1.6 | 4.3, ss_hot | extracted | met |
-| model_bandwidth | ≤ 10 % | MBWTT | MBWWORST | model, fitted to extracted | met |
+| model_bandwidth | ≤ 10 % | 4.35 | 5.12, ss_cold | model, fitted to extracted | met |
 | cdm_gate (stretch) | ≤ 3.0 V | 2.55 | tt only | extracted | met |
 | cdm_current (stretch) | ≥ 1.4 A | 1.43 | tt only | extracted | met |
 | offset (reported) | none | -27.3 and +28.6 mV, the two 3 sigma figures of 30 samples | tt only | extracted | reported |
 | loop_gain | ≥ 26 dB | 24.1 | 22.1, ss_hot | extracted leaves | missed, pending |
-| model_bw | ≥ 300 MHz | MBTT | MBWORST | model, fitted to extracted | met |
+| model_bw | ≥ 300 MHz | 407.1 | 334.4, ss_hot | model, fitted to extracted | met |
 | bandwidth_ibias | ≥ 300 MHz | 378.5 / 401.0 | 311.3, ss_hot at 45 uA | extracted | met |
 | hd3_ibias | ≤ -50 dBc | -67.6 / -66.8 | -51.0, ss_hot at 55 uA | extracted | met |
 | hd3_swing_ibias | ≥ 0.6 Vppd | 0.673 / 0.677 | 0.628, ff_hot at 45 uA | extracted | met |
@@ -102,11 +102,12 @@ extraction and one row at tt, ss_hot and ff_cold):
 esd_pad, esd_line, termination, feedback, cmfb, ota, rail_clamp and
 subin_core all end SIGNOFF PASS (the stages read 666 and 321 fF at ss_hot
 against their 680 and 350 fF shares). The planted faults are caught:
-the quarter-width input pair (bandwidth, the model's own bandwidth model_bw,
-and ota_gm in signoff/ota.toml),
-the exchanged RC trigger (ramp_current, and clamp_ramp), and the missing
+the quarter-width input pair (bandwidth, 212.2 MHz at ss_hot, the model's
+own bandwidth model_bw, 213.5 MHz, and ota_gm in signoff/ota.toml),
+the exchanged RC trigger (ramp_current, 148 to 402 mA, and clamp_ramp), and the missing
 clamp gate via (lvs in signoff/rail_clamp.toml). The whole CI run took
-CITIME on 8 cores with CICPU of CPU time (doc/notes/ci-time.md).
+10 min 23 s on 8 cores, with 55 minutes of user and system CPU time
+(doc/notes/ci-time.md).
 
 The sign-off ends SIGNOFF OPEN: loop_gain stands in `signoff/pending` with
 its five attempts recorded as out of reach (doc/attempts/), beside the

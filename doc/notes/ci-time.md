@@ -150,3 +150,15 @@ in 10 ns steps in place of 1 to 2 us in 1 ns steps:
 A 200 ns largest step in the start-up bench moved ss_hot to 4.2764 mV and
 saved little more, so 100 ns was kept.
 
+.ci/run on a clean clone with an empty HOME at 514c991, with every cut
+above, the new rows of the bias range and the sine bench's operating point,
+took 10 min 23 s on 8 cores and 55 minutes of user and system CPU time.
+subin.toml took 574 s of wall time and 2,848 s of CPU time, of which the
+three fault reruns took 224 s of wall time. The cell configurations ran one
+after another beside it on one core, rail_clamp the longest at 160 s. An
+earlier run at 5f86374 took 10 min 35 s and 57 minutes and failed, because
+the quarter-width fault's model run met KLU's singular matrix; the only
+change since is the model bench's solver, and the datasheet's tables
+written from the two runs are the same. On a machine with two cores the same
+CPU time would take about 28 minutes of wall time (not run).
+
