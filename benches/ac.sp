@@ -24,13 +24,15 @@ XDUT PADP PADN OUTP OUTN VOCM IBIAS VDD 0 subin
 
 .save v(PADP) v(PADN) v(OUTP) v(OUTN)
 .save v(xdut.xcore.sump) v(xdut.xcore.sumn) v(xdut.xcore.cmc)
+.save v(xdut.xcore.fp) v(xdut.xcore.fn) v(xdut.xcore.ref)
 
 .control
 op
 let ocm_v = (v(OUTP) + v(OUTN))/2
 let sum_cm_v = (v(xdut.xcore.sump) + v(xdut.xcore.sumn))/2
 let cmc_v = v(xdut.xcore.cmc)
-print ocm_v sum_cm_v cmc_v
+let fold_ref_mv = 1000*max(abs(v(xdut.xcore.fp) - v(xdut.xcore.ref)), abs(v(xdut.xcore.fn) - v(xdut.xcore.ref)))
+print ocm_v sum_cm_v cmc_v fold_ref_mv
 
 ac dec 40 1meg 10g
 let gain = mag(v(OUTP, OUTN)/v(PADP, PADN))
@@ -40,6 +42,7 @@ let edge = gain_db[0] - 3
 meas ac bw_hz when gain_db=edge fall=1
 let bw_mhz = bw_hz/1e6
 let gain_lf = gain[0]
-print bw_mhz gain_lf
+let peaking_db = vecmax(gain_db) - gain_db[0]
+print bw_mhz gain_lf peaking_db
 .endc
 .end

@@ -35,6 +35,11 @@ IB 0 IBIAS 50u
 RIB 0 IBIAS 10Meg
 VOC VOCM 0 0.6"""
 
+# the ota with a booster on each PMOS cascode's gate, as in the core
+OTA = """XOTA GP GN AP AN CMC IBIAS FP FN BGP BGN REF VDD 0 ota
+XBP FP REF BGP IBIAS VDD 0 booster
+XBN FN REF BGN IBIAS VDD 0 booster"""
+
 # loop opened for AC only: DC through the inductors, AC ground through the capacitors
 BIG_L = "1k"
 BIG_C = "1"
@@ -99,8 +104,8 @@ CSN SNC 0 {BIG_C}
 COP OPC 0 {BIG_C}
 CON ONC 0 {BIG_C}
 
-* ota with its common-mode loop and loads
-XOTA GP GN AP AN CMC IBIAS VDD 0 ota
+* ota with its boosters, common-mode loop and loads
+{OTA}
 XCMFB AP AN VOCM CMC IBIAS VDD 0 cmfb
 XCWSP GP 0 cparasitic c={SUM_WIRING}
 XCWSN GN 0 cparasitic c={SUM_WIRING}
@@ -156,7 +161,7 @@ def transconductance_deck(header, netlist, gate_cm, output_cm):
 
 {LEAF_BIAS}
 
-XOTA GP GN AP AN CMC IBIAS VDD 0 ota
+{OTA}
 XCMFB AP AN VOCM CMC IBIAS VDD 0 cmfb
 
 * gates driven by VDG, outputs by VDO, each about its operating point

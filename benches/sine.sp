@@ -23,7 +23,7 @@ CLN OUTN 0 0.5p
 
 XDUT PADP PADN OUTP OUTN VOCM IBIAS VDD 0 subin
 
-.save v(PADP) v(PADN) v(OUTP) v(OUTN) v(xdut.xcore.xota_fn) v(xdut.xcore.xota_fp)
+.save v(PADP) v(PADN) v(OUTP) v(OUTN) v(xdut.xcore.fn) v(xdut.xcore.fp)
 
 * Two periods to settle, then two periods on a uniform grid of 256 points,
 * so the record holds the tones on exact bins. At ss_hot the servo still
@@ -32,14 +32,14 @@ XDUT PADP PADN OUTP OUTN VOCM IBIAS VDD 0 subin
 * about 0.1 % low.
 .control
 tran 0.390625n 200n 100n 0.390625n
-linearize v(PADP) v(PADN) v(OUTP) v(OUTN) v(xdut.xcore.xota_fn) v(xdut.xcore.xota_fp)
+linearize v(PADP) v(PADN) v(OUTP) v(OUTN) v(xdut.xcore.fn) v(xdut.xcore.fp)
 let pad = v(PADP) - v(PADN)
 let out = v(OUTP) - v(OUTN)
 
 * output common mode and the PMOS cascodes, source to drain
 let ocm = (v(OUTP) + v(OUTN))/2
-let fn_outp = v(xdut.xcore.xota_fn) - v(OUTP)
-let fp_outn = v(xdut.xcore.xota_fp) - v(OUTN)
+let fn_outp = v(xdut.xcore.fn) - v(OUTP)
+let fp_outn = v(xdut.xcore.fp) - v(OUTN)
 set numdgt=12
 set wr_singlescale
 set wr_vecnames
