@@ -10,6 +10,11 @@ C {iopin.sym} 800 -80 0 1 {name=p3 lab=OUTP}
 C {iopin.sym} 800 -120 0 1 {name=p4 lab=OUTN}
 C {iopin.sym} 800 200 0 1 {name=p5 lab=CMC}
 C {iopin.sym} -900 240 0 0 {name=p6 lab=IBIAS}
+C {iopin.sym} 220 -320 0 0 {name=p9 lab=FP}
+C {iopin.sym} 800 -380 0 1 {name=p10 lab=FN}
+C {iopin.sym} 420 -300 0 0 {name=p11 lab=GP}
+C {iopin.sym} 740 -300 0 1 {name=p12 lab=GN}
+C {iopin.sym} -340 -340 0 1 {name=p13 lab=REF}
 C {iopin.sym} -900 -520 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -900 420 0 0 {name=p8 lab=VSS}
 T {Dummies at the ends of the input pair and of the folding source rows are
@@ -18,7 +23,8 @@ drops them.} -880 -640 0 0 0.25 0.25 {}
 N -900 -520 -680 -520 {lab=VDD}
 N -680 -520 -580 -520 {lab=VDD}
 N -580 -520 -480 -520 {lab=VDD}
-N -480 -520 20 -520 {lab=VDD}
+N -480 -520 -400 -520 {lab=VDD}
+N -400 -520 20 -520 {lab=VDD}
 N 20 -520 140 -520 {lab=VDD}
 N -900 420 -780 420 {lab=VSS}
 N -780 420 -680 420 {lab=VSS}
@@ -46,8 +52,9 @@ C {lab_pin.sym} -720 300 0 0 {name=l2 lab=IBIAS}
 C {lab_pin.sym} -680 300 0 1 {name=l3 lab=VSS}
 N -680 330 -680 420 {lab=VSS}
 
-T {PMOS bias diode, 50 uA} -780 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -700 -400 0 0 {name=MPB0 model=sg13_lv_pmos w=15u l=0.3u ng=3 m=1 spiceprefix=X}
+T {PMOS bias diode,
+50 uA, L 0.2 um} -780 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -700 -400 0 0 {name=MPB0 model=sg13_lv_pmos w=10u l=0.2u ng=2 m=1 spiceprefix=X}
 C {lab_pin.sym} -680 -400 0 1 {name=l4 lab=VDD}
 N -680 -430 -680 -520 {lab=VDD}
 N -720 -400 -720 -340 {lab=VBP}
@@ -57,8 +64,9 @@ N -680 -340 -680 270 {lab=VBP}
 C {lab_pin.sym} -720 -340 0 0 {name=l5 lab=VBP}
 
 T {50 uA for the
-NMOS cascode bias} -640 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 -400 0 0 {name=MPB1 model=sg13_lv_pmos w=15u l=0.3u ng=3 m=1 spiceprefix=X}
+NMOS cascode
+bias, L 0.2 um} -640 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 -400 0 0 {name=MPB1 model=sg13_lv_pmos w=10u l=0.2u ng=2 m=1 spiceprefix=X}
 C {lab_pin.sym} -620 -400 0 0 {name=l6 lab=VBP}
 C {lab_pin.sym} -580 -400 0 1 {name=l7 lab=VDD}
 N -580 -430 -580 -520 {lab=VDD}
@@ -82,18 +90,29 @@ C {lab_pin.sym} -620 300 0 0 {name=l10 lab=IBIAS}
 C {lab_pin.sym} -580 300 0 1 {name=l11 lab=VSS}
 N -580 330 -580 420 {lab=VSS}
 
-T {folding source replica,
-1.1 diode widths} -540 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -500 -400 0 0 {name=MRP1 model=sg13_lv_pmos w=16.5u l=0.3u ng=4 m=1 spiceprefix=X}
+T {folding source
+replica, 1.1 diode
+widths, L 0.2 um} -540 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 -400 0 0 {name=MRP1 model=sg13_lv_pmos w=11u l=0.2u ng=2 m=1 spiceprefix=X}
 C {lab_pin.sym} -520 -400 0 0 {name=l12 lab=VBP}
 C {lab_pin.sym} -480 -400 0 1 {name=l13 lab=VDD}
 N -480 -430 -480 -520 {lab=VDD}
-N -480 -370 -480 -310 {lab=RP}
-C {lab_wire.sym} -480 -340 0 0 {name=l53 lab=RP}
+N -480 -370 -480 -340 {lab=REF}
+N -480 -340 -480 -310 {lab=REF}
+C {lab_wire.sym} -480 -355 0 0 {name=l53 lab=REF}
+N -480 -340 -400 -340 {lab=REF}
+N -400 -340 -340 -340 {lab=REF}
+
+T {REF to VDD, about 0.5 pF, holds
+REF still for the boosters'
+common-mode loop} -380 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -400 -370 2 0 {name=CREF model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+N -400 -400 -400 -520 {lab=VDD}
 
 T {cascode replica, wide enough
-to lift the folding node for
-the cascodes' room at 1.08 V} -460 -300 0 0 0.2 0.2 {}
+to lift REF, the folding nodes'
+set point, for the cascodes'
+room at 1.08 V} -460 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -500 -280 0 0 {name=MRP2 model=sg13_lv_pmos w=16u l=0.3u ng=4 m=1 spiceprefix=X}
 C {lab_pin.sym} -480 -280 0 1 {name=l14 lab=VDD}
 N -520 -280 -520 -220 {lab=VCP}
@@ -129,9 +148,9 @@ C {lab_pin.sym} -180 300 0 1 {name=l22 lab=VSS}
 N -180 270 -180 200 {lab=SUMP}
 N -180 330 -180 420 {lab=VSS}
 
-T {lift, 67 uA raises
+T {lift, 66 uA raises
 the summing node 0.2 V} -120 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 100 0 0 {name=MLP model=sg13_lv_pmos w=20u l=0.3u ng=4 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 100 0 0 {name=MLP model=sg13_lv_pmos w=13.2u l=0.2u ng=4 m=1 spiceprefix=X}
 C {lab_pin.sym} -120 100 0 0 {name=l23 lab=VBP}
 C {lab_pin.sym} -80 70 0 1 {name=l24 lab=VDD}
 C {lab_pin.sym} -80 100 0 1 {name=l25 lab=VDD}
@@ -155,24 +174,28 @@ C {lab_pin.sym} 40 320 0 0 {name=l28 lab=IBIAS}
 C {lab_pin.sym} 80 320 0 1 {name=l29 lab=VSS}
 N 80 350 80 420 {lab=VSS}
 
-T {folding sources, 20 diode widths for 1.0 mA,
-long and wide for a low gds at 0.25 V} -40 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -440 0 0 {name=MTP model=sg13_lv_pmos w=330u l=0.3u ng=60 m=1 spiceprefix=X}
+T {folding sources, 22 diode widths for 1.1 mA, L 0.2 um
+for less drain capacitance on the folding node} -40 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -440 0 0 {name=MTP model=sg13_lv_pmos w=220u l=0.2u ng=40 m=1 spiceprefix=X}
 C {lab_pin.sym} -20 -440 0 0 {name=l30 lab=VBP}
 C {lab_pin.sym} 20 -440 0 1 {name=l31 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 -440 0 1 {name=MTN model=sg13_lv_pmos w=330u l=0.3u ng=60 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -440 0 1 {name=MTN model=sg13_lv_pmos w=220u l=0.2u ng=40 m=1 spiceprefix=X}
 C {lab_pin.sym} 180 -440 0 1 {name=l32 lab=VBP}
 C {lab_pin.sym} 140 -440 0 0 {name=l33 lab=VDD}
 N 20 -470 20 -520 {lab=VDD}
 N 140 -470 140 -520 {lab=VDD}
 N 20 -410 20 -360 {lab=FP}
 N 20 -360 20 170 {lab=FP}
-N 20 -360 520 -360 {lab=FP}
+N 20 -360 260 -360 {lab=FP}
+N 260 -360 520 -360 {lab=FP}
+N 260 -360 260 -320 {lab=FP}
+N 220 -320 260 -320 {lab=FP}
 N 520 -360 520 -330 {lab=FP}
 N 140 -410 140 -380 {lab=FN}
 N 140 -380 140 170 {lab=FN}
 N 140 -380 640 -380 {lab=FN}
 N 640 -380 640 -330 {lab=FN}
+N 640 -380 800 -380 {lab=FN}
 C {lab_wire.sym} 330 -380 0 0 {name=l56 lab=FN}
 C {lab_wire.sym} 330 -360 0 0 {name=l57 lab=FP}
 
@@ -181,8 +204,8 @@ N 230 200 280 200 {lab=SUMN}
 N 280 200 360 200 {lab=SUMN}
 N 230 200 230 260 {lab=SUMN}
 
-T {lift, 67 uA} 200 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 100 0 1 {name=MLN model=sg13_lv_pmos w=20u l=0.3u ng=4 m=1 spiceprefix=X}
+T {lift, 66 uA} 200 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 100 0 1 {name=MLN model=sg13_lv_pmos w=13.2u l=0.2u ng=4 m=1 spiceprefix=X}
 C {lab_pin.sym} 320 100 0 1 {name=l34 lab=VBP}
 C {lab_pin.sym} 280 70 0 0 {name=l35 lab=VDD}
 C {lab_pin.sym} 280 100 0 0 {name=l36 lab=VDD}
@@ -202,13 +225,13 @@ C {lab_pin.sym} 360 300 0 0 {name=l41 lab=VSS}
 N 360 270 360 200 {lab=SUMN}
 N 360 330 360 420 {lab=VSS}
 
-T {PMOS cascodes, wide to stay
-saturated at the output peak at 1.08 V} 460 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=MCPP model=sg13_lv_pmos w=120u l=0.3u ng=24 m=1 spiceprefix=X}
-C {lab_pin.sym} 480 -300 0 0 {name=l42 lab=VCP}
+T {PMOS cascodes, gates from the boosters,
+L 0.13 um for a high pole at the folding node} 460 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=MCPP model=sg13_lv_pmos w=100u l=0.13u ng=20 m=1 spiceprefix=X}
+N 420 -300 480 -300 {lab=GP}
 C {lab_pin.sym} 520 -300 0 1 {name=l43 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 -300 0 1 {name=MCPN model=sg13_lv_pmos w=120u l=0.3u ng=24 m=1 spiceprefix=X}
-C {lab_pin.sym} 680 -300 0 1 {name=l44 lab=VCP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 -300 0 1 {name=MCPN model=sg13_lv_pmos w=100u l=0.13u ng=20 m=1 spiceprefix=X}
+N 680 -300 740 -300 {lab=GN}
 C {lab_pin.sym} 640 -300 0 0 {name=l45 lab=VDD}
 N 520 -270 520 -120 {lab=OUTN}
 N 520 -120 520 30 {lab=OUTN}
@@ -230,12 +253,13 @@ C {lab_wire.sym} 520 130 0 0 {name=l58 lab=XN}
 N 640 90 640 170 {lab=XP}
 C {lab_wire.sym} 640 130 0 0 {name=l59 lab=XP}
 
-T {sinks, 6 units of the
-cmfb control diode} 700 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=MSP model=sg13_lv_nmos w=15u l=0.3u ng=6 m=1 spiceprefix=X}
+T {sinks, 4.8 units of the cmfb control
+diode, so the cmfb's servo stays near
+its set point with the boosted outputs} 700 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=MSP model=sg13_lv_nmos w=12u l=0.3u ng=6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 200 0 0 {name=l50 lab=CMC}
 C {lab_pin.sym} 520 200 0 1 {name=l51 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 200 0 1 {name=MSN model=sg13_lv_nmos w=15u l=0.3u ng=6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 200 0 1 {name=MSN model=sg13_lv_nmos w=12u l=0.3u ng=6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 200 0 0 {name=l52 lab=VSS}
 N 680 200 800 200 {lab=CMC}
 N 520 230 520 420 {lab=VSS}
