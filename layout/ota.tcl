@@ -5,22 +5,22 @@ array set size {
     M1P  {66   0.2  12}
     M1N  {66   0.2  12}
     MT   {85   0.3  34}
-    MTP  {330  0.3  60}
-    MTN  {330  0.3  60}
-    MCPP {120  0.3  24}
-    MCPN {120  0.3  24}
+    MTP  {220  0.2  40}
+    MTN  {220  0.2  40}
+    MCPP {100  0.13 20}
+    MCPN {100  0.13 20}
     MCNP {27   0.3  6}
     MCNN {27   0.3  6}
-    MSP  {15   0.3  6}
-    MSN  {15   0.3  6}
-    MLP  {20   0.3  4}
-    MLN  {20   0.3  4}
+    MSP  {12   0.3  6}
+    MSN  {12   0.3  6}
+    MLP  {13.2 0.2  4}
+    MLN  {13.2 0.2  4}
     MB0  {2.5  0.3  1}
     MB1  {2.5  0.3  1}
     MB2  {2.5  0.3  1}
-    MPB0 {15   0.3  3}
-    MPB1 {15   0.3  3}
-    MRP1 {16.5 0.3  4}
+    MPB0 {10   0.2  2}
+    MPB1 {10   0.2  2}
+    MRP1 {11   0.2  2}
     MRP2 {16   0.3  4}
     MRN1 {4.5  0.3  1}
     MRN2 {2.9  0.3  1}
@@ -57,7 +57,7 @@ proc rect {layer x0 y0 x1 y1} {
 # Via1 gets 0.06 of metal past the cut box, which covers the one-sided
 # enclosure rules of both layers.
 proc via {level x y w h} {
-    set below [list m1 m2 m3 m4]
+    set below [list m1 m2 m3 m4 m5]
     set bottom [lindex $below [expr {$level - 1}]]
     set top [lindex $below $level]
     rect $bottom [expr {$x - $w/2 - 0.06}] [expr {$y - $h/2 - 0.06}] [expr {$x + $w/2 + 0.06}] [expr {$y + $h/2 + 0.06}]
@@ -291,9 +291,10 @@ proc pair {} {
 # with a dummy unit at each end. Units of two fingers (one drain stripe)
 # run ABBA over all rows; every row holds as many of each, so the rows
 # together are common-centroid.
-set foldrows 3
+set foldrows 2
 proc fold {r} {
-    set per [expr {[fingers MTP] / 2 * 2 / $::foldrows}]
+    set per [expr {[fingers MTP] / $::foldrows}]
+    if {$per * $::foldrows != [fingers MTP] || $per % 4} { error "fold rows do not split evenly" }
     set stripes {VDD}
     for {set i [expr {$r * $per}]} {$i < ($r + 1) * $per} {incr i} {
         lappend stripes [expr {($i % 4 == 0 || $i % 4 == 3) ? "FP" : "FN"}] VDD
@@ -319,7 +320,7 @@ proc at {key} { lassign $::rail($key) a y0 b y1; return [expr {($a + $b) / 2}] }
 proc mid {key} { lassign $::rail($key) a y0 b y1; return [expr {($y0 + $y1) / 2}] }
 proc drop {key x w} {
     lassign $::rail($key) a y0 b y1
-    if {$x - $w / 2 < $a || $x + $w / 2 > $b} { error "drop on $key at $x is off the rail" }
+    if {$x - $w / 2 < $a - 1e-6 || $x + $w / 2 > $b + 1e-6} { error "drop on $key at $x is off the rail" }
     set h [expr {min($y1 - $y0 - 0.12, 1.2)}]
     via 2 $x [mid $key] [expr {$w - 0.12}] $h
     return [mid $key]
@@ -375,7 +376,8 @@ proc strap {y0 y1} {
     }
 }
 # Ports on metal4 at the edges: inputs and controls left, outputs right,
-# supplies on straps along the top and bottom.
+# the boosters' nets on their own sides, supplies on straps along the top
+# and bottom.
 proc pin {name index x0 y0 x1 y1} {
     rect m4 $x0 $y0 $x1 $y1
     box [um $x0] [um $y0] [um $x1] [um $y1]
@@ -407,15 +409,19 @@ measure sink   [list [one MSP CMC VSS XN] [one MSN CMC VSS XP]]
 measure ncas   [list [one MCNP VCN XN OUTN] [one MCNN VCN XP OUTP]]
 measure clampp [list [one DPP tie VDD SUMP] [one DPN tie VDD SUMN]]
 measure pbias  [list [one MLP VBP VDD SUMP] [one MPB0 VBP VDD VBP] [one MPB1 VBP VDD VCN] \
-                    [one MRP1 VBP VDD RP] [one MRP2 top:VCP RP VCP] [one MLN VBP VDD SUMN]]
-measure pcas   [list [one MCPP VCP FP OUTN] [one MCPN VCP FN OUTP]]
+                    [one MRP1 VBP VDD REF] [one MRP2 top:VCP REF VCP] [one MLN VBP VDD SUMN]]
+measure pcas   [list [one MCPP GP FP OUTN] [one MCPN GN FN OUTP]]
 for {set r 0} {$r < $foldrows} {incr r} { measure fold$r [fold $r] }
 
 set nrows {clampn nbias tail pair sink ncas}
 set prows [list clampp pbias pcas]
 for {set r 0} {$r < $foldrows} {incr r} { lappend prows fold$r }
-set width 0
-foreach name [concat $nrows $prows] { set width [expr {max($width, $row($name,width))}] }
+
+# The spines beside the input pair fix the width; every row fits in it.
+set width 36.6
+foreach name [concat $nrows $prows] {
+    if {$row($name,width) > $width} { error "row $name is wider than the cell" }
+}
 
 # Rings of one stack share their edges. The NMOS and PMOS stacks are
 # 2 um apart, clear of the well.
@@ -442,7 +448,9 @@ for {set r 0} {$r < $foldrows} {incr r} { tie fold$r VDD }
 link nbias,IBIAS nbias,IBIAS,gate [at nbias,IBIAS]
 link nbias,VCN nbias,VCN,gate [at nbias,VCN]
 link pbias,VBP pbias,VBP,gate [at pbias,VBP]
-link pbias,VCP pbias,VCP,gate [at pbias,VCP]
+# clear of the OUTP spine
+set vcpx [expr {[lindex $rail(pbias,VCP) 2] - 0.25}]
+link pbias,VCP pbias,VCP,gate $vcpx
 
 # folding nodes and outputs, mirrored about the centre line
 foreach {key x} [list pair,FP 11.0 pair,FN [expr {$width - 11.0}] pair,TAIL 9.0 pair,TAIL 27.6 \
@@ -465,28 +473,58 @@ foreach x {9.0 13.6 18.3 23.0 27.6} {
     net $x 1.0 {{drop tail,TAIL} {drop pair,TAIL}}
 }
 
-# summing nodes: pair gates, lift, clamps
+# summing nodes: pair gates, lift, clamps (the lifts tapped clear of the
+# folding spines)
 net 4.9 0.6 [list [list tap clampn,SUMP [at clampn,SUMP]] {tap pair,SUMP,gate 7.3} \
-    [list tap clampp,SUMP [at clampp,SUMP]] [list tap pbias,SUMP [at pbias,SUMP]]]
+    [list tap clampp,SUMP [at clampp,SUMP]] [list tap pbias,SUMP [expr {[lindex $rail(pbias,SUMP) 0] + 0.25}]]]
 net [expr {$width - 4.9}] 0.6 [list [list tap clampn,SUMN [at clampn,SUMN]] {tap pair,SUMN,gate 27.3} \
-    [list tap clampp,SUMN [at clampp,SUMN]] [list tap pbias,SUMN [at pbias,SUMN]]]
+    [list tap clampp,SUMN [at clampp,SUMN]] [list tap pbias,SUMN [expr {[lindex $rail(pbias,SUMN) 2] - 0.25}]]]
 
 # bias lines up the left side
 set vbp [list [list tap nbias,VBP [at nbias,VBP] [expr {[mid nbias,VBP] + 1.6}]] \
     [list tap pbias,VBP,gate [expr {[lindex $rail(pbias,VBP,gate) 0] + 0.25}]]]
-for {set r 0} {$r < $foldrows} {incr r} { lappend vbp [list tap fold$r,VBP,gate 6.0] }
+for {set r 0} {$r < $foldrows} {incr r} {
+    lappend vbp [list tap fold$r,VBP,gate [expr {[lindex $rail(fold$r,VBP,gate) 0] + 0.25}]]
+}
 net 0.9 0.6 $vbp
 net 1.9 0.6 [list [list tap nbias,VCP [at nbias,VCP] [expr {[mid nbias,VCP] + 2.4}]] \
-    [list tap pbias,VCP,gate [at pbias,VCP]] {drop pcas,VCP,gate}]
+    [list tap pbias,VCP,gate $vcpx]]
 net 2.9 0.6 [list [list tap nbias,VCN [at nbias,VCN]] \
     [list tap ncas,VCN,gate [expr {[lindex $rail(ncas,VCN,gate) 0] + 0.15}]] \
     [list tap pbias,VCN [at pbias,VCN] [expr {[mid pbias,VCN] + 1.4}]]]
 net 3.9 0.6 [list [list tap nbias,IBIAS,gate [at nbias,IBIAS]] \
     [list tap tail,IBIAS,gate [expr {[lindex $rail(tail,IBIAS,gate) 0] + 0.4}]]]
 
+# REF: a spine up the centre line, between the two cascodes, to a line
+# across the cell over the VDD rail of the top folding row, so that it
+# crosses both folding nodes alike
+set centre [expr {$width / 2}]
+reach pbias,REF $centre
+set refy [mid fold[expr {$foldrows - 1}],VDD]
+spine $centre 0.6 [list [drop pbias,REF $centre 0.6] $refy]
+
 # supplies
 strap -0.8 0.36
 strap [expr {$top - 0.36}] [expr {$top + 0.8}]
+
+# REF hold cap over the folding sources. The bottom plate is VDD, taken
+# down to the top strap clear of the MIM (Via4 keeps 0.81 from it); the
+# top plate comes down on TopMetal1 past the bottom plate's lower edge to
+# a TopVia1 stack onto the REF spine.
+set capw 18.0
+set mimtop [expr {$top - 1.22}]
+set capx [expr {$centre - $capw / 2 - 0.6}]
+set capy [expr {$mimtop - $capw - 0.6}]
+box [um $capx] [um $capy] [um $capx] [um $capy]
+magic::gencell sg13g2::cap_cmim XCREF w $capw l $capw
+set capx1 [expr {$capx + $capw + 1.2}]
+rect m5 $capx [expr {$capy + $capw + 1.0}] $capx1 [expr {$top + 0.8}]
+rect via4 [expr {$capx + 0.3}] [expr {$top - 0.26}] [expr {$capx1 - 0.3}] [expr {$top + 0.7}]
+set refcap [expr {$capy - 1.3}]
+rect m6 [expr {$centre - 0.82}] [expr {$refcap - 0.82}] [expr {$centre + 0.82}] [expr {$capy + 2.0}]
+rect via5 [expr {$centre - 0.5}] [expr {$refcap - 0.5}] [expr {$centre + 0.5}] [expr {$refcap + 0.5}]
+via 4 $centre $refcap 0.4 0.4
+via 3 $centre $refcap 0.4 0.4
 
 # ports
 lead SUMP 1 4.9 [mid pair,SUMP,gate] left
@@ -497,8 +535,26 @@ set x [expr {[lindex $rail(sink,CMC,gate) 0] + 0.4}]
 tap sink,CMC,gate $x $x
 lead CMC 5 $x [mid sink,CMC,gate] left
 lead IBIAS 6 3.9 [mid nbias,IBIAS,gate] left
-pin VDD 7 0 [expr {$top - 0.36}] $width [expr {$top + 0.8}]
-pin VSS 8 0 -0.8 $width 0.36
+
+# The boosters sit beside the folding sources: the folding nodes and the
+# cascode gates leave on their own sides at the cascode row, and REF on
+# both sides at the top folding row.
+lead FP 7 11.0 [mid pcas,FP] left
+lead FN 8 [expr {$width - 11.0}] [mid pcas,FN] right
+set x [expr {[lindex $rail(pcas,GP,gate) 0] + 0.4}]
+tap pcas,GP,gate $x $x
+lead GP 9 $x [mid pcas,GP,gate] left
+set x [expr {[lindex $rail(pcas,GN,gate) 2] - 0.4}]
+tap pcas,GN,gate $x $x
+lead GN 10 $x [mid pcas,GN,gate] right
+lead REF 11 $centre $refy left
+lead REF 11 $centre $refy right
+
+# Magic trims a label that a contact covers in part, so VDD is labelled
+# on the strap either side of the cap's Via4.
+pin VDD 12 0 [expr {$top - 0.36}] [expr {$capx + 0.2}] [expr {$top + 0.8}]
+pin VDD 12 [expr {$capx1 - 0.2}] [expr {$top - 0.36}] $width [expr {$top + 0.8}]
+pin VSS 13 0 -0.8 $width 0.36
 
 gds write ota
 
