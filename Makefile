@@ -1,6 +1,6 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS := esd_pad esd_line termination ota cmfb feedback rail_clamp
+CELLS := esd_pad esd_line termination ota cmfb feedback rail_clamp booster
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
 # xschem needs a writable HOME with a .xschem folder
