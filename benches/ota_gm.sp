@@ -20,7 +20,11 @@ EIN SUMN CM SUMP CM -1
 VOP OUTP 0 0.6
 VON OUTN 0 0.6
 
-XDUT SUMP SUMN OUTP OUTN CMC IBIAS VDD 0 ota
+XDUT SUMP SUMN OUTP OUTN CMC IBIAS FP FN GP GN REF VDD 0 ota
+
+* gain boosters of the PMOS cascodes, as in the core
+XBP FP REF GP IBIAS VDD 0 booster
+XBN FN REF GN IBIAS VDD 0 booster
 
 .save v(SUMP) v(SUMN) i(VOP) i(VON)
 
