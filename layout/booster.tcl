@@ -86,13 +86,14 @@ set npair {
 }
 
 # Matching. The pair M1/M2 is common-centroid (ABBA) with a dummy at each
-# end: its offset goes straight into IN less REF. The folding sources
-# MS1/MS2 are ABBA too, since their mismatch reaches the input at about
-# the pair's weight. The cascodes MC1/MC2 are ABBA because single-finger
-# units cost nothing more and keep D1 and D2 loaded alike. The mirror
-# MM1/MM2 has one finger a side, so it is drawn side by side with dummies:
-# its offset reaches the input divided by the pair's gain over gm of the
-# mirror, and only moves the folding node by millivolts.
+# end, since its offset goes straight into IN less REF. The folding
+# sources MS1/MS2 are ABBA with dummies too: their mismatch reaches the
+# input at more than its own size (gm of 1 mS against the pair's 0.8 mS).
+# The cascodes MC1/MC2 are ABBA with dummies because single-finger units
+# cost nothing more and load D1 and D2 alike. The mirror MM1/MM2 has one
+# finger a side, so it is drawn side by side between two dummies; its
+# offset reaches the input at about 0.6 of its size and only moves the
+# folding node by millivolts.
 
 # Metal2 stubs of the PMOS row, which the NMOS stubs must clear in the
 # middle channel. Stubs of one net clear each other too, since their via2
@@ -214,17 +215,23 @@ proc row {devices x bottom gap gatech sdch gatering sdring} {
 file delete -force booster.gds
 if {[catch {
 
+proc tallest {units} {
+    set w 0
+    foreach {name type wd l gate left right} $units { set w [expr {max($w, $wd)}] }
+    return $w
+}
+
 # vertical plan, bottom up: VSS strap, gate channel, NMOS ring, middle
 # channel, PMOS ring and well, gate channel, VDD strap
 set strap 1.0
 set base(0) [expr {$strap + 0.6}]
 set ny0 [expr {$base(0) + $pitch * [llength $channel(0)] + 0.4}]
 set nbottom [expr {$ny0 + $ringw + 0.7}]
-set ny1 [expr {$nbottom + 4.55 + 0.7 + $ringw}]
+set ny1 [expr {$nbottom + [tallest [concat $nbias $nmirror $npair]] + 0.55 + 0.7 + $ringw}]
 set base(1) [expr {$ny1 + 0.6}]
 set py0 [expr {$base(1) + $pitch * [llength $channel(1)] + 0.4}]
 set pbottom [expr {$py0 + $ringw + 0.5}]
-set py1 [expr {$pbottom + 9.68 + 0.5 + $ringw}]
+set py1 [expr {$pbottom + [tallest $prow] + 0.68 + 0.5 + $ringw}]
 set base(2) [expr {$py1 + 0.6}]
 set top [expr {$base(2) + $pitch * [llength $channel(2)] + 0.4 + $strap}]
 
@@ -234,7 +241,7 @@ set top [expr {$base(2) + $pitch * [llength $channel(2)] + 0.4 + $strap}]
 proc span_of {units gap} {
     set w [expr {-$gap}]
     foreach {name type wd l gate left right} $units {
-        set w [expr {$w + $l + 0.68 + ($type eq "p" ? 0.62 : 0) + $gap}]
+        set w [expr {$w + [cellwidth $type $l] + $gap}]
     }
     return $w
 }
@@ -313,11 +320,6 @@ foreach {net ch} {IN 0 REF 0 OUT 1 BIAS 0} {
 }
 pin VDD 5 m4 0 [expr {$top - $strap}] $width $top
 pin VSS 6 m4 0 0 $width $strap
-
-puts "booster outline: width $width um, height $top um"
-foreach {net ch} {IN 0 REF 0 OUT 1 BIAS 0} {
-    puts "booster pin $net: metal4 at x [expr {$width - 1.0}] to $width, y [tracky $ch $net]"
-}
 
 gds write booster
 
