@@ -37,7 +37,7 @@ proc ring {x0 y0 x1 y1 type} {
 # the outer side. Each net has one metal3 track in a channel, reached by
 # metal2 stubs and via2. Nets in two channels climb on a metal4 column.
 set channel(0) {IN REF E1 BIAS}
-set channel(1) {TAIL D1 D2 OUT E1 PB CB R}
+set channel(1) {TAIL D1 PB D2 CB OUT E1 R}
 set channel(2) {PB CB}
 set pitch 0.8
 proc tracky {ch net} {
