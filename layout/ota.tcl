@@ -384,14 +384,14 @@ proc pin {name index x0 y0 x1 y1} {
     label $name c metal4
     port make $index
 }
-proc lead {name index x y side} {
+proc lead {name index x y side {h 0.6}} {
     set edge [expr {$side eq "left" ? 0 : $::width}]
-    rect m4 [expr {min($x, $edge)}] [expr {$y - 0.3}] [expr {max($x, $edge)}] [expr {$y + 0.3}]
-    via 3 $x $y 0.4 0.4
+    rect m4 [expr {min($x, $edge)}] [expr {$y - $h / 2}] [expr {max($x, $edge)}] [expr {$y + $h / 2}]
+    via 3 $x $y [expr {$h - 0.2}] [expr {$h - 0.2}]
     if {$side eq "left"} {
-        pin $name $index 0 [expr {$y - 0.3}] 1.0 [expr {$y + 0.3}]
+        pin $name $index 0 [expr {$y - $h / 2}] 1.0 [expr {$y + $h / 2}]
     } else {
-        pin $name $index [expr {$edge - 1.0}] [expr {$y - 0.3}] $edge [expr {$y + 0.3}]
+        pin $name $index [expr {$edge - 1.0}] [expr {$y - $h / 2}] $edge [expr {$y + $h / 2}]
     }
 }
 # A Tcl error would leave Magic at its prompt and stall make, so the
@@ -410,7 +410,7 @@ measure ncas   [list [one MCNP VCN XN OUTN] [one MCNN VCN XP OUTP]]
 measure clampp [list [one DPP tie VDD SUMP] [one DPN tie VDD SUMN]]
 measure pbias  [list [one MLP VBP VDD SUMP] [one MPB0 VBP VDD VBP] [one MPB1 VBP VDD VCN] \
                     [one MRP1 VBP VDD REF] [one MRP2 top:VCP REF VCP] [one MLN VBP VDD SUMN]]
-measure pcas   [list [one MCPP GP FP OUTN] [one MCPN GN FN OUTP]]
+measure pcas   [list [one MCPP top:GP FP OUTN] [one MCPN top:GN FN OUTP]]
 for {set r 0} {$r < $foldrows} {incr r} { measure fold$r [fold $r] }
 
 set nrows {clampn nbias tail pair sink ncas}
@@ -474,11 +474,13 @@ foreach x {9.0 13.6 18.3 23.0 27.6} {
 }
 
 # summing nodes: pair gates, lift, clamps (the lifts tapped clear of the
-# folding spines)
+# folding spines, the clamps below the boosters' leads)
 net 4.9 0.6 [list [list tap clampn,SUMP [at clampn,SUMP]] {tap pair,SUMP,gate 7.3} \
-    [list tap clampp,SUMP [at clampp,SUMP]] [list tap pbias,SUMP [expr {[lindex $rail(pbias,SUMP) 0] + 0.25}]]]
+    [list tap clampp,SUMP [at clampp,SUMP] [expr {[mid clampp,SUMP] - 2.0}]] \
+    [list tap pbias,SUMP [expr {[lindex $rail(pbias,SUMP) 0] + 0.25}]]]
 net [expr {$width - 4.9}] 0.6 [list [list tap clampn,SUMN [at clampn,SUMN]] {tap pair,SUMN,gate 27.3} \
-    [list tap clampp,SUMN [at clampp,SUMN]] [list tap pbias,SUMN [expr {[lindex $rail(pbias,SUMN) 2] - 0.25}]]]
+    [list tap clampp,SUMN [at clampp,SUMN] [expr {[mid clampp,SUMN] - 2.0}]] \
+    [list tap pbias,SUMN [expr {[lindex $rail(pbias,SUMN) 2] - 0.25}]]]
 
 # bias lines up the left side
 set vbp [list [list tap nbias,VBP [at nbias,VBP] [expr {[mid nbias,VBP] + 1.6}]] \
@@ -495,14 +497,6 @@ net 2.9 0.6 [list [list tap nbias,VCN [at nbias,VCN]] \
 net 3.9 0.6 [list [list tap nbias,IBIAS,gate [at nbias,IBIAS]] \
     [list tap tail,IBIAS,gate [expr {[lindex $rail(tail,IBIAS,gate) 0] + 0.4}]]]
 
-# REF: a spine up the centre line, between the two cascodes, to a line
-# across the cell over the VDD rail of the top folding row, so that it
-# crosses both folding nodes alike
-set centre [expr {$width / 2}]
-reach pbias,REF $centre
-set refy [mid fold[expr {$foldrows - 1}],VDD]
-spine $centre 0.6 [list [drop pbias,REF $centre 0.6] $refy]
-
 # supplies
 strap -0.8 0.36
 strap [expr {$top - 0.36}] [expr {$top + 0.8}]
@@ -511,6 +505,7 @@ strap [expr {$top - 0.36}] [expr {$top + 0.8}]
 # down to the top strap clear of the MIM (Via4 keeps 0.81 from it); the
 # top plate comes down on TopMetal1 past the bottom plate's lower edge to
 # a TopVia1 stack onto the REF spine.
+set centre [expr {$width / 2}]
 set capw 18.0
 set mimtop [expr {$top - 1.22}]
 set capx [expr {$centre - $capw / 2 - 0.6}]
@@ -526,6 +521,19 @@ rect via5 [expr {$centre - 0.5}] [expr {$refcap - 0.5}] [expr {$centre + 0.5}] [
 via 4 $centre $refcap 0.4 0.4
 via 3 $centre $refcap 0.4 0.4
 
+# The boosters' pins IN, REF and OUT lie 1.8, 2.6 and 16.67 um above the
+# bottom of their 34.27 um cell. With a booster's top on the ota's top,
+# they meet FP, REF and GP (FN, REF and GN) straight across.
+set boost [expr {$top + 0.8 - 34.27}]
+set fpy [expr {$boost + 1.8}]
+set refy [expr {$boost + 2.6}]
+set gpy [expr {$boost + 16.67}]
+
+# REF: a spine on the centre line, between the two cascodes, from the cap
+# down to a line across the cell
+reach pbias,REF $centre
+spine $centre 0.6 [list [drop pbias,REF $centre 0.6] $refy $refcap]
+
 # ports
 lead SUMP 1 4.9 [mid pair,SUMP,gate] left
 lead SUMN 2 [expr {$width - 4.9}] [mid pair,SUMN,gate] right
@@ -536,19 +544,17 @@ tap sink,CMC,gate $x $x
 lead CMC 5 $x [mid sink,CMC,gate] left
 lead IBIAS 6 3.9 [mid nbias,IBIAS,gate] left
 
-# The boosters sit beside the folding sources: the folding nodes and the
-# cascode gates leave on their own sides at the cascode row, and REF on
-# both sides at the top folding row.
-lead FP 7 11.0 [mid pcas,FP] left
-lead FN 8 [expr {$width - 11.0}] [mid pcas,FN] right
+# boosters' nets, each side's on its own side and REF on both
+lead FP 7 11.0 $fpy left 0.4
+lead FN 8 [expr {$width - 11.0}] $fpy right 0.4
 set x [expr {[lindex $rail(pcas,GP,gate) 0] + 0.4}]
-tap pcas,GP,gate $x $x
-lead GP 9 $x [mid pcas,GP,gate] left
+tap pcas,GP,gate $x $x $gpy
+lead GP 9 $x $gpy left 0.4
 set x [expr {[lindex $rail(pcas,GN,gate) 2] - 0.4}]
-tap pcas,GN,gate $x $x
-lead GN 10 $x [mid pcas,GN,gate] right
-lead REF 11 $centre $refy left
-lead REF 11 $centre $refy right
+tap pcas,GN,gate $x $x $gpy
+lead GN 10 $x $gpy right 0.4
+lead REF 11 $centre $refy left 0.4
+lead REF 11 $centre $refy right 0.4
 
 # Magic trims a label that a contact covers in part, so VDD is labelled
 # on the strap either side of the cap's Via4.
