@@ -174,12 +174,14 @@ C {lab_pin.sym} 40 320 0 0 {name=l28 lab=IBIAS}
 C {lab_pin.sym} 80 320 0 1 {name=l29 lab=VSS}
 N 80 350 80 420 {lab=VSS}
 
-T {folding sources, 22 diode widths for 1.1 mA, L 0.2 um
-for less drain capacitance on the folding node} -40 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -440 0 0 {name=MTP model=sg13_lv_pmos w=220u l=0.2u ng=40 m=1 spiceprefix=X}
+T {folding sources, 23 diode widths for 1.15 mA, L 0.2 um
+for less drain capacitance on the folding node; the
+output branch's share sets the cascode's gm and so
+the folding node's pole under the booster's loop} -40 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -440 0 0 {name=MTP model=sg13_lv_pmos w=230u l=0.2u ng=40 m=1 spiceprefix=X}
 C {lab_pin.sym} -20 -440 0 0 {name=l30 lab=VBP}
 C {lab_pin.sym} 20 -440 0 1 {name=l31 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 -440 0 1 {name=MTN model=sg13_lv_pmos w=220u l=0.2u ng=40 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -440 0 1 {name=MTN model=sg13_lv_pmos w=230u l=0.2u ng=40 m=1 spiceprefix=X}
 C {lab_pin.sym} 180 -440 0 1 {name=l32 lab=VBP}
 C {lab_pin.sym} 140 -440 0 0 {name=l33 lab=VDD}
 N 20 -470 20 -520 {lab=VDD}
@@ -253,13 +255,13 @@ C {lab_wire.sym} 520 130 0 0 {name=l58 lab=XN}
 N 640 90 640 170 {lab=XP}
 C {lab_wire.sym} 640 130 0 0 {name=l59 lab=XP}
 
-T {sinks, 4.8 units of the cmfb control
+T {sinks, 5.28 units of the cmfb control
 diode, so the cmfb's servo stays near
 its set point with the boosted outputs} 700 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=MSP model=sg13_lv_nmos w=12u l=0.3u ng=6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=MSP model=sg13_lv_nmos w=13.2u l=0.3u ng=6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 200 0 0 {name=l50 lab=CMC}
 C {lab_pin.sym} 520 200 0 1 {name=l51 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 200 0 1 {name=MSN model=sg13_lv_nmos w=12u l=0.3u ng=6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 200 0 1 {name=MSN model=sg13_lv_nmos w=13.2u l=0.3u ng=6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 200 0 0 {name=l52 lab=VSS}
 N 680 200 800 200 {lab=CMC}
 N 520 230 520 420 {lab=VSS}
