@@ -12,11 +12,11 @@ proc pin {name layer x1 y1 x2 y2 index} {
     port make $index
 }
 
-# array of 16 units of 1 x 15 um on a 1.48 um pitch, one guard ring
+# array of 18 units of 1 x 15 um on a 1.48 um pitch, one guard ring
 set cx 20.0
 set y0 18.5
 set pitch 1.48
-set units 16
+set units 18
 set half [expr {$units * $pitch / 2.0 + 0.32}]
 box [expr {$cx - $half}]um [expr {$y0 - 8.49}]um [expr {$cx - $half}]um [expr {$y0 - 8.49}]um
 magic::gencell sg13g2::rppd RARRAY w 1 l 15 nx $units bar 0
@@ -26,16 +26,18 @@ proc unitx {k} {
     return [expr {$cx + ($k - ($units - 1) / 2.0) * $pitch}]
 }
 
-# Units 1 to 14 alternate between the sides and mirror about the centre, so
-# each side's weighted Rf centroid sits on its own Rin (linear gradients
-# cancel in Rf/Rin). Units 0 and 15 are dummies shorted to the guard ring.
-#   unit:  1    2    3    4    5    6    7    8    9    10   11   12   13   14
-#          RFP3 RFN3 RFP4 RFN4 RFP1 RFN2 RIP1 RIN1 RFP2 RFN1 RFP5 RFN5 RFP6 RFN6
+# Units 1 to 16 alternate between the sides and mirror about the centre.
+# Each side's weighted Rf centroid (the series units, plus a fifth of the
+# parallel units' mean) sits 0.15 pitch from its own Rin, the nearest an
+# alternating row allows, so linear gradients nearly cancel in Rf/Rin.
+# Units 0 and 17 are dummies shorted to the guard ring.
+#   unit:  1    2    3    4    5    6    7    8    9    10   11   12   13   14   15   16
+#          RFN7 RFP3 RFN6 RFP4 RFN5 RFP1 RFN2 RIP1 RIN1 RFP2 RFN1 RFP5 RFN4 RFP6 RFN3 RFP7
 set nets {
-    1 FP2 OUTN   2 FN2 OUTP   3 FP2 OUTN   4 FN2 OUTP
-    5 SUMP FP1   6 FN2 FN1    7 SUMP LINEP 8 SUMN LINEN
-    9 FP2 FP1    10 SUMN FN1  11 FP2 OUTN  12 FN2 OUTP
-    13 FP2 OUTN  14 FN2 OUTP
+    1 FN2 OUTP   2 FP2 OUTN   3 FN2 OUTP   4 FP2 OUTN
+    5 FN2 OUTP   6 SUMP FP1   7 FN2 FN1    8 SUMP LINEP
+    9 SUMN LINEN 10 FP2 FP1   11 SUMN FN1  12 FP2 OUTN
+    13 FN2 OUTP  14 FP2 OUTN  15 FN2 OUTP  16 FP2 OUTN
 }
 
 # Metal3 track rows: three above the array, five below
@@ -91,7 +93,7 @@ foreach net [array names span] {
 }
 
 # dummies tied to the ring at both ends
-foreach k {0 15} {
+foreach k {0 17} {
     set x [unitx $k]
     rect metal1 [expr {$x - 0.48}] [expr {$y0 + 7.6}] [expr {$x + 0.48}] [expr {$y0 + 8.5}]
     rect metal1 [expr {$x - 0.48}] [expr {$y0 - 8.5}] [expr {$x + 0.48}] [expr {$y0 - 7.6}]
@@ -105,9 +107,11 @@ rect metal1 [expr {$cx + $ring - 0.14}] 0 [expr {$cx + $ring + 1.4}] [expr {$y0 
 # Cf above the tracks, one each side, SUM on the top plate
 set capy [expr {$y0 + 16.5}]
 set ytop [expr {$capy + 4.5}]
+set capw 5.25
+set caph [expr {$capw / 2.0 + 0.6}]
 foreach {name centre} [list CFP 11.0 CFN [expr {$width - 11.0}]] {
-    box [expr {$centre - 2.85}]um [expr {$capy - 2.85}]um [expr {$centre - 2.85}]um [expr {$capy - 2.85}]um
-    magic::gencell sg13g2::cap_cmim $name w 4.5 l 4.5
+    box [expr {$centre - $caph}]um [expr {$capy - $caph}]um [expr {$centre - $caph}]um [expr {$capy - $caph}]um
+    magic::gencell sg13g2::cap_cmim $name w $capw l $capw
 }
 
 # each side: output up the outer edge to the bottom plate, sum node up

@@ -29,23 +29,24 @@ Cell: 62.2 x 75.8 um.
 
 ## feedback
 
-All fourteen resistors of both sides are rppd units of 1 x 15 um in one
-generator array of sixteen (pitch 1.48 um, one guard ring). Units 0 and 15 are
-dummies with both ends shorted to the guard ring, so signoff's LVS drops them
-and the schematic does not show them. The order of units 1 to 14 is
+All sixteen resistors of both sides are rppd units of 1 x 15 um in one
+generator array of eighteen (pitch 1.48 um, one guard ring). Units 0 and 17
+are dummies with both ends shorted to the guard ring, so signoff's LVS drops
+them and the schematic does not show them. The order of units 1 to 16 is
 
 ```
-RFP3 RFN3 RFP4 RFN4 RFP1 RFN2 RIP1 RIN1 RFP2 RFN1 RFP5 RFN5 RFP6 RFN6
+RFN7 RFP3 RFN6 RFP4 RFN5 RFP1 RFN2 RIP1 RIN1 RFP2 RFN1 RFP5 RFN4 RFP6 RFN3 RFP7
 ```
 
 The two sides alternate, and each unit has its mirror image on the other side
 of the centre, so the P and N networks share a centroid. Within one side, the
-gradient-weighted position of Rf (two series units plus a quarter of the mean
-of the four parallel units, over 2.25) falls on the position of Rin, so a
-linear gradient in sheet resistance cancels in Rf/Rin. Each terminal reaches a
+gradient-weighted position of Rf (two series units plus a fifth of the mean
+of the five parallel units, over 2.2) falls 0.15 pitch from the position of
+Rin, the nearest that an alternating row allows, so a linear gradient in
+sheet resistance nearly cancels in Rf/Rin. Each terminal reaches a
 Metal3 track through a Metal2 stub. The summing node, Rin's and RFP1's common
-end, has its own short track (units 5 to 7 for SUMP, 8 to 10 for SUMN) and
-rises on Metal4 to Cf's top plate and the top edge. Cf (4.5 um) sits above
+end, has its own short track (units 6 to 8 for SUMP, 9 to 11 for SUMN) and
+rises on Metal4 to Cf's top plate and the top edge. Cf (5.25 um) sits above
 the tracks on each side with the output on its bottom plate.
 
 Cell: 40.0 x 39.5 um.
@@ -60,10 +61,10 @@ Cell: 40.0 x 39.5 um.
 | OUTN | Metal4 | (4.5, 39.0) | column, 1.0 um wide, at the top edge |
 | VSS | Metal1 | (20.0, 0.8) | strap, 1.6 um wide, along the bottom edge |
 
-The extracted wiring on SUMP and SUMN is 5.1 fF each (all capacitors that
+The extracted wiring on SUMP and SUMN is 5.3 fF each (all capacitors that
 touch the net, coupling included, at tt), against the 20 fF that the
 stability deck assumes for the summing node with the ota's wiring. OUTP and
-OUTN carry 14 fF, mostly the Metal4 column and Cf's bottom plate.
+OUTN carry 16 to 17 fF, mostly the Metal4 column and Cf's bottom plate.
 
 ## cmfb
 
@@ -137,7 +138,7 @@ the port order is unchanged.
 | Cell | Extracted devices | Schematic instances |
 |---|---|---|
 | termination | 2 rppd, 4 cap_cmim | 6 |
-| feedback | 16 rppd (2 dummies), 2 cap_cmim | 16 |
+| feedback | 18 rppd (2 dummies), 2 cap_cmim | 18 |
 | cmfb | 16 sg13_lv_nmos (4 dummies), 8 sg13_lv_pmos, 2 rhigh, 6 cap_cmim | 21 |
 
 Magic also writes one floating net at the lower end of every rppd and rhigh
@@ -153,7 +154,7 @@ figures are from the extracted netlists.
 | Row | Bench | Limit | tt | ss_hot | ff_cold | Wall time |
 |---|---|---|---|---|---|---|
 | leg_resistance | termination_r | 45.54 to 55.66 ohm | 50.53 | 55.62 | 45.68 | 9 s |
-| feedback_ratio | feedback_ratio | 2.2275 to 2.2725 | 2.2500 | 2.2500 | 2.2500 | 8 s |
+| feedback_ratio | feedback_ratio | 2.178 to 2.222 | 2.2000 | 2.2000 | 2.2000 | 9 s |
 | sense_resistance | cmfb_sense | 150 kohm or more | 184.9 | 201.8 | 154.4 | 9 s |
 
 DRC, LVS and extraction pass on all three cells, and each configuration ends
