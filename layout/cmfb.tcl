@@ -160,10 +160,10 @@ foreach {name x} {RSP 4.0 RSN 9.5} {
 }
 
 # Sense bypass caps above the resistors, OUT on the top plates. They keep
-# the centres, ports and outline of the 6 um caps they replace, so the core
+# the centres, ports and outline of the 6 um caps drawn first, so the core
 # connects to the cell as before.
 set capy [expr {$resy + $rlen / 2.0 + 0.24 + 6.0}]
-set capw 2.0
+set capw 3.0
 set caph [expr {$capw / 2.0 + 0.6}]
 foreach {name x} {CSP 3.6 CSN 14.1} {
     box [expr {$x - $caph}]um [expr {$capy - $caph}]um [expr {$x - $caph}]um [expr {$capy - $caph}]um

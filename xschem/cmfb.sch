@@ -135,9 +135,9 @@ C {lab_wire.sym} 430 -100 0 0 {name=l24 sig_type=std_logic lab=SRV}
 C {lab_wire.sym} -310 -190 0 0 {name=l25 sig_type=std_logic lab=DA}
 C {lab_wire.sym} -90 -190 0 0 {name=l26 sig_type=std_logic lab=DB}
 C {sg13g2_pr/rhigh.sym} -560 -200 3 0 {name=RSP w=0.5u l=57u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} -560 -260 3 0 {name=CSP model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -560 -260 3 0 {name=CSP model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} -560 0 3 0 {name=RSN w=0.5u l=57u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} -560 60 3 0 {name=CSN model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -560 60 3 0 {name=CSN model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 100 0 0 {name=MA model=sg13_lv_nmos w=10u l=0.3u ng=2 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 100 0 1 {name=MB model=sg13_lv_nmos w=10u l=0.3u ng=2 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 250 0 0 {name=MT model=sg13_lv_nmos w=5u l=0.3u ng=2 m=1 spiceprefix=X}
@@ -156,8 +156,8 @@ C {sg13g2_pr/cap_cmim.sym} 560 -200 2 0 {name=CH3 model=cap_cmim w=18u l=18u m=1
 C {sg13g2_pr/cap_cmim.sym} 600 -200 2 0 {name=CH4 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 660 -250 0 0 {name=PTR model=sg13_lv_pmos w=5u l=1u ng=1 m=1 spiceprefix=X}
 T {sense, about 165 kohm, 150 kohm or more at ff_cold} -640 -150 0 0 0.2 0.2 {}
-T {sense bypass, about 6 fF, the smallest unit the generator draws: pm_cm about 72 deg at ff_cold
-with it and 57 without, and each output carries it as differential load} -640 -340 0 0 0.2 0.2 {}
+T {sense bypass, about 14 fF, sized for pm_cm with the boosted outputs (71 deg at ff_cold, 56 with 2 um).
+Each output carries it as differential load} -640 -340 0 0 0.2 0.2 {}
 T {sense, as RSP, bypass as CSP} -640 100 0 0 0.2 0.2 {}
 T {fast error pair, 40 uA each} -340 20 0 0 0.2 0.2 {}
 T {tail, 2 bias units, 80 uA at its 0.2 V drain} -240 300 0 0 0.2 0.2 {}

@@ -100,7 +100,7 @@ C {sg13g2_pr/cap_cmim.sym} -40 80 3 0 {name=CFN model=cap_cmim w=5.25u l=5.25u m
 T {Rin, one 3.95 kohm unit} -330 -250 0 0 0.2 0.2 {}
 T {Rf: two units in series} -170 -250 0 0 0.2 0.2 {}
 T {and five in parallel, Rf/Rin = 2.2} 20 -300 0 0 0.2 0.2 {}
-T {Cf, about 41 fF, cancels the summing-node pole at the boosted crossover} -120 -370 0 0 0.2 0.2 {}
+T {Cf, about 42 fF, cancels the summing-node pole at the boosted crossover} -120 -370 0 0 0.2 0.2 {}
 T {Rin, one 3.95 kohm unit} -330 150 0 0 0.2 0.2 {}
 T {Rf: two units in series} -170 150 0 0 0.2 0.2 {}
 T {and five in parallel, Rf/Rin = 2.2} 20 330 0 0 0.2 0.2 {}

@@ -86,11 +86,12 @@ that appear in more than one channel climb on their own Metal4 column to the
 right of the rows, and VOCM, CMC and VBN carry on down to the bottom edge.
 
 The sense resistors RSP and RSN (rhigh, 0.5 x 57 um) stand on the left, with
-their lower ends directly on the CMS track. CSP and CSN (2 x 2 um, the
-generator's smallest) sit above their upper ends, and CMS reaches the caps'
-joined bottom plates on a Metal4 column between the resistors. The caps were
-6 x 6 um at first and were made smaller for the amplifier's bandwidth
-(amplifier-design.md, "Sense bypass capacitors"). They kept their centres,
+their lower ends directly on the CMS track. CSP and CSN (3 x 3 um) sit above
+their upper ends, and CMS reaches the caps' joined bottom plates on a Metal4
+column between the resistors. The caps were 6 x 6 um at first, were made
+2 x 2 um for the amplifier's bandwidth (amplifier-design.md, "Sense bypass
+capacitors") and went to 3 x 3 um for the common-mode loop's phase margin
+with the boosted cascodes. They kept their centres,
 and a TopMetal1 strap joins CSN's top plate to the OUTN port, so the cell's
 outline and ports are the same as before. The integrator CH (36 um) is four
 units of 18 um on one Metal5 sheet (VDD) above the PMOS row, as in the
