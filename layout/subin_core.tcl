@@ -1,6 +1,6 @@
 # subin_core: the drawn leaves placed and wired. Runs in build/gds after the
 # leaf scripts and reads their GDS.
-foreach leaf {esd_pad esd_line termination feedback ota cmfb rail_clamp} {
+foreach leaf {esd_pad esd_line termination feedback ota booster cmfb rail_clamp} {
     gds read $leaf.gds
 }
 load subin_core

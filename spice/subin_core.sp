@@ -12,7 +12,9 @@ XESDLN LINEN VDD VSS esd_line
 XTERM LINEP LINEN VSS termination
 
 * amplifier
-XOTA SUMP SUMN OUTP OUTN CMC IBIAS VDD VSS ota
+XOTA SUMP SUMN OUTP OUTN CMC IBIAS FP FN GP GN REF VDD VSS ota
+XBP FP REF GP IBIAS VDD VSS booster
+XBN FN REF GN IBIAS VDD VSS booster
 XCMFB OUTP OUTN VOCM CMC IBIAS VDD VSS cmfb
 XFB LINEP LINEN SUMP SUMN OUTP OUTN VSS feedback
 
