@@ -5,6 +5,29 @@ foreach leaf {esd_pad esd_line termination feedback ota booster cmfb rail_clamp}
 }
 load subin_core
 
+# Centre and size of a leaf's pin, read from its label in the leaf's own
+# coordinates. Where a label appears twice, the first one found is read.
+proc pin_of {cell label} {
+    load $cell
+    select top cell
+    findlabel $label
+    lassign [box values] x1 y1 x2 y2
+    load subin_core
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+}
+proc size_of {cell} {
+    load $cell
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    load subin_core
+    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+}
+foreach {cell label} {ota FP ota FN ota GP ota GN ota REF ota OUTP ota OUTN \
+        booster IN booster REF booster BIAS booster OUT booster VSS} {
+    set pin($cell,$label) [pin_of $cell $label]
+}
+lassign [size_of booster] booster_w booster_h
+
 # the stages' plate heights, from the script that draws them
 source [file join [file dirname [info script]] lib esd_stage.tcl]
 set line_frame [esd_stage::frame esd_line]
@@ -66,6 +89,17 @@ proc drop5 {x y1 y2} {
     rect metal5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
 }
 
+# A rectangle given for the left booster, or its mirror image about the
+# ota's centre line for the right one
+proc side_rect {side layer x1 y1 x2 y2} {
+    if {$side eq "right"} {
+        set a [flip $x2]
+        set x2 [flip $x1]
+        set x1 $a
+    }
+    rect $layer $x1 $y1 $x2 $y2
+}
+
 # Floorplan (um). The clamp sits at the bottom, with its VSS stripes below
 # its VDD stripes. The stage columns are mirrored about the centre line,
 # each with its rail buses outside it (VDD on TopMetal2, VSS on TopMetal1),
@@ -104,7 +138,28 @@ select cell XOTA
 set ota_top [lindex [box values] 3]
 puts "ota top at $ota_top um"
 select clear
-set cmfb_y [expr {$ota_top + 6.0}]
+
+# Boosters beside the ota's folding sources, mirrored about the ota's centre
+# line, with their pins facing the ota's FP/GP and FN/GN pins across a 4 um
+# gap. The folding node sets the next pole of both the boosters' local loop
+# and the amplifier's, so FP and FN run straight across and the height
+# between the boosters' IN and OUT pins falls on GP and GN.
+lassign $pin(ota,FP) fp_x fp_y
+lassign $pin(ota,FN) fn_x fn_y
+lassign $pin(ota,GP) gp_x gp_y
+lassign $pin(ota,GN) gn_x gn_y
+if {$fp_y != $fn_y || $gp_y != $gn_y} { error "ota: FP/GP and FN/GN are not at the same heights" }
+set axis [expr {$ota_x + ($fp_x + $fn_x) / 2.0}]
+proc flip {x} { return [expr {2 * $::axis - $x}] }
+set booster_gap 4.0
+set booster_edge [expr {$ota_x - $booster_gap}]
+set booster_y [expr {$ota_y + $fp_y - [lindex $pin(booster,IN) 1]}]
+set booster_top [expr {$booster_y + $booster_h}]
+place booster XBP [expr {$booster_edge - $booster_w}] $booster_y
+place booster XBN [flip $booster_edge] $booster_y h
+puts "boosters at $booster_y to $booster_top um"
+
+set cmfb_y [expr {max($ota_top, $booster_top) + 6.0}]
 set top [expr {$cmfb_y + 104.7}]
 place cmfb XCMFB $cmfb_x $cmfb_y h
 place esd_line XESDLP $column $line_y
@@ -168,9 +223,13 @@ rect metal5 $amp_vss_x1 $term_y [expr {$term_x + 4.0}] [expr {$term_y + 6.0}]
 set amp_vdd_x1 [expr {$ota_x - 30.0}]
 set amp_vdd_x2 [expr {$ota_x - 20.0}]
 rect metal7 $amp_vdd_x1 189.9 $amp_vdd_x2 [expr {$cmfb_y + 95.0}]
-# ota: its top strap runs out on Metal4 to a stack under the strap
-rect metal4 $amp_vdd_x1 [expr {$ota_top - 1.16}] $ota_x $ota_top
-stack 4 7 $amp_vdd_x1 [expr {$ota_top - 2.5}] $amp_vdd_x2 [expr {$ota_top + 1.5}]
+# ota and boosters: a Metal4 sheet along the boosters' top straps, down the
+# gaps to the ota's top strap, fed by a stack at the left end
+foreach side {left right} {
+    side_rect $side metal4 $amp_vdd_x1 [expr {$booster_top - 1.0}] $ota_x [expr {$booster_top + 3.0}]
+    side_rect $side metal4 $booster_edge [expr {$ota_top - 1.16}] $ota_x $booster_top
+}
+stack 4 7 $amp_vdd_x1 [expr {$booster_top - 1.0}] $amp_vdd_x2 [expr {$booster_top + 3.0}]
 # cmfb: its Metal5 sheet runs out past the cell's top edge
 rect metal5 $amp_vdd_x1 [expr {$cmfb_y + 85.0}] $amp_vdd_x2 [expr {$cmfb_y + 95.0}]
 stack 5 7 $amp_vdd_x1 [expr {$cmfb_y + 91.0}] $amp_vdd_x2 [expr {$cmfb_y + 95.0}]
@@ -242,7 +301,7 @@ foreach x [list $outn_x $outp_x] {
     rect metal4 [expr {$x - 0.5}] [expr {$fb_y + 39.0}] [expr {$x + 0.5}] [expr {$fb_y + 43.5}]
     stack 4 6 [expr {$x - 1.2}] [expr {$fb_y + 41.0}] [expr {$x + 1.2}] [expr {$fb_y + 43.5}]
 }
-set outn_y [expr {$ota_y + 37.36}]
+set outn_y [expr {$ota_y + [lindex $pin(ota,OUTN) 1]}]
 set outn_drop [expr {$ota_x + 18.5}]
 rect metal6 [expr {$outn_x - 1.0}] [expr {$fb_y + 41.0}] [expr {$outn_x + 1.0}] [expr {$ota_top + 4.0}]
 rect metal6 [expr {$outn_x - 1.0}] [expr {$outn_y - 1.0}] [expr {$outn_drop + 1.0}] [expr {$outn_y + 1.0}]
@@ -252,7 +311,7 @@ rect metal7 [expr {$outn_x - 2.0}] $ota_top [expr {$outn_x + 2.0}] $top
 stack 6 7 [expr {$outn_x - 2.0}] [expr {$cmfb_y + 91.0}] [expr {$outn_x + 2.0}] [expr {$cmfb_y + 95.0}]
 rect metal6 [expr {$outn_x - 2.0}] [expr {$cmfb_y + 88.0}] [expr {$outn_x + 2.0}] [expr {$cmfb_y + 95.0}]
 
-set outp_y [expr {$ota_y + 38.36}]
+set outp_y [expr {$ota_y + [lindex $pin(ota,OUTP) 1]}]
 rect metal6 [expr {$outp_x - 1.0}] [expr {$fb_y + 41.0}] [expr {$outp_x + 1.0}] $top
 drop $outp_x [expr {$outp_y - 0.3}] [expr {$outp_y + 0.3}]
 rect metal6 [expr {$cmfb_x + 70.0}] [expr {$cmfb_y + 81.0}] [expr {$outp_x + 1.0}] [expr {$cmfb_y + 86.0}]
@@ -280,6 +339,64 @@ rect via4 [expr {$bias_x - 0.4}] [expr {$bias_y - 0.4}] [expr {$bias_x + 0.4}] [
 rect metal5 [expr {$cmfb_x - 9.5}] [expr {$bias_y - 0.5}] [expr {$bias_x + 0.5}] [expr {$bias_y + 0.5}]
 stack 5 7 [expr {$cmfb_x - 9.5}] [expr {$bias_y - 3.0}] [expr {$cmfb_x - 3.5}] [expr {$bias_y + 3.0}]
 rect metal7 [expr {$cmfb_x - 9.5}] [expr {$bias_y - 3.0}] [expr {$cmfb_x - 3.5}] $top
+
+# Booster wiring, drawn for the left booster and mirrored for the right.
+# Pins meet on Metal4, and GP, REF and the bias climb on Metal5 columns
+# in the gap, GP's nearest the booster. IBIAS crosses the ota on Metal5
+# from the cmfb's bias stub, between the ota's output leads and GP.
+set ref_y [expr {$ota_y + [lindex $pin(ota,REF) 1]}]
+set in_y [expr {$booster_y + [lindex $pin(booster,IN) 1]}]
+set bref_y [expr {$booster_y + [lindex $pin(booster,REF) 1]}]
+set bbias_y [expr {$booster_y + [lindex $pin(booster,BIAS) 1]}]
+set bout_y [expr {$booster_y + [lindex $pin(booster,OUT) 1]}]
+set fold_y [expr {$ota_y + $fp_y}]
+set gate_y [expr {$ota_y + $gp_y}]
+set bar_y [expr {($outp_y + 1.0 + $gate_y) / 2.0}]
+set gp_col [expr {$booster_edge + 0.7}]
+set ref_col [expr {$booster_edge + 1.7}]
+set bias_col [expr {$booster_edge + 2.7}]
+set pin_x [expr {$booster_edge - 1.0}]
+set lead_x [expr {$ota_x + 1.0}]
+if {$in_y >= $bref_y || $bref_y >= $bbias_y || $bbias_y >= $bout_y || $bout_y >= $ref_y} {
+    error "booster pins are not in the order IN, REF, BIAS, OUT below the ota's REF"
+}
+
+proc column {side x y1 y2 {ends {1 2}}} {
+    side_rect $side metal5 [expr {$x - 0.3}] [expr {$y1 - 0.3}] [expr {$x + 0.3}] [expr {$y2 + 0.3}]
+    foreach end $ends {
+        set y [expr {$end == 1 ? $y1 : $y2}]
+        side_rect $side metal4 [expr {$x - 0.26}] [expr {$y - 0.26}] [expr {$x + 0.26}] [expr {$y + 0.26}]
+        side_rect $side via4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+}
+
+foreach side {left right} {
+    # folding node straight across
+    side_rect $side metal4 $pin_x [expr {$in_y - 0.2}] $lead_x [expr {$in_y + 0.2}]
+
+    # cascode gate
+    side_rect $side metal4 $pin_x [expr {$bout_y - 0.2}] $gp_col [expr {$bout_y + 0.2}]
+    column $side $gp_col $gate_y $bout_y
+    side_rect $side metal4 $gp_col [expr {$gate_y - 0.3}] $lead_x [expr {$gate_y + 0.3}]
+
+    # reference
+    side_rect $side metal4 $pin_x [expr {$bref_y - 0.2}] $ref_col [expr {$bref_y + 0.2}]
+    column $side $ref_col $bref_y $ref_y
+    side_rect $side metal4 $ref_col [expr {$ref_y - 0.3}] $lead_x [expr {$ref_y + 0.3}]
+
+    # bias
+    side_rect $side metal4 $pin_x [expr {$bbias_y - 0.2}] $bias_col [expr {$bbias_y + 0.2}]
+    column $side $bias_col $bar_y $bbias_y 2
+
+    # VSS: the booster's bottom strap on Metal1 to the spine beside the ota,
+    # which on the right rises from the ota's bottom strap
+    side_rect $side metal1 $booster_edge $booster_y $spine_x2 [expr {$booster_y + 1.0}]
+}
+rect metal1 [flip $ota_x] [expr {$ota_y - 0.8}] [flip $spine_x1] [expr {$ota_y + 0.36}]
+rect metal1 [flip $spine_x2] [expr {$ota_y - 0.8}] [flip $spine_x1] [expr {$booster_y + 1.0}]
+
+rect metal5 [expr {$bias_x - 0.4}] [expr {$bar_y - 0.3}] [expr {[flip $bias_col] + 0.3}] [expr {$bar_y + 0.3}]
+rect via4 [expr {$bias_x - 0.2}] [expr {$bar_y - 0.2}] [expr {$bias_x + 0.2}] [expr {$bar_y + 0.2}]
 
 # ports
 lassign [dict get $pad_frame node] pad1 pad2
