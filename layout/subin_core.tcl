@@ -341,9 +341,10 @@ stack 5 7 [expr {$cmfb_x - 9.5}] [expr {$bias_y - 3.0}] [expr {$cmfb_x - 3.5}] [
 rect metal7 [expr {$cmfb_x - 9.5}] [expr {$bias_y - 3.0}] [expr {$cmfb_x - 3.5}] $top
 
 # Booster wiring, drawn for the left booster and mirrored for the right.
-# Pins meet on Metal4, and GP, REF and the bias climb on Metal5 columns
-# in the gap, GP's nearest the booster. IBIAS crosses the ota on Metal5
-# from the cmfb's bias stub, between the ota's output leads and GP.
+# Pins meet on Metal4, and GP, the bias and REF climb on Metal5 columns
+# in the gap, GP's nearest the booster. The short bias column keeps GP's
+# and REF's long columns apart. IBIAS crosses the ota on Metal5 from the
+# cmfb's bias stub, between the ota's output leads and GP.
 set ref_y [expr {$ota_y + [lindex $pin(ota,REF) 1]}]
 set in_y [expr {$booster_y + [lindex $pin(booster,IN) 1]}]
 set bref_y [expr {$booster_y + [lindex $pin(booster,REF) 1]}]
@@ -353,9 +354,10 @@ set fold_y [expr {$ota_y + $fp_y}]
 set gate_y [expr {$ota_y + $gp_y}]
 set bar_y [expr {($outp_y + 1.0 + $gate_y) / 2.0}]
 set gp_col [expr {$booster_edge + 0.7}]
-set ref_col [expr {$booster_edge + 1.7}]
-set bias_col [expr {$booster_edge + 2.7}]
+set bias_col [expr {$booster_edge + 1.9}]
+set ref_col [expr {$booster_edge + 3.1}]
 set pin_x [expr {$booster_edge - 1.0}]
+set vss_y [expr {min($booster_y, $gate_y - 0.3) - 2.5}]
 set lead_x [expr {$ota_x + 1.0}]
 if {$in_y >= $bref_y || $bref_y >= $bbias_y || $bbias_y >= $bout_y || $bout_y >= $ref_y} {
     error "booster pins are not in the order IN, REF, BIAS, OUT below the ota's REF"
@@ -388,12 +390,14 @@ foreach side {left right} {
     side_rect $side metal4 $pin_x [expr {$bbias_y - 0.2}] $bias_col [expr {$bbias_y + 0.2}]
     column $side $bias_col $bar_y $bbias_y 2
 
-    # VSS: the booster's bottom strap on Metal1 to the spine beside the ota,
-    # which on the right rises from the ota's bottom strap
-    side_rect $side metal1 $booster_edge $booster_y $spine_x2 [expr {$booster_y + 1.0}]
+    # VSS: the booster's bottom strap drops on Metal1 below the booster and
+    # runs to the spine beside the ota, clear of GP's lead. The spine on
+    # the right rises from the ota's bottom strap.
+    side_rect $side metal1 [expr {$booster_edge - 3.0}] $vss_y [expr {$booster_edge - 1.0}] [expr {$booster_y + 0.5}]
+    side_rect $side metal1 [expr {$booster_edge - 3.0}] $vss_y $spine_x2 [expr {$vss_y + 1.0}]
 }
 rect metal1 [flip $ota_x] [expr {$ota_y - 0.8}] [flip $spine_x1] [expr {$ota_y + 0.36}]
-rect metal1 [flip $spine_x2] [expr {$ota_y - 0.8}] [flip $spine_x1] [expr {$booster_y + 1.0}]
+rect metal1 [flip $spine_x2] [expr {$ota_y - 0.8}] [flip $spine_x1] [expr {$vss_y + 1.0}]
 
 rect metal5 [expr {$bias_x - 0.4}] [expr {$bar_y - 0.3}] [expr {[flip $bias_col] + 0.3}] [expr {$bar_y + 0.3}]
 rect via4 [expr {$bias_x - 0.2}] [expr {$bar_y - 0.2}] [expr {$bias_x + 0.2}] [expr {$bar_y + 0.2}]
