@@ -140,10 +140,8 @@ puts "ota top at $ota_top um"
 select clear
 
 # Boosters beside the ota's folding sources, mirrored about the ota's centre
-# line, with their pins facing the ota's FP/GP and FN/GN pins across a 4 um
-# gap. The folding node sets the next pole of both the boosters' local loop
-# and the amplifier's, so FP and FN run straight across and the height
-# between the boosters' IN and OUT pins falls on GP and GN.
+# line, with their pins facing the ota's FP, REF and GP (FN, REF and GN)
+# across a 3 um gap. The booster's IN sets its height.
 lassign $pin(ota,FP) fp_x fp_y
 lassign $pin(ota,FN) fn_x fn_y
 lassign $pin(ota,GP) gp_x gp_y
@@ -151,7 +149,7 @@ lassign $pin(ota,GN) gn_x gn_y
 if {$fp_y != $fn_y || $gp_y != $gn_y} { error "ota: FP/GP and FN/GN are not at the same heights" }
 set axis [expr {$ota_x + ($fp_x + $fn_x) / 2.0}]
 proc flip {x} { return [expr {2 * $::axis - $x}] }
-set booster_gap 4.0
+set booster_gap 3.0
 set booster_edge [expr {$ota_x - $booster_gap}]
 set booster_y [expr {$ota_y + $fp_y - [lindex $pin(booster,IN) 1]}]
 set booster_top [expr {$booster_y + $booster_h}]
@@ -341,57 +339,38 @@ stack 5 7 [expr {$cmfb_x - 9.5}] [expr {$bias_y - 3.0}] [expr {$cmfb_x - 3.5}] [
 rect metal7 [expr {$cmfb_x - 9.5}] [expr {$bias_y - 3.0}] [expr {$cmfb_x - 3.5}] $top
 
 # Booster wiring, drawn for the left booster and mirrored for the right.
-# Pins meet on Metal4, and GP, the bias and REF climb on Metal5 columns
-# in the gap, GP's nearest the booster. The short bias column keeps GP's
-# and REF's long columns apart. IBIAS crosses the ota on Metal5 from the
-# cmfb's bias stub, between the ota's output leads and GP.
+# FP, REF and GP run straight across the gap on Metal4. The bias climbs
+# on a Metal5 column from a Metal5 bar that crosses the ota below the
+# boosters, fed from the cmfb's IBIAS stub.
 set ref_y [expr {$ota_y + [lindex $pin(ota,REF) 1]}]
 set in_y [expr {$booster_y + [lindex $pin(booster,IN) 1]}]
 set bref_y [expr {$booster_y + [lindex $pin(booster,REF) 1]}]
 set bbias_y [expr {$booster_y + [lindex $pin(booster,BIAS) 1]}]
 set bout_y [expr {$booster_y + [lindex $pin(booster,OUT) 1]}]
-set fold_y [expr {$ota_y + $fp_y}]
 set gate_y [expr {$ota_y + $gp_y}]
-set bar_y [expr {($outp_y + 1.0 + $gate_y) / 2.0}]
-set gp_col [expr {$booster_edge + 0.7}]
-set bias_col [expr {$booster_edge + 1.9}]
-set ref_col [expr {$booster_edge + 3.1}]
+if {abs($bref_y - $ref_y) > 0.001 || abs($bout_y - $gate_y) > 0.001} {
+    error "booster REF and OUT do not meet the ota's REF and GP straight across"
+}
+if {$bbias_y <= $bref_y || $bbias_y >= $bout_y} { error "booster BIAS is not between REF and OUT" }
 set pin_x [expr {$booster_edge - 1.0}]
-set vss_y [expr {min($booster_y, $gate_y - 0.3) - 2.5}]
 set lead_x [expr {$ota_x + 1.0}]
-if {$in_y >= $bref_y || $bref_y >= $bbias_y || $bbias_y >= $bout_y || $bout_y >= $ref_y} {
-    error "booster pins are not in the order IN, REF, BIAS, OUT below the ota's REF"
-}
-
-proc column {side x y1 y2 {ends {1 2}}} {
-    side_rect $side metal5 [expr {$x - 0.3}] [expr {$y1 - 0.3}] [expr {$x + 0.3}] [expr {$y2 + 0.3}]
-    foreach end $ends {
-        set y [expr {$end == 1 ? $y1 : $y2}]
-        side_rect $side metal4 [expr {$x - 0.26}] [expr {$y - 0.26}] [expr {$x + 0.26}] [expr {$y + 0.26}]
-        side_rect $side via4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    }
-}
+set bias_col [expr {$booster_edge + 0.8}]
+set vss_y [expr {$booster_y - 2.0}]
+set bar_y [expr {($outp_y + 1.0 + $vss_y) / 2.0}]
 
 foreach side {left right} {
-    # folding node straight across
-    side_rect $side metal4 $pin_x [expr {$in_y - 0.2}] $lead_x [expr {$in_y + 0.2}]
-
-    # cascode gate
-    side_rect $side metal4 $pin_x [expr {$bout_y - 0.2}] $gp_col [expr {$bout_y + 0.2}]
-    column $side $gp_col $gate_y $bout_y
-    side_rect $side metal4 $gp_col [expr {$gate_y - 0.3}] $lead_x [expr {$gate_y + 0.3}]
-
-    # reference
-    side_rect $side metal4 $pin_x [expr {$bref_y - 0.2}] $ref_col [expr {$bref_y + 0.2}]
-    column $side $ref_col $bref_y $ref_y
-    side_rect $side metal4 $ref_col [expr {$ref_y - 0.3}] $lead_x [expr {$ref_y + 0.3}]
+    foreach y [list $in_y $bref_y $bout_y] {
+        side_rect $side metal4 $pin_x [expr {$y - 0.2}] $lead_x [expr {$y + 0.2}]
+    }
 
     # bias
-    side_rect $side metal4 $pin_x [expr {$bbias_y - 0.2}] $bias_col [expr {$bbias_y + 0.2}]
-    column $side $bias_col $bar_y $bbias_y 2
+    side_rect $side metal4 $pin_x [expr {$bbias_y - 0.2}] [expr {$bias_col + 0.26}] [expr {$bbias_y + 0.2}]
+    side_rect $side metal4 [expr {$bias_col - 0.26}] [expr {$bbias_y - 0.26}] [expr {$bias_col + 0.26}] [expr {$bbias_y + 0.26}]
+    side_rect $side via4 [expr {$bias_col - 0.2}] [expr {$bbias_y - 0.2}] [expr {$bias_col + 0.2}] [expr {$bbias_y + 0.2}]
+    side_rect $side metal5 [expr {$bias_col - 0.3}] [expr {$bar_y - 0.3}] [expr {$bias_col + 0.3}] [expr {$bbias_y + 0.3}]
 
     # VSS: the booster's bottom strap drops on Metal1 below the booster and
-    # runs to the spine beside the ota, clear of GP's lead. The spine on
+    # runs to the spine beside the ota, away from FP's lead. The spine on
     # the right rises from the ota's bottom strap.
     side_rect $side metal1 [expr {$booster_edge - 3.0}] $vss_y [expr {$booster_edge - 1.0}] [expr {$booster_y + 0.5}]
     side_rect $side metal1 [expr {$booster_edge - 3.0}] $vss_y $spine_x2 [expr {$vss_y + 1.0}]
