@@ -63,36 +63,47 @@ ILPN 0 BON dc 0 ac 0
 XCMFB OUTP OUTN VOCM CMC IBIAS VDD 0 cmfb
 XFB LINEP LINEN SUMP SUMN OUTP OUTN 0 feedback
 
-* Core couplings between the summing, folding and output nets. Signs are
-* those of the differential loop.
+* Core couplings between the summing, folding, gate and output nets. Signs
+* are those of the differential loop.
 * across Rf, negative feedback
-CWSPON SUMP OUTN 0.996f
-CWSNOP SUMN OUTP 0.460f
+CWSPON SUMP OUTN 0.993f
+CWSNOP SUMN OUTP 0.445f
 * summing node to the output of its own side, positive feedback
 CWSPOP SUMP OUTP 0.006f
 CWSNON SUMN OUTN 0.007f
 * folding node to the output of its own cascode, positive feedback
-CWFPON FP OUTN 0.653f
-CWFNOP FN OUTP 0.152f
+CWFPON FP OUTN 0.440f
+CWFNOP FN OUTP 0.118f
 * folding node to the other output, negative feedback
-CWFPOP FP OUTP 0.088f
-CWFNON FN OUTN 0.129f
+CWFPOP FP OUTP 0.034f
+CWFNON FN OUTN 0.032f
 * summing node to its own folding node, negative feedback across the pair
 CWSPFP SUMP FP 0.068f
-CWSNFN SUMN FN 0.222f
+CWSNFN SUMN FN 0.224f
 * summing node to the other folding node, positive feedback
 CWSPFN SUMP FN 0.026f
 CWSNFP SUMN FP 0.149f
+* cascode gate to the output of its own cascode
+CWGPON GP OUTN 0.107f
+CWGNOP GN OUTP 0.132f
+* reference, held by its 0.5 pF, to the folding nodes and outputs
+CWFPR FP REF 0.371f
+CWFNR FN REF 0.371f
+CWOPR OUTP REF 0.461f
+CWONR OUTN REF 0.737f
 * between the two sides
 CWSS SUMP SUMN 0.356f
-CWOO OUTP OUTN 0.265f
+CWOO OUTP OUTN 0.270f
 
-* Rest of the core wiring to ground. The folding nodes keep none, since the
-* core adds only the couplings above there.
-CWSP SUMP 0 3.708f
-CWSN SUMN 0 3.244f
-CWOP OUTP 0 20.413f
-CWON OUTN 0 22.008f
+* Rest of the core wiring to ground
+CWSP SUMP 0 3.860f
+CWSN SUMN 0 3.373f
+CWOP OUTP 0 20.260f
+CWON OUTN 0 21.588f
+CWFP FP 0 0.301f
+CWFN FN 0 0.266f
+CWGP GP 0 0.258f
+CWGN GN 0 0.166f
 
 * ADC sampling capacitors
 CLP OUTP 0 0.5p

@@ -107,7 +107,7 @@ rect metal1 [expr {$cx + $ring - 0.14}] 0 [expr {$cx + $ring + 1.4}] [expr {$y0 
 # Cf above the tracks, one each side, SUM on the top plate
 set capy [expr {$y0 + 16.5}]
 set ytop [expr {$capy + 4.5}]
-set capw 5.25
+set capw 5.0
 set caph [expr {$capw / 2.0 + 0.6}]
 foreach {name centre} [list CFP 11.0 CFN [expr {$width - 11.0}]] {
     box [expr {$centre - $caph}]um [expr {$capy - $caph}]um [expr {$centre - $caph}]um [expr {$capy - $caph}]um

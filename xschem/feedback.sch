@@ -87,7 +87,7 @@ C {sg13g2_pr/rppd.sym} 80 -220 3 0 {name=RFP4 w=1u l=15u model=rppd body=VSS spi
 C {sg13g2_pr/rppd.sym} 80 -180 3 0 {name=RFP5 w=1u l=15u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 80 -140 3 0 {name=RFP6 w=1u l=15u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 80 -100 3 0 {name=RFP7 w=1u l=15u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} -40 -320 3 0 {name=CFP model=cap_cmim w=5.25u l=5.25u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -40 -320 3 0 {name=CFP model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -280 200 3 0 {name=RIN1 w=1u l=15u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} -140 200 3 0 {name=RFN1 w=1u l=15u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} -40 200 3 0 {name=RFN2 w=1u l=15u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -96,11 +96,11 @@ C {sg13g2_pr/rppd.sym} 80 180 3 0 {name=RFN4 w=1u l=15u model=rppd body=VSS spic
 C {sg13g2_pr/rppd.sym} 80 220 3 0 {name=RFN5 w=1u l=15u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 80 260 3 0 {name=RFN6 w=1u l=15u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 80 300 3 0 {name=RFN7 w=1u l=15u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} -40 80 3 0 {name=CFN model=cap_cmim w=5.25u l=5.25u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -40 80 3 0 {name=CFN model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 T {Rin, one 3.95 kohm unit} -330 -250 0 0 0.2 0.2 {}
 T {Rf: two units in series} -170 -250 0 0 0.2 0.2 {}
 T {and five in parallel, Rf/Rin = 2.2} 20 -300 0 0 0.2 0.2 {}
-T {Cf, about 42 fF, cancels the summing-node pole at the boosted crossover} -120 -370 0 0 0.2 0.2 {}
+T {Cf, about 38 fF, cancels the summing-node pole at the boosted crossover} -120 -370 0 0 0.2 0.2 {}
 T {Rin, one 3.95 kohm unit} -330 150 0 0 0.2 0.2 {}
 T {Rf: two units in series} -170 150 0 0 0.2 0.2 {}
 T {and five in parallel, Rf/Rin = 2.2} 20 330 0 0 0.2 0.2 {}
