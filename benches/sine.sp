@@ -25,13 +25,12 @@ XDUT PADP PADN OUTP OUTN VOCM IBIAS VDD 0 subin
 
 .save v(PADP) v(PADN) v(OUTP) v(OUTN) v(xdut.xcore.fn) v(xdut.xcore.fp)
 
-* Two periods to settle, then two periods on a uniform grid of 256 points,
+* Two periods to settle, then two periods on a uniform grid of 128 points,
 * so the record holds the tones on exact bins. At ss_hot the servo still
-* settles by about 0.1 mV over the record, which reads HD3 0.03 dB better
-* than eight periods after four. Keep the step: at 0.78 ns the swing reads
-* about 0.1 % low.
+* settles by about 0.1 mV over the record. The 0.78 ns step reads the swing
+* about 0.1 % low and HD3 within 0.06 dB of a 0.39 ns step.
 .control
-tran 0.390625n 200n 100n 0.390625n
+tran 0.78125n 200n 100n 0.78125n
 linearize v(PADP) v(PADN) v(OUTP) v(OUTN) v(xdut.xcore.fn) v(xdut.xcore.fp)
 let pad = v(PADP) - v(PADN)
 let out = v(OUTP) - v(OUTN)

@@ -294,3 +294,65 @@ stand in ``signoff/pending``.
        bias point or mode was dropped.
      - The wall and CPU time of every configuration and of the whole run,
        printed by ``.ci/run``.
+   * - D26 (drawn R9)
+     - The loop gain was 22.1 dB at ss_hot against the project's 26 dB,
+       held by the 0.71 share of the pair's current that reached the PMOS
+       cascodes and by their output resistance, and the PMOS cascodes had
+       0.11 to 0.13 V at the positive peak at ss_hot, which set HD3.
+     - serious
+     - Each PMOS cascode's gate is driven by a booster, a leaf of its own
+       (booster note). The folding sources carry more output-branch
+       current, Rf/Rin is 2.2 and Cf 5 um for the new loop gain and
+       crossover, and the cmfb's sense bypass is 3 um for the common-mode
+       loop. The loop_gain row is met and its out-of-reach records are
+       gone.
+     - Rows loop_gain, pm_dm, bandwidth and hd3 with their bias rows at
+       every corner, and the booster loop rows of the stability bench.
+   * - D27 (revision G1)
+     - The booster's lower frequency bound was set against a crossover that
+       the booster itself moves.
+     - serious
+     - The booster was sized against the boosted crossover, and Cf
+       re-centred for it. The plan's window (three times the boosted
+       crossover, below the folding node's pole with 60 degrees) does not
+       open on the schematic: a booster fast enough for the lower bound
+       loses its own margin, so it runs at about two times the crossover
+       and the main loop's rows judge the doublet (booster note).
+     - Rows pm_dm, pm_dm_ibias, bandwidth and bandwidth_ibias at every
+       corner, and the peaking rows.
+   * - D28 (revision G2)
+     - Lowering the reference starves the output branch.
+     - serious
+     - The reference stays at the folding source's saturation edge, from
+       the ota's replica MRP1, and the room at the peak comes from a
+       shorter cascode (0.13 um). The booster's finite gain leaves the
+       folding node up to about 25 mV above the reference at the slow
+       corners, toward the failure, so a project row holds it.
+     - Row ac_fold, the sine bench's cascode_min_v, and rows hd3 and
+       hd3_ibias at ss_hot and ss_cold.
+   * - D29 (revision G3)
+     - The loop-gain thresholds of the plan gave 25.3 dB.
+     - serious
+     - The share of the pair's current reaching the output is 0.96 to 0.99
+       and the NMOS side's output resistance 60 to 97 kohm (booster note).
+     - Row loop_gain at every corner.
+   * - D30 (revision G4)
+     - The booster's own loop could not be probed on what CI simulates.
+     - serious
+     - The booster is a drawn leaf (ports IN, REF, OUT, BIAS, VDD, VSS),
+       the ota brings out FP, FN, GP, GN and REF, and the stability bench
+       has a Tian probe in each booster's output, driven in antiphase and
+       together.
+     - Rows booster_pm_dm, booster_pm_cm and their bias rows at every
+       corner, ``signoff/booster.toml``, and the planted fault
+       booster_in_ref_exchanged (row ac_fold).
+   * - D31 (revision G5)
+     - The booster's load was twice the real figure, and the upper bound
+       was set against the wrong pole.
+     - minor
+     - The cascode gate load was measured (about 0.17 pF at 120 um, most of
+       it overlap and fringe), the cascode is 100 um at 0.13 um, and the
+       folding node's pole with the gate held is recorded at each corner
+       with extracted wiring against the booster loop's crossover.
+     - The booster loop rows, and the booster note's table of both bounds
+       at each corner.
