@@ -19,7 +19,8 @@ TLP_MODES = ["ps", "pd", "ns", "nd"]
 # rows of the project's own that the electrical table shows (the operating-point rows are summed up below it)
 PROJECT_ROWS = ["model_bw", "loop_gain", "bandwidth_ibias", "hd3_ibias", "hd3_swing_ibias", "gain_ibias",
                 "pm_dm_ibias", "pm_cm_ibias", "startup_ibias", "offset_ocm", "sine_ocm", "sine_ocm_drift",
-                "sine_ocm_ibias", "sine_ocm_drift_ibias"]
+                "sine_ocm_ibias", "sine_ocm_drift_ibias", "booster_pm_dm", "booster_pm_cm",
+                "booster_pm_dm_ibias", "booster_pm_cm_ibias", "peaking", "peaking_ibias", "ac_fold"]
 
 # where each bench's figure comes from
 SOURCES = {

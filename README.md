@@ -43,85 +43,97 @@ ESD Protection Design for RF Applications in 40-nm CMOS Process" (Section II).
 ## Results
 
 Figures from `signoff run signoff/subin.toml` in `.ci/run` on a clean clone
-with an empty HOME, in the run of commit 514c991. Every cell is drawn, so every
+with an empty HOME, in the run of commit RUNSHA. Every cell is drawn, so every
 whole-input bench simulates the extracted subin_core (Magic, capacitance
 only). The stability bench simulates the extracted leaves, with the core's
 wiring between them added from the extracted core and its couplings between
-the summing, folding and output nets placed between those nets. The ramp
-bench simulates the extracted rail_clamp alone. Each row was run at tt,
+the summing, folding, gate and output nets placed between those nets. The
+ramp bench simulates the extracted rail_clamp alone. Each row was run at tt,
 ss_cold, ss_hot, ff_cold and ff_hot unless the specification sets it at tt
 alone. The rows after offset are the project's own.
 
 | Row | Limit | tt | Worst, where | Source | Status |
 |---|---|---|---|---|---|
 | s11 | ≤ -12 dB | -21.0 | -17.5, ss_hot | extracted | met |
-| bandwidth | ≥ 300 MHz | 390.3 | 320.1, ss_hot | extracted | met |
-| pm_dm | ≥ 55 deg | 59.8 | 56.8, ff_cold | extracted leaves | met |
-| pm_cm | ≥ 55 deg | 74.1 | 71.5, ff_cold | extracted leaves | met |
-| hd3 | ≤ -50 dBc | -67.3 | -52.3, ss_hot | extracted | met |
-| hd3_swing | ≥ 0.6 Vppd | 0.675 | 0.631, ff_hot | extracted | met |
-| gain_typ | 1.96 to 2.04 | 2.009 | tt only | extracted | met |
-| gain | 1.9 to 2.1 | 2.009 | 1.963, ff_hot | extracted | met |
-| power | ≤ 7 mW | 2.97 | tt only | extracted | met |
-| tlp_stress | ≤ 2.5 V | 2.02 (ND) | 2.13, ss_cold ND | extracted, with 56 mohm of clamp strap | met |
+| bandwidth | ≥ 300 MHz | 445.3 | 371.8, ss_hot | extracted | met |
+| pm_dm | ≥ 55 deg | 60.3 | 59.2, ff_cold | extracted leaves | met |
+| pm_cm | ≥ 55 deg | 76.6 | 71.1, ff_hot | extracted leaves | met |
+| hd3 | ≤ -50 dBc | -79.3 | -60.9, ff_hot | extracted | met |
+| hd3_swing | ≥ 0.6 Vppd | 0.676 | 0.637, ff_hot | extracted | met |
+| gain_typ | 1.96 to 2.04 | 2.013 | tt only | extracted | met |
+| gain | 1.9 to 2.1 | 2.013 | 2.024, ss_cold | extracted | met |
+| power | ≤ 7 mW | 3.74 | tt only | extracted | met |
+| tlp_stress | ≤ 2.5 V | 1.95 (PS) | 2.11, ss_cold PS | extracted, with 56 mohm of clamp strap | met |
 | tlp_current | ≥ 1.0 A | 1.026 (least mode) | 1.022, ss_hot | extracted | met |
 | ramp_current | ≤ 1.0 mA | 0.0031 | 0.0036, ff_cold | extracted rail_clamp alone | met |
-| startup | ≤ 20 mV | 1.6 | 4.3, ss_hot | extracted | met |
-| model_bandwidth | ≤ 10 % | 4.35 | 5.12, ss_cold | model, fitted to extracted | met |
-| cdm_gate (stretch) | ≤ 3.0 V | 2.55 | tt only | extracted | met |
+| startup | ≤ 20 mV | 3.9 | 6.0, ff_hot | extracted | met |
+| model_bandwidth | ≤ 10 % | 3.40 | 3.65, ff_cold | model, fitted to extracted | met |
+| cdm_gate (stretch) | ≤ 3.0 V | 2.81 | tt only | extracted | met |
 | cdm_current (stretch) | ≥ 1.4 A | 1.43 | tt only | extracted | met |
-| offset (reported) | none | -27.3 and +28.6 mV, the two 3 sigma figures of 30 samples | tt only | extracted | reported |
-| loop_gain | ≥ 26 dB | 24.1 | 22.1, ss_hot | extracted leaves | missed, pending |
-| model_bw | ≥ 300 MHz | 407.1 | 334.4, ss_hot | model, fitted to extracted | met |
-| bandwidth_ibias | ≥ 300 MHz | 378.5 / 401.0 | 311.3, ss_hot at 45 uA | extracted | met |
-| hd3_ibias | ≤ -50 dBc | -67.6 / -66.8 | -51.0, ss_hot at 55 uA | extracted | met |
-| hd3_swing_ibias | ≥ 0.6 Vppd | 0.673 / 0.677 | 0.628, ff_hot at 45 uA | extracted | met |
-| gain_ibias | 1.9 to 2.1 | 2.002 / 2.014 | 1.952, ff_hot at 45 uA | extracted | met |
-| pm_dm_ibias | ≥ 55 deg | 60.2 / 59.5 | 56.4, ff_cold at 55 uA | extracted leaves | met |
-| pm_cm_ibias | ≥ 55 deg | 74.5 / 73.9 | 71.1, ff_cold at 55 uA | extracted leaves | met |
-| startup_ibias | ≤ 20 mV | 1.6 / 1.6 | 5.1, ss_hot at 55 uA | extracted | met |
-| sine_ocm, sine_ocm_ibias | 0.59 to 0.61 V | 0.602 | 0.605, ss_hot at 55 uA | extracted | met |
-| sine_ocm_drift, sine_ocm_drift_ibias | -0.5 to 0.5 mV | 0.011 | 0.098, ss_hot at 55 uA | extracted | met |
-| offset_ocm | 0.58 to 0.62 V | 0.595 to 0.610 over 30 samples | tt only | extracted | met |
-| s11, ac, stability _ocm | 0.57 to 0.62 V | 0.602 | 0.604, ss_hot | extracted | met |
-| s11, ac, stability _sum | 0.70 to 0.88 V | 0.789 | 0.777 to 0.795 | extracted | met |
-| s11, ac, stability _cmc | 0.35 to 0.65 V | 0.524 | 0.466 to 0.579 | extracted | met |
+| offset (reported) | none | -36.4 and +45.9 mV, the two 3 sigma figures of 30 samples | tt only | extracted | reported |
+| loop_gain | ≥ 26 dB | 27.8 | 26.1, ff_hot | extracted leaves | met |
+| model_bw | ≥ 300 MHz | 430.1 | 370.1, ss_hot | model, fitted to extracted | met |
+| bandwidth_ibias | ≥ 300 MHz | 432.3 / 456.4 | 363.8, ss_hot at 45 uA | extracted | met |
+| hd3_ibias | ≤ -50 dBc | -79.2 / -79.1 | -60.6, ff_hot at 45 uA | extracted | met |
+| hd3_swing_ibias | ≥ 0.6 Vppd | 0.675 / 0.677 | 0.634, ff_hot at 45 uA | extracted | met |
+| gain_ibias | 1.9 to 2.1 | 2.007 / 2.018 | 2.028, ss_cold at 55 uA | extracted | met |
+| pm_dm_ibias | ≥ 55 deg | 60.7 / 60.0 | 58.9, ff_cold at 55 uA | extracted leaves | met |
+| pm_cm_ibias | ≥ 55 deg | 76.4 / 76.8 | 71.0, ff_cold at 45 uA | extracted leaves | met |
+| startup_ibias | ≤ 20 mV | 4.0 / 3.7 | 6.0, ff_hot at 45 uA | extracted | met |
+| booster_pm_dm | ≥ 60 deg | 62.9 | 62.1, ss_cold | extracted leaves | met |
+| booster_pm_cm | ≥ 60 deg | 85.4 | 82.9, ff_cold | extracted leaves | met |
+| booster_pm_dm_ibias | ≥ 60 deg | 62.5 / 63.4 | 61.4, ss_cold at 45 uA | extracted leaves | met |
+| booster_pm_cm_ibias | ≥ 60 deg | 85.0 / 85.9 | 82.6, ff_cold at 45 uA | extracted leaves | met |
+| peaking, peaking_ibias | ≤ 1 dB | 0.027 | 0.152, ff_hot at 55 uA | extracted | met |
+| ac_fold | ≤ 40 mV | 9.4 | 22.3, ss_hot | extracted | met |
+| sine_ocm, sine_ocm_ibias | 0.59 to 0.61 V | 0.604 | 0.606, ff_hot at 45 uA | extracted | met |
+| sine_ocm_drift, sine_ocm_drift_ibias | -0.5 to 0.5 mV | -0.003 | -0.044, ff_hot at 45 uA | extracted | met |
+| offset_ocm | 0.58 to 0.62 V | 0.594 to 0.615 over 30 samples | tt only | extracted | met |
+| s11, ac, stability _ocm | 0.57 to 0.62 V | 0.604 | 0.606, ff_hot | extracted | met |
+| s11, ac, stability _sum | 0.70 to 0.88 V | 0.784 | 0.767 to 0.796 | extracted | met |
+| s11, ac, stability _cmc | 0.35 to 0.65 V | 0.539 | 0.492 to 0.584 | extracted | met |
 
 Where two figures stand in the tt column, they are at 45 and 55 uA. The
 rows that the bias moves are run at 45, 50 and 55 uA at every corner:
-bandwidth, hd3, hd3_swing, gain, pm_dm, pm_cm, startup, sine_ocm and
-sine_ocm_drift (50 uA in the specification's rows, 45 and 55 uA in the
-_ibias rows). s11, power, loop_gain, the model rows, offset, offset_ocm and
-the operating-point rows run at 50 uA only. tlp and cdm pulse the unpowered
-chip and ramp the clamp alone, so IBIAS plays no part in them. The sine
-bench also prints the least voltage across the PMOS cascodes over its
-record (cascode_min_v), with no row: 0.134 V at worst (ss_cold, 55 uA).
+bandwidth, hd3, hd3_swing, gain, pm_dm, pm_cm, the booster loops, peaking,
+startup, sine_ocm and sine_ocm_drift (50 uA in the specification's rows, 45
+and 55 uA in the _ibias rows). s11, power, loop_gain, ac_fold, the model
+rows, offset, offset_ocm and the operating-point rows run at 50 uA only. tlp
+and cdm pulse the unpowered chip and ramp the clamp alone, so IBIAS plays no
+part in them. The sine bench also prints the least voltage across the PMOS
+cascodes over its record (cascode_min_v), with no row: 0.117 V at worst
+(ss_cold, 50 uA).
+
+The PMOS cascodes of the ota are gain-boosted (doc/notes/booster.md): a
+small folded-cascode booster per side holds each folding node at a
+reference, which brings the share of the pair's current that reaches the
+output to 0.96 or more and the loop gain over 26 dB at every corner. The
+stability bench probes each booster's own loop, differential and common
+mode.
 
 Each drawn cell also has its own configuration of kind analog (DRC, LVS,
-extraction and one row at tt, ss_hot and ff_cold):
-esd_pad, esd_line, termination, feedback, cmfb, ota, rail_clamp and
-subin_core all end SIGNOFF PASS (the stages read 666 and 321 fF at ss_hot
-against their 680 and 350 fF shares). The planted faults are caught:
-the quarter-width input pair (bandwidth, 212.2 MHz at ss_hot, the model's
-own bandwidth model_bw, 213.5 MHz, and ota_gm in signoff/ota.toml),
-the exchanged RC trigger (ramp_current, 148 to 402 mA, and clamp_ramp), and the missing
-clamp gate via (lvs in signoff/rail_clamp.toml). The whole CI run took
-10 min 23 s on 8 cores, with 55 minutes of user and system CPU time
+extraction and one row at tt, ss_hot and ff_cold): esd_pad, esd_line,
+termination, feedback, cmfb, ota, booster, rail_clamp and subin_core all end
+SIGNOFF PASS (the booster's own DC gain is 21.1 dB at worst, ss_hot, against
+20 dB). The planted faults are caught: the quarter-width input pair
+(bandwidth, the model's own bandwidth model_bw, and ota_gm in
+signoff/ota.toml), the exchanged RC trigger (ramp_current and clamp_ramp),
+the missing clamp gate via (lvs in signoff/rail_clamp.toml), and one
+booster with its input and reference exchanged in the core (ac_fold). The
+whole CI run took CIWALL on 8 cores, with CICPU of user and system CPU time
 (doc/notes/ci-time.md).
 
-The sign-off ends SIGNOFF OPEN: loop_gain stands in `signoff/pending` with
-its five attempts recorded as out of reach (doc/attempts/), beside the
-findings of the design reviews that wait for later work and the 3.3 V I/O
-variant. The thinnest specification margins are pm_dm at ff_cold with
-55 uA (1.4 degrees), HD3 at ss_hot with 55 uA (1.0 dB) and the bandwidth at
-ss_hot with 45 uA (11 MHz). doc/notes/amplifier-design.md has the attempts
-behind them.
+The sign-off ends SIGNOFF PASS. signoff/pending holds the findings of the
+design reviews that wait for later work and the 3.3 V I/O variant. The
+thinnest specification margins are pm_dm at ff_cold with 55 uA (3.9
+degrees) and the swing at ff_hot with 45 uA (0.034 Vppd); the booster loop
+keeps 1.4 degrees over the project's 60 at ss_cold with 45 uA.
 
 ## Sources
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf cells: esd_pad, esd_line, termination, ota, cmfb, feedback, rail_clamp |
+| xschem/ | leaf cells: esd_pad, esd_line, termination, ota, booster, cmfb, feedback, rail_clamp |
 | spice/ | subin_core (the drawn core's connections), subin, line_inductor and bond_pad models |
 | layout/ | one Magic Tcl script per leaf (esd_pad and esd_line draw the same stage from layout/lib/esd_stage.tcl with their own sizes), subin_core.tcl that places and wires them, and the resistor marker step |
 | benches/ | ngspice testbenches and their post-processing |

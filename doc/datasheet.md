@@ -5,10 +5,10 @@ IHP SG13G2. It takes a sensor signal from a 100 ohm cable at two bond pads,
 protects the chip against ESD at those pads, terminates the line in 100 ohm
 and drives the ADC's 0.5 pF sampling capacitor on each side with a gain of two
 and 300 MHz or more of closed-loop bandwidth. It runs from 1.2 V (1.08 to
-1.32 V) over -20 to 85 C and draws about 3 mW.
+1.32 V) over -20 to 85 C and draws about 3.7 mW.
 
 Every figure on this page comes from `signoff run signoff/subin.toml` in
-.ci/run on a clean clone, in the run of commit 514c991, unless it names another
+.ci/run on a clean clone, in the run of commit RUNSHA, unless it names another
 run. Each table says whether a figure comes from the extracted layout, from
 the extracted leaves, or from the real-number model. The corners are tt
 (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_cold
@@ -36,7 +36,8 @@ used as diodes). A 2.5 nH series inductor with a Q of 10 at 1 GHz leads to
 the smaller stage at the line node, so the two stage capacitances and the
 inductor form a short 50 ohm line per side. The line ends in two 50 ohm rppd
 legs whose centre tap goes to VSS through a capacitor, and it feeds the
-amplifier through Rin. The amplifier is a folded-cascode sg13_lv OTA in an
+amplifier through Rin. The amplifier is a folded-cascode sg13_lv OTA, whose
+PMOS cascodes are gain-boosted by a small amplifier each, in an
 inverting gain-of-two loop (Rf over Rin, with Cf across Rf), with a
 resistive-sense common-mode loop that sets the output common mode to VOCM.
 An RC-triggered sg13_hv clamp between VDD and VSS carries the pulse current
@@ -85,36 +86,43 @@ ramp bench. The _ibias rows repeat a row with IBIAS at 45 and 55 uA.
 | Row | What | Limit | Typical (tt) | Worst, where | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|
 | s11 | differential S11 from 10 MHz to 2 GHz at the pads, extracted | ≤ -12 | -20.97 | -17.55, ss_hot | dB | extracted core | met |
-| bandwidth | closed-loop -3 dB bandwidth from the pad differential voltage into 0.5 pF per side, extracted | ≥ 300 | 390.3 | 320.1, ss_hot | MHz | extracted core | met |
-| pm_dm | phase margin of the differential loop | ≥ 55 | 59.79 | 56.76, ff_cold | deg | extracted leaves | met |
-| pm_cm | phase margin of the common-mode loop | ≥ 55 | 74.12 | 71.48, ff_cold | deg | extracted leaves | met |
-| hd3 | third harmonic at 0.6 Vppd differential output and 20 MHz | ≤ -50 | -67.25 | -52.31, ss_hot | dBc | extracted core | met |
-| hd3_swing | differential output swing at which hd3 is measured | ≥ 0.6 | 0.675 | 0.631, ff_hot | Vppd | extracted core | met |
-| gain_typ | main function at the typical corner: differential gain from the pads, whole circuit | ≥ 1.96 and ≤ 2.04 | 2.009 | 2.009, tt | V/V | extracted core | met |
-| gain | main function at every corner: differential gain from the pads, whole circuit | ≥ 1.9 and ≤ 2.1 | 2.009 | 1.963, ff_hot | V/V | extracted core | met |
-| power | supply power, idle, from a transient | ≤ 7 | 2.974 | 2.974, tt | mW | extracted core | met |
-| tlp_stress | highest gate-to-source, drain or bulk voltage of any sg13_lv device under a 1 A, 100 ns TLP in PS, PD, NS and ND, unpowered, extracted | ≤ 2.5 | 2.016 | 2.127, ss_cold | V | extracted core | met |
+| bandwidth | closed-loop -3 dB bandwidth from the pad differential voltage into 0.5 pF per side, extracted | ≥ 300 | 445.3 | 371.8, ss_hot | MHz | extracted core | met |
+| pm_dm | phase margin of the differential loop | ≥ 55 | 60.32 | 59.24, ff_cold | deg | extracted leaves | met |
+| pm_cm | phase margin of the common-mode loop | ≥ 55 | 76.61 | 71.06, ff_hot | deg | extracted leaves | met |
+| hd3 | third harmonic at 0.6 Vppd differential output and 20 MHz | ≤ -50 | -79.3 | -60.88, ff_hot | dBc | extracted core | met |
+| hd3_swing | differential output swing at which hd3 is measured | ≥ 0.6 | 0.676 | 0.637, ff_hot | Vppd | extracted core | met |
+| gain_typ | main function at the typical corner: differential gain from the pads, whole circuit | ≥ 1.96 and ≤ 2.04 | 2.013 | 2.013, tt | V/V | extracted core | met |
+| gain | main function at every corner: differential gain from the pads, whole circuit | ≥ 1.9 and ≤ 2.1 | 2.013 | 2.024, ss_cold | V/V | extracted core | met |
+| power | supply power, idle, from a transient | ≤ 7 | 3.739 | 3.739, tt | mW | extracted core | met |
+| tlp_stress | highest gate-to-source, drain or bulk voltage of any sg13_lv device under a 1 A, 100 ns TLP in PS, PD, NS and ND, unpowered, extracted | ≤ 2.5 | 1.946 | 2.112, ss_cold | V | extracted core | met |
 | tlp_current | plateau current of each TLP mode of the tlp_stress row | ≥ 1 | 1.026 | 1.022, ss_hot | A | extracted core | met |
 | ramp_current | rail clamp current during a 10 us supply ramp from 0 | ≤ 1 | 0.0031 | 0.0036, ff_cold | mA | extracted rail_clamp alone | met |
-| startup | output common-mode error 2 us after a 10 us supply ramp ends | ≤ 20 | 1.554 | 4.277, ss_hot | mV | extracted core | met |
-| model_bandwidth | closed-loop bandwidth of the real-number model against the transistors | ≤ 10 | 4.35 | 5.12, ss_cold | % | model, fitted to extracted | met |
-| cdm_gate | peak voltage at the amplifier's input gates under a 1.4 A, 200 ps rise, 1 ns pulse, extracted | ≤ 3 | 2.552 | 2.552, tt | V | extracted core | met (stretch) |
+| startup | output common-mode error 2 us after a 10 us supply ramp ends | ≤ 20 | 3.883 | 6.002, ff_hot | mV | extracted core | met |
+| model_bandwidth | closed-loop bandwidth of the real-number model against the transistors | ≤ 10 | 3.4 | 3.65, ff_cold | % | model, fitted to extracted | met |
+| cdm_gate | peak voltage at the amplifier's input gates under a 1.4 A, 200 ps rise, 1 ns pulse, extracted | ≤ 3 | 2.807 | 2.807, tt | V | extracted core | met (stretch) |
 | cdm_current | peak current of the cdm_gate pulse | ≥ 1.4 | 1.429 | 1.429, tt | A | extracted core | met (stretch) |
-| offset | differential output offset from mismatch, 3 sigma, reported without a limit | reported | -27.34 to 28.64 | 28.64, tt, 3sigma of 30 samples | mV | extracted core | reported |
-| model_bw | closed-loop bandwidth of the real-number model with the parameters of the corner | ≥ 300 | 407.1 | 334.4, ss_hot | MHz | model, fitted to extracted | met |
-| loop_gain | low-frequency differential loop gain, for a gain that holds over the corners | ≥ 26 | 24.13 | 22.1, ss_hot | dB | extracted leaves | pending |
-| bandwidth_ibias | closed-loop bandwidth with IBIAS at 45 and 55 uA | ≥ 300 | 378.5 / 401.0 | 311.3, ss_hot ibias=45u | MHz | extracted core | met |
-| hd3_ibias | third harmonic at 20 MHz with IBIAS at 45 and 55 uA | ≤ -50 | -67.56 / -66.77 | -50.99, ss_hot ibias=55u | dBc | extracted core | met |
-| hd3_swing_ibias | output swing of the hd3_ibias row | ≥ 0.6 | 0.673 / 0.677 | 0.628, ff_hot ibias=45u | Vppd | extracted core | met |
-| gain_ibias | differential gain from the pads with IBIAS at 45 and 55 uA | ≥ 1.9 and ≤ 2.1 | 2.002 / 2.014 | 1.952, ff_hot ibias=45u | V/V | extracted core | met |
-| pm_dm_ibias | phase margin of the differential loop with IBIAS at 45 and 55 uA | ≥ 55 | 60.2 / 59.52 | 56.36, ff_cold ibias=55u | deg | extracted leaves | met |
-| pm_cm_ibias | phase margin of the common-mode loop with IBIAS at 45 and 55 uA | ≥ 55 | 74.5 / 73.85 | 71.14, ff_cold ibias=55u | deg | extracted leaves | met |
-| startup_ibias | output common-mode error 2 us after a 10 us supply ramp ends, with IBIAS at 45 and 55 uA | ≤ 20 | 1.553 / 1.566 | 5.125, ss_hot ibias=55u | mV | extracted core | met |
-| offset_ocm | output common mode in each mismatch sample, within the 20 mV that the startup row allows | ≥ 0.58 and ≤ 0.62 | 0.595 to 0.61 | 0.61, tt sample 4 | V | extracted core | met |
-| sine_ocm | mean output common mode over the sine record: the servo holds it within 5 mV of VOCM = 0.6 V at every corner and bias, and 10 mV off is a servo away from its operating point, worth 1.5 dB of HD3 at ss_hot | ≥ 0.59 and ≤ 0.61 | 0.602 | 0.604, ss_hot | V | extracted core | met |
-| sine_ocm_drift | output common mode's mean over the record's last period less that over its first: a servo still settling reads HD3 about 0.2 dB off per mV of drift at ss_hot, so 0.5 mV costs at most a fifth of the 0.5 dB margin at 55 uA | ≥ -0.5 and ≤ 0.5 | 0.0108 | 0.0926, ss_hot | mV | extracted core | met |
-| sine_ocm_ibias | sine_ocm with IBIAS at 45 and 55 uA | ≥ 0.59 and ≤ 0.61 | 0.602 / 0.602 | 0.605, ss_hot ibias=55u | V | extracted core | met |
-| sine_ocm_drift_ibias | sine_ocm_drift with IBIAS at 45 and 55 uA | ≥ -0.5 and ≤ 0.5 | 0.0108 / 0.0109 | 0.098, ss_hot ibias=55u | mV | extracted core | met |
+| offset | differential output offset from mismatch, 3 sigma, reported without a limit | reported | -36.42 to 45.93 | 45.93, tt, 3sigma of 30 samples | mV | extracted core | reported |
+| model_bw | closed-loop bandwidth of the real-number model with the parameters of the corner | ≥ 300 | 430.1 | 370.1, ss_hot | MHz | model, fitted to extracted | met |
+| loop_gain | low-frequency differential loop gain, for a gain that holds over the corners | ≥ 26 | 27.77 | 26.13, ff_hot | dB | extracted leaves | met |
+| bandwidth_ibias | closed-loop bandwidth with IBIAS at 45 and 55 uA | ≥ 300 | 432.3 / 456.4 | 363.8, ss_hot ibias=45u | MHz | extracted core | met |
+| hd3_ibias | third harmonic at 20 MHz with IBIAS at 45 and 55 uA | ≤ -50 | -79.24 / -79.06 | -60.62, ff_hot ibias=45u | dBc | extracted core | met |
+| hd3_swing_ibias | output swing of the hd3_ibias row | ≥ 0.6 | 0.675 / 0.677 | 0.634, ff_hot ibias=45u | Vppd | extracted core | met |
+| gain_ibias | differential gain from the pads with IBIAS at 45 and 55 uA | ≥ 1.9 and ≤ 2.1 | 2.007 / 2.018 | 2.028, ss_cold ibias=55u | V/V | extracted core | met |
+| pm_dm_ibias | phase margin of the differential loop with IBIAS at 45 and 55 uA | ≥ 55 | 60.69 / 60.02 | 58.93, ff_cold ibias=55u | deg | extracted leaves | met |
+| pm_cm_ibias | phase margin of the common-mode loop with IBIAS at 45 and 55 uA | ≥ 55 | 76.41 / 76.79 | 71, ff_cold ibias=45u | deg | extracted leaves | met |
+| startup_ibias | output common-mode error 2 us after a 10 us supply ramp ends, with IBIAS at 45 and 55 uA | ≤ 20 | 3.996 / 3.736 | 6.022, ff_hot ibias=45u | mV | extracted core | met |
+| offset_ocm | output common mode in each mismatch sample, within the 20 mV that the startup row allows | ≥ 0.58 and ≤ 0.62 | 0.594 to 0.615 | 0.615, tt sample 1 | V | extracted core | met |
+| sine_ocm | mean output common mode over the sine record: the servo holds it within 5 mV of VOCM = 0.6 V at every corner and bias, and 10 mV off is a servo away from its operating point, worth 1.5 dB of HD3 at ss_hot | ≥ 0.59 and ≤ 0.61 | 0.604 | 0.606, ff_hot | V | extracted core | met |
+| sine_ocm_drift | output common mode's mean over the record's last period less that over its first: a servo still settling reads HD3 about 0.2 dB off per mV of drift at ss_hot, so 0.5 mV costs about 0.1 dB | ≥ -0.5 and ≤ 0.5 | -0.0028 | -0.0394, ff_hot | mV | extracted core | met |
+| sine_ocm_ibias | sine_ocm with IBIAS at 45 and 55 uA | ≥ 0.59 and ≤ 0.61 | 0.604 / 0.604 | 0.606, ff_hot ibias=45u | V | extracted core | met |
+| sine_ocm_drift_ibias | sine_ocm_drift with IBIAS at 45 and 55 uA | ≥ -0.5 and ≤ 0.5 | -0.0028 / -0.003 | -0.044, ff_hot ibias=45u | mV | extracted core | met |
+| booster_pm_dm | phase margin of the two boosters' loop, differential | ≥ 60 | 62.95 | 62.06, ss_cold | deg | extracted leaves | met |
+| booster_pm_cm | phase margin of the two boosters' loop, common mode | ≥ 60 | 85.41 | 82.85, ff_cold | deg | extracted leaves | met |
+| booster_pm_dm_ibias | phase margin of the two boosters' loop, differential, with IBIAS at 45 and 55 uA | ≥ 60 | 62.48 / 63.38 | 61.38, ss_cold ibias=45u | deg | extracted leaves | met |
+| booster_pm_cm_ibias | phase margin of the two boosters' loop, common mode, with IBIAS at 45 and 55 uA | ≥ 60 | 84.96 / 85.93 | 82.62, ff_cold ibias=45u | deg | extracted leaves | met |
+| peaking | closed-loop gain's rise above its 1 MHz value, whole circuit: the boosters' doublet and the loop's margin | ≤ 1 | 0.027 | 0.15, ff_cold | dB | extracted core | met |
+| peaking_ibias | closed-loop gain's rise above its 1 MHz value with IBIAS at 45 and 55 uA | ≤ 1 | 0.0288 / 0.0236 | 0.152, ff_hot ibias=55u | dB | extracted core | met |
+| ac_fold | largest distance of a folding node from the boosters' reference at the operating point of the ac bench: both boosters hold their loops (about 25 mV at worst by design, from the booster's finite gain) | ≤ 40 | 9.436 | 22.32, ss_hot | mV | extracted core | met |
 <!-- end generated -->
 
 The project also holds the operating point of each small-signal bench
@@ -125,7 +133,11 @@ met at every corner in the same run. The sine bench's own operating point is
 held by sine_ocm and sine_ocm_drift above: a servo left away from its
 operating point would otherwise read as a better HD3. The same bench prints
 the least voltage across the PMOS cascodes over its record, with no limit:
-0.134 V at worst (ss_cold, 55 uA).
+0.117 V at worst (ss_cold, 50 uA). The boosters hold the folding nodes, so
+HD3 stays below -60 dBc there. The row ac_fold holds each folding node
+within 40 mV of the boosters' reference (22.3 mV at worst, ss_hot), and the
+booster rows hold the margin of the boosters' own loop, read by a Tian
+probe at each booster's output in the stability bench.
 
 ## Curves
 
@@ -158,32 +170,34 @@ figures.
 <!-- generated: tlp -->
 | Corner | Mode | Pulse, plateau (A) | Pad, extreme (V) | Line, extreme (V) | VDD to VSS, extreme (V) | Worst sg13_lv, extreme (V), terminal |
 |---|---|---|---|---|---|---|
-| tt | PS | 1.032 | 5.34 | 4.78 | 1.92 | 1.97, gate to bulk |
-| tt | PD | 1.031 | 4.08 | 3.55 | 0.52 | 0.76, gate to bulk |
+| tt | PS | 1.032 | 5.34 | 4.78 | 1.92 | 1.95, gate to bulk |
+| tt | PD | 1.031 | 4.08 | 3.55 | 0.52 | 0.77, gate to bulk |
 | tt | NS | 1.026 | -3.01 | -2.55 | -0.11 | 0.88, gate to bulk |
-| tt | ND | 1.028 | -4.27 | -3.77 | 1.93 | 2.02, gate to source |
-| ss_cold | PS | 1.027 | 5.59 | 5.03 | 2.08 | 2.10, gate to bulk |
-| ss_cold | PD | 1.027 | 4.27 | 3.74 | -0.62 | 0.74, gate to bulk |
+| tt | ND | 1.028 | -4.27 | -3.77 | 1.93 | 1.94, gate to source |
+| ss_cold | PS | 1.027 | 5.59 | 5.03 | 2.08 | 2.11, gate to bulk |
+| ss_cold | PD | 1.027 | 4.27 | 3.74 | -0.62 | 0.75, gate to bulk |
 | ss_cold | NS | 1.024 | -3.09 | -2.63 | -0.12 | 0.92, gate to bulk |
-| ss_cold | ND | 1.025 | -4.41 | -3.91 | 2.08 | 2.13, gate to source |
-| ss_hot | PS | 1.026 | 5.68 | 5.11 | 2.06 | 2.09, gate to bulk |
-| ss_hot | PD | 1.026 | 4.30 | 3.77 | 0.61 | 0.84, gate to bulk |
-| ss_hot | NS | 1.023 | -3.18 | -2.71 | -0.12 | 0.87, gate to bulk |
-| ss_hot | ND | 1.022 | -4.55 | -4.04 | 2.07 | 2.13, gate to source |
-| ff_cold | PS | 1.038 | 5.03 | 4.47 | 1.79 | 1.83, gate to bulk |
-| ff_cold | PD | 1.035 | 3.87 | 3.35 | -0.49 | 0.69, gate to bulk |
-| ff_cold | NS | 1.029 | -2.85 | -2.39 | -0.11 | 0.83, gate to bulk |
-| ff_cold | ND | 1.033 | -4.00 | -3.51 | 1.79 | 1.87, gate to source |
-| ff_hot | PS | 1.036 | 5.18 | 4.62 | 1.76 | 1.84, gate to bulk |
-| ff_hot | PD | 1.033 | 3.97 | 3.44 | 0.58 | 0.79, gate to bulk |
+| ss_cold | ND | 1.025 | -4.41 | -3.91 | 2.08 | 2.06, gate to bulk |
+| ss_hot | PS | 1.026 | 5.68 | 5.11 | 2.06 | 2.07, gate to bulk |
+| ss_hot | PD | 1.026 | 4.30 | 3.77 | 0.61 | 0.85, gate to bulk |
+| ss_hot | NS | 1.023 | -3.18 | -2.71 | -0.11 | 0.87, gate to bulk |
+| ss_hot | ND | 1.022 | -4.55 | -4.04 | 2.07 | 2.05, gate to bulk |
+| ff_cold | PS | 1.038 | 5.03 | 4.47 | 1.79 | 1.82, gate to bulk |
+| ff_cold | PD | 1.035 | 3.87 | 3.35 | -0.49 | 0.70, gate to bulk |
+| ff_cold | NS | 1.029 | -2.85 | -2.39 | -0.10 | 0.83, gate to bulk |
+| ff_cold | ND | 1.033 | -4.00 | -3.51 | 1.79 | 1.80, gate to source |
+| ff_hot | PS | 1.036 | 5.18 | 4.62 | 1.76 | 1.81, gate to bulk |
+| ff_hot | PD | 1.033 | 3.97 | 3.44 | 0.58 | 0.80, gate to bulk |
 | ff_hot | NS | 1.027 | -2.96 | -2.50 | -0.11 | 0.84, gate to bulk |
-| ff_hot | ND | 1.030 | -4.17 | -3.67 | 1.76 | 1.95, gate to source |
+| ff_hot | ND | 1.030 | -4.17 | -3.67 | 1.76 | 1.92, gate to source |
 <!-- end generated -->
 
-ND is the worst mode at every corner: the current leaves VDD through the
-rail clamp to VSS and reaches the pad through the stages' NMOS junctions, so
-the amplifier sees the clamp's voltage on its supply. The waveforms of the worst case are
-below.
+PS and ND are the worst modes, within 0.12 V of each other at every corner:
+in PS the current reaches VDD through the stages' PMOS junctions and leaves
+through the rail clamp, in ND it leaves VDD through the clamp and reaches
+the pad through the stages' NMOS junctions, so either way the amplifier sees
+the clamp's voltage on its supply. PS is the worst at ss_cold (2.11 V, gate
+to bulk). The waveforms of the worst case are below.
 
 ![TLP waveforms of the worst mode](plots/tlp.png)
 
@@ -191,7 +205,7 @@ below.
 
 A 1.4 A pulse with a 200 ps rise and 1 ns duration into PADP (the
 specification's stretch row, tt only) raises the amplifier's input gates to
-2.55 V at most, against 3 V, with a peak current of 1.43 A
+2.81 V at most, against 3 V, with a peak current of 1.43 A
 (extracted core).
 
 ### Supply ramp
@@ -203,18 +217,23 @@ RC trigger does not fire on a normal power-up (extracted rail_clamp alone).
 ## Start-up
 
 Two microseconds after the 10 us supply ramp ends, the output common mode is
-within 1.6 mV of its final value at tt and 4.3 mV at worst
-(ss_hot), against the 20 mV limit (extracted core). With IBIAS at 45 and
-55 uA the worst is 5.1 mV (ss_hot, 55 uA). The
-common-mode loop and the bias need no start-up circuit.
+within 3.9 mV of its final value at tt and 6.0 mV at worst
+(ff_hot), against the 20 mV limit (extracted core). With IBIAS at 45 and
+55 uA the worst is 6.0 mV (ff_hot, 45 uA). The
+common-mode loop, the boosters and the bias need no start-up circuit: a
+booster output at either rail drives its folding node the way that brings
+it back.
 
 ## Mismatch
 
 Thirty mismatch samples with fixed seeds at tt (extracted core) give a
-differential output offset of -27.3 and +28.6 mV as the two 3 sigma
+differential output offset of -36.4 and +45.9 mV as the two 3 sigma
 figures about the mean. The offsets are untrimmed, and the specification
 reports this figure without a limit. The output common mode stays between
-0.595 and 0.610 V over the same samples. The draws follow the extracted
+0.594 and 0.615 V over the same samples. Before the boosters the figures
+were -27.3 and +28.6 mV; each booster's own offset now reaches the output
+as well, and the samples are new draws, so the rise is not split between
+the two. The draws follow the extracted
 devices' order, so a change to any drawn cell draws new samples, and 30
 samples leave the 3 sigma figure uncertain by about 13 %.
 
@@ -258,16 +277,18 @@ subin #(`SUBIN_PARAMS) xin (.padp(padp), .padn(padn), .vocm(vocm), .outp(outp), 
 <!-- generated: model -->
 | Corner | Transistors (MHz) | Model (MHz) | Error (%) | Gain, transistors | Gain, model | gm (mS) | r_out (kohm) | Output limits (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 390.1 | 407.1 | 4.35 | 2.0171 | 2.0170 | 6.35 | 27.7 | 0.064 to 1.127 |
-| ss_cold | 370.6 | 389.6 | 5.12 | 2.0351 | 2.0350 | 6.80 | 25.1 | 0.133 to 1.040 |
-| ss_hot | 319.9 | 334.4 | 4.54 | 1.9884 | 1.9882 | 5.23 | 22.0 | 0.125 to 1.024 |
-| ff_cold | 463.1 | 482.0 | 4.08 | 2.0243 | 2.0243 | 7.47 | 28.6 | 0.033 to 1.181 |
-| ff_hot | 399.4 | 414.4 | 3.75 | 1.9779 | 1.9777 | 5.79 | 22.8 | 0.045 to 1.168 |
+| tt | 445.2 | 430.1 | 3.40 | 2.0212 | 2.0214 | 8.63 | 46.4 | 0.055 to 1.148 |
+| ss_cold | 412.6 | 399.0 | 3.28 | 2.0340 | 2.0342 | 8.92 | 43.9 | 0.131 to 1.053 |
+| ss_hot | 371.7 | 370.1 | 0.42 | 2.0130 | 2.0133 | 7.39 | 38.9 | 0.133 to 1.042 |
+| ff_cold | 519.3 | 500.3 | 3.65 | 2.0192 | 2.0193 | 9.77 | 48.0 | 0.029 to 1.215 |
+| ff_hot | 468.1 | 454.0 | 3.01 | 1.9947 | 1.9947 | 8.17 | 32.6 | 0.042 to 1.219 |
 <!-- end generated -->
 
-The model reads about 4 to 5 % above the transistors at every corner. Its
-fit takes the leaves with the core's wiring as lumped loads to ground,
-while the transistors' figure comes from the extracted core as a whole.
+The model reads 0.4 to 3.7 % below the transistors. Its fit takes the
+leaves with the core's wiring as lumped loads to ground, while the
+transistors' figure comes from the extracted core as a whole. The model
+has no booster of its own: the fitted transconductance, lag and output
+conductance of the ota are taken with its boosters working.
 
 `make model-test` runs the model's self-checking testbench (model/subin_tb.sv)
 against the same equations solved in closed form: gain, the gain at the -3 dB
@@ -275,26 +296,30 @@ frequency and at half and twice it, the clipping levels and the common mode;
 it fails on any non-finite output. `make model-hd3` and `make model-spectrum`
 write the long records doc/model/hd3_swing.md and doc/model/spectrum_20mhz.md
 from the model (at its tt defaults unless `PARAMS=` names a corner's run
-folder). At 0.6 Vppd and 20 MHz the model gives HD3 of -70.7 dBc at tt, where
-the extracted core gives -67.3 dBc; the model's HD3 comes from the ota's
+folder). At 0.6 Vppd and 20 MHz the model gave HD3 of -70.7 dBc at tt, where
+the extracted core gave -67.3 dBc before the boosters (-79.3 dBc now); the model's HD3 comes from the ota's
 output conductance and its saturating transconductance only, so it is a
 guide to the trend with swing and not a replacement for the sine bench. With
 the parameters fitted at ss_hot (doc/model/hd3_swing_ss_hot.md) it gives
 -53.2 dBc at 0.59 Vppd against -51.9 dBc from the extracted core in the run
 of 8d037da, and it crosses the specification's -50 dBc near 0.7 Vppd. Those
-records came before the smaller sense bypass capacitors of the cmfb.
+records came before the smaller sense bypass capacitors of the cmfb and
+before the boosted cascodes, and were not rerun.
 
 ## Layout
 
 ![Drawn core](plots/layout.png)
 
 The drawn core (layout/subin_core.tcl over one Magic script per leaf) is
-320.0 um by 549.5 um. The rail clamp sits at the bottom with its VSS stripes
+320.0 um by 542.7 um. The rail clamp sits at the bottom with its VSS stripes
 below its VDD stripes. The two stage columns (esd_pad and esd_line) are
 mirrored about the centre line, each with its rail buses outside it, VDD on
 TopMetal2 and VSS on TopMetal1. The termination, the feedback network, the
 ota and the cmfb stack up the centre line, so the line and summing nodes stay
-short. The amplifier's supply is its own branch from the clamp's stripes, so
+short. The two boosters sit either side of the ota, mirrored, with their
+input, reference and output pins in line with the ota's folding-node,
+reference and cascode-gate pins, so those nets are straight Metal4 leads
+of 4 um. The amplifier's supply is its own branch from the clamp's stripes, so
 the pulse current in the stage buses never flows through it.
 
 The bond pads and the line inductors are outside the core. The pads are the
@@ -320,7 +345,8 @@ the core pass the kit's DRC and an LVS match in their own configurations.
   common mode follows it through the common-mode loop, whose -3 dB frequency
   is in the tens of MHz.
 - **IBIAS.** 50 uA sunk into the pin from a current source with 10 Mohm or
-  more of output resistance. The bandwidth, HD3, swing, gain, phase margins,
+  more of output resistance. It also biases the two boosters. The bandwidth,
+  HD3, swing, gain, phase margins (the boosters' loops too), peaking,
   start-up and the sine bench's operating point were also run at 45 and
   55 uA at every corner, and all of them hold there.
 - **Outputs.** Each output is designed for 0.5 pF to VSS. The common-mode
@@ -331,12 +357,6 @@ the core pass the kit's DRC and an LVS match in their own configurations.
 
 These stand in signoff/pending:
 
-- **Loop gain.** The differential loop gain at low frequency is 22.1 dB at
-  ss_hot and 24.1 dB at tt against the project's 26 dB. The folding sources
-  limit the ota's output resistance, and only about 0.7 of the pair's signal
-  current reaches the cascodes. The gain rows hold because the feedback ratio
-  is centred for this loop gain. Five attempts are recorded in
-  doc/notes/amplifier-design.md; boosted PMOS cascodes are the planned fix.
 - **Protection at the drawn path's resistance.** The TLP figures carry the
   clamp's strap resistance but not the rest of each mode's path, only PADP
   is pulsed, the rail's peak on the 10 ns edge has no row, and the clamp's

@@ -8,6 +8,14 @@ output); the drawn core (spice/subin_core.sp, layout/subin_core.tcl) has
 replaced it. The first tables below are from the schematic netlists at the
 five sign-off corners, the later sections from the extracted layout.
 
+The PMOS cascodes are now gain-boosted (booster.md). That revision changed
+the folding sources (230 um at L = 0.2 um), the PMOS cascodes (100 um at
+L = 0.13 um, gates from the boosters), the sinks (13.2 um), the feedback
+ratio (Rf two units and then five in parallel, Rf/Rin = 2.2), Cf (5 um
+square) and the cmfb's sense bypass (3 um square, about 15 fF). The sections
+below describe the cuts before it, with the sizes of their time, and the
+loop gain section's row is now met.
+
 ## How it works
 
 The input pair (M1P, M1N, 66 um at L = 0.2 um) runs at about 0.7 mA per side
@@ -120,7 +128,7 @@ by only 2 MHz. The cost is the folding sources' gds, back up to 0.66 to
 0.85 mS. MRP2 of 16 um gives -54.7 dBc, but it costs about 8 MHz of
 bandwidth at ss_hot.
 
-## Low-frequency loop gain (project row, at least 26 dB): unmet
+## Low-frequency loop gain (project row, at least 26 dB): unmet before the boosters
 
 The loop gain is T0 = gm1 x eta x (Ro || (Rf + Rin) || Rsense) x beta. Here
 eta is the share of the pair's signal current that reaches the cascode

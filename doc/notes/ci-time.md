@@ -162,3 +162,42 @@ change since is the model bench's solver, and the datasheet's tables
 written from the two runs are the same. On a machine with two cores the same
 CPU time would take about 28 minutes of wall time (not run).
 
+
+## The boosted amplifier
+
+The boosters made the whole input slower to simulate. The stability bench
+now runs eight AC sweeps in place of four (the boosters' loops, differential
+and common mode), and ngspice solves the operating point again before each
+sweep. With the boosters, direct Newton no longer finds the core's
+operating point, so ngspice spent its full count of direct iterations
+before falling back to gmin stepping, about 380 iterations an operating
+point. The model bench's decks and the ac bench carry the same cost, and a
+fourth fault (booster_in_ref_exchanged) rebuilds the core and reruns the ac
+bench.
+
+.ci/run at dd5c8ce took 16 min 38 s and 71 CPU minutes, with other
+simulations of this work running beside it. At db0184e, alone on the
+machine, it took 15 min 8 s and 68 CPU minutes: subin.toml 863 s of wall
+time (its spec group 432 s, its four fault reruns 431 s, most of them the
+quarter-width pair's model runs) and 3,592 s of CPU time, against 574 s and
+2,848 s at 514c991.
+
+Two cuts, each compared with the bench before it on the same extracted
+netlists (ngspice by hand on the generated decks):
+
+| Cut | Bench, corner | CPU before, after | Figures before, after |
+|---|---|---|---|
+| sine step 0.78 ns, 128 points, in place of 0.39 ns | sine, tt | 35.4 s, 23.5 s | hd3 -79.24, -79.30 dBc; swing 0.6765, 0.6758 Vppd; gain 2.0134, 2.0133 |
+| | sine, ss_hot at 55 uA | 37.5 s, 23.9 s | hd3 -68.82, -68.77 dBc; swing 0.7055, 0.7051 Vppd |
+| | sine, ff_hot at 45 uA | 35.3 s, 22.2 s | hd3 -60.59, -60.62 dBc; swing 0.6346, 0.6342 Vppd |
+| noopiter in [spice] options: gmin stepping at once | ac, ss_hot | 15.3 s, 10.7 s | bw 371.80 MHz, the same |
+| | offset, tt sample 1 | 9.8 s, 7.5 s | offset 10.464 mV, the same |
+| | s11, tt | 16.9 s, 13.6 s | the same |
+| | startup, tt | 16.3 s, 17.3 s | 3.8828 mV, the same |
+| | stability, ss_cold, its first operating point | 2.84 s, 2.33 s of analysis | pm_dm and booster_pm_dm, the same |
+
+The sine step was kept at 0.39 ns while HD3 had 0.5 dB of margin; it now
+has 10 dB, and the 0.1 % of swing that the longer step reads low is small
+against the swing row's 5.6 % margin at ff_hot with 45 uA. The larger AC
+grid of the stability bench is not the cost: 20 points a decade in place
+of 40 saved 6 %. The sine step was in place at db0184e, noopiter was not.

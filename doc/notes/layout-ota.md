@@ -1,6 +1,6 @@
 # Layout of the ota
 
-The ota is drawn by layout/ota.tcl as one column of guard-ringed rows, NMOS at the bottom and PMOS at the top, 36.6 um wide and 83.5 um tall (bounding box -0.4, -0.8 to 37.0, 83.52, the extra 0.4 um being the NWell margin). Every device size sits once in the table at the top of the script (total width, length, fingers, as in the schematic), and the finger width is the total over the fingers. A size change is therefore one line in the script and one in xschem/ota.sch.
+The ota is drawn by layout/ota.tcl as one column of guard-ringed rows, NMOS at the bottom and PMOS at the top, 36.6 um wide and 78.0 um tall with its NWell margin (the ota.area_um2 figure of signoff/ota.toml is 2,917.9 um2, bounding box -0.4, -0.8 to 37.0, 77.2). Every device size sits once in the table at the top of the script (total width, length, fingers, as in the schematic), and the finger width is the total over the fingers. A size change is therefore one line in the script and one in xschem/ota.sch.
 
 ## Rows
 
@@ -16,16 +16,16 @@ Each row is a line of generator instances (units) inside its own 0.36 um tap rin
 | ncas | MCNP, MCNN | mirrored |
 | clampp | DPP, DPN (sg13_hv_pmos, gates on the ring) | mirrored |
 | pbias | MLP, MPB0, MPB1, MRP1, MRP2, MLN | lift devices at the two ends |
-| pcas | MCPP, MCPN, one diffusion of 24 fingers each | mirrored |
-| fold0 to fold2 | MTP and MTN, one diffusion of 40 fingers per row, a two-finger dummy unit at each end | common-centroid |
+| pcas | MCPP, MCPN, one diffusion of 20 fingers each at L = 0.13 um, gates from GP and GN | mirrored |
+| fold0, fold1 | MTP and MTN at L = 0.2 um, one diffusion of 40 fingers per row, a two-finger dummy unit at each end | common-centroid |
 
-The folding sources share VDD and VBP, so each row is one diffusion in which every drain stripe is the shared drain of a two-finger unit. The 60 units run ABBA over the three rows, and every row holds ten units of each device. The rows together are then common-centroid in both directions. The input pair cannot share a diffusion across A and B units with the kit's poly contacts at L = 0.2 um (neighbouring contact pads would be 0.15 um apart), so its units are separate instances with their gate bars joined on Metal2: SUMP on the lower bar, SUMN on the upper bar.
+The folding sources share VDD and VBP, so each row is one diffusion in which every drain stripe is the shared drain of a two-finger unit. The 40 units run ABBA over the two rows, and every row holds ten units of each device. The rows together are then common-centroid in both directions. The input pair cannot share a diffusion across A and B units with the kit's poly contacts at L = 0.2 um (neighbouring contact pads would be 0.15 um apart), so its units are separate instances with their gate bars joined on Metal2: SUMP on the lower bar, SUMN on the upper bar.
 
 Inside a row, every source/drain net has a Metal2 rail over the diffusion, with Via1 on the stripes of that net. Nets whose spans do not overlap share a band. The body net (VSS or VDD) always has a band of its own, runs the full width and is tied to the ring at both ends. Gate rails sit on the generator's poly bars.
 
 ## Dummies
 
-A dummy has its gate, source and drain shorted to its ring by Metal1 (all on VSS in the pair, all on VDD in the fold rows). signoff's LVS drops shorted dummies, so the schematic does not show them. The extracted netlist holds 301 devices, which are the schematic's 285 gates plus 4 dummy fingers in the pair and 12 in the fold rows.
+A dummy has its gate, source and drain shorted to its ring by Metal1 (all on VSS in the pair, all on VDD in the fold rows). signoff's LVS drops shorted dummies, so the schematic does not show them. The pair has 4 dummy fingers and the fold rows 8.
 
 ## Routing
 
@@ -111,3 +111,14 @@ The run passes DRC (KLayout deck, no errors), LVS, extraction, the row at the th
 **Extraction that never ends.** A Metal3 pad of the CMC lead 0.14 um from the VBP spine (a spacing error) made Magic's ext2spice run without end with `cthresh 0`, which signoff's extraction uses. Bisecting the flattened layout found the pair of shapes, and the CMC lead now leaves straight from its tap. A Tcl error in the script also used to leave Magic at its prompt and stall make. The drawing now runs under `catch`, deletes the old GDS first and always quits.
 
 **Dummies in LVS.** Dummies with their drains on TAIL and gates on VSS, or the fold dummies sharing the row's gate bar, were not dropped by LVS. Dummies with every terminal on one net are dropped, so the fold dummies became separate units and every dummy is now tied to its ring.
+
+## Boosted cascodes
+
+The PMOS cascodes' gates come from two boosters outside the ota (booster
+note), so the ota brings out FP, FN, GP, GN and REF as Metal4 pins on its
+left (FP, GP) and right (FN, GN) edges at the heights of the booster's IN
+and OUT pins, with REF on both edges between them. A booster placed beside
+each side with its top level with the ota's top meets them in straight
+Metal4 lines. The 0.5 pF cap_cmim from REF to VDD (XCREF, 18 um square)
+sits over the folding sources on the centre line, its bottom plate on the
+VDD strap, its top plate brought down on TopMetal1 to the REF spine.

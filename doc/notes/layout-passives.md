@@ -46,7 +46,7 @@ Rin, the nearest that an alternating row allows, so a linear gradient in
 sheet resistance nearly cancels in Rf/Rin. Each terminal reaches a
 Metal3 track through a Metal2 stub. The summing node, Rin's and RFP1's common
 end, has its own short track (units 6 to 8 for SUMP, 9 to 11 for SUMN) and
-rises on Metal4 to Cf's top plate and the top edge. Cf (5.25 um) sits above
+rises on Metal4 to Cf's top plate and the top edge. Cf (5 um) sits above
 the tracks on each side with the output on its bottom plate.
 
 Cell: 40.0 x 39.5 um.
