@@ -2,6 +2,10 @@ SUBIN closed-loop bandwidth from the pads
 
 .include ../spice/subin.sp
 
+* Direct Newton does not find the powered core's operating point, so go
+* to gmin stepping at once (doc/notes/ci-time.md).
+.option noopiter
+
 * supply, bias and reference
 VDD VDD 0 {vdd}
 .param ibias=50u

@@ -2,6 +2,10 @@ SUBIN differential return loss at the pads
 
 .include ../spice/subin.sp
 
+* Direct Newton does not find the powered core's operating point, so go
+* to gmin stepping at once (doc/notes/ci-time.md).
+.option noopiter
+
 * supply, bias and reference
 VDD VDD 0 {vdd}
 IB 0 IBIAS 50u

@@ -10,6 +10,10 @@ SUBIN loop gain and phase margin at the ota outputs, differential and common mod
 .include ../spice/line_inductor.sp
 .include ../spice/bond_pad.sp
 
+* Direct Newton does not find the amplifier's operating point, so go to
+* gmin stepping at once (doc/notes/ci-time.md).
+.option noopiter
+
 * supply, bias and reference
 VDD VDD 0 {vdd}
 .param ibias=50u

@@ -43,7 +43,7 @@ ESD Protection Design for RF Applications in 40-nm CMOS Process" (Section II).
 ## Results
 
 Figures from `signoff run signoff/subin.toml` in `.ci/run` on a clean clone
-with an empty HOME, in the run of commit RUNSHA. Every cell is drawn, so every
+with an empty HOME, in the run of commit 90cfb63. Every cell is drawn, so every
 whole-input bench simulates the extracted subin_core (Magic, capacitance
 only). The stability bench simulates the extracted leaves, with the core's
 wiring between them added from the extracted core and its couplings between

@@ -30,8 +30,8 @@ loop kept only 45 to 55 degrees.
 | ota | PMOS current sources at L = 0.2 um, widths times 2/3 | less drain capacitance on the folding nodes, whose pole bounds the booster loop |
 | ota | sinks 12 um (were 15 um) | the sinks now need a lower CMC, which moved the cmfb servo and left the output common mode 8 mV low at ss_hot |
 | ota | FP, FN, GP, GN and REF are ports, XCREF from REF to VDD | the boosters sit outside the ota, so the stability bench can probe their loops |
-| feedback | Rf two units and then five in parallel, Rf/Rin = 2.2 (was 2.25) | the loop gain rose by about 4 dB, and the 20 MHz gain at tt went to 2.07 with the old ratio |
-| feedback | Cf 5.25 um square (was 4.5 um) | re-centred for the boosted crossover |
+| feedback | Rf two units and then five in parallel, Rf/Rin = 2.2 (was 2.25) | the loop gain rose by about 4 dB, and the 20 MHz gain at tt went to 2.07 with the old ratio. The feedback_ratio row of signoff/feedback.toml keeps its 1 % window, now about 2.2 |
+| feedback | Cf 5 um square (was 4.5 um) | re-centred for the boosted crossover |
 | cmfb | CSP, CSN 3 um square (were 2 um) | the boosted outputs raise the common-mode loop's crossover; pm_cm fell to 56 degrees at ff_cold with 2 um |
 
 ## Sizing on the schematic
@@ -111,7 +111,7 @@ meet:
 | ff_cold | 412.7 | 1.24 | 1.28 | 668 | 2.74 | 63.7 |
 | ff_hot | 355.3 | 1.07 | 1.14 | 559 | 2.44 | 65.1 |
 
-The crossovers and margins are the stability bench's (CI_RUN, 50 uA). The
+The crossovers and margins are the stability bench's (CI run of 90cfb63, 50 uA). The
 booster's unity gain is from benches/booster.sp on the extracted booster
 driving a schematic cascode of the ota's size (signoff/booster.toml at tt,
 ss_hot and ff_cold, and hand copies of its decks at ss_cold and ff_hot);
@@ -134,7 +134,7 @@ pm_dm keeps 3.9 degrees and the closed-loop gain peaks 0.15 dB at most.
 
 The share is read on the same hand decks with the boosters working: 1 A of
 AC current into FP, the current out of OUTN into its AC ground. The ota's
-output resistance is the model bench's r_out_kohm (CI_RUN), fitted to the
+output resistance is the model bench's r_out_kohm (CI run of 90cfb63), fitted to the
 extracted ota with its boosters. The NMOS side is (gm + gmb) ro_cn ro_sink
 + ro_cn + ro_sink of the NMOS cascode and sink from their operating points
 on the schematic (the extraction adds only capacitance, so the operating
@@ -145,7 +145,7 @@ ff_hot, where the NMOS side is lowest).
 
 ## Results
 
-The rows that the boosters serve, from CI_RUN (extracted):
+The rows that the boosters serve, from CI run of 90cfb63 (extracted):
 
 | Row | Limit | Worst, where | Before the boosters (CI run of 514c991) |
 |---|---|---|---|
@@ -169,3 +169,15 @@ boosters draw 0.65 mA at tt (booster_ua of signoff/booster.toml, 327 uA
 each, extracted), inside the plan's 0.8 mA. The offset's 3 sigma figures rose
 from -27.3 and +28.6 mV to -36.4 and +45.9 mV; each booster's input
 offset reaches the output, and the samples are new draws.
+
+## Failures on the way
+
+| Failure | Cause | Fix |
+|---|---|---|
+| booster's folded-cascode branch starved (4 uA) in the first sizing | its PMOS sources ran from the ota's VBP at the saturation edge and gave less than the pair's tail | the booster's own PMOS diode from IBIAS, and sources 2.5 times the pair's current |
+| boosters' common-mode loop at 45 to 55 degrees | REF, shared by both boosters, moved with their reference-side gates | 0.5 pF from REF to VDD |
+| folding node up to 33 mV above REF at the slow corners | finite booster gain with the output far from the mirror's balance | mirror at 0.2 um, and the row ac_fold |
+| output common mode 8 mV low at ss_hot | the boosted outputs needed less sink current, which moved the cmfb's servo | sinks 13.2 um |
+| pm_cm 56 degrees at ff_cold | the boosted outputs raised the common-mode loop's crossover | sense bypass 3 um |
+| booster loop 58.1 degrees on the first extracted cut | the folding node's pole with extracted wiring | more output-branch current (step 10) |
+| the planted fault's crossed leads failed DRC (Metal4 notch of 0.2 um) | two pads of the same net 0.2 um apart | one Metal4 jog for REF, FP under it on Metal3 |

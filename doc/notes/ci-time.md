@@ -190,7 +190,7 @@ netlists (ngspice by hand on the generated decks):
 | sine step 0.78 ns, 128 points, in place of 0.39 ns | sine, tt | 35.4 s, 23.5 s | hd3 -79.24, -79.30 dBc; swing 0.6765, 0.6758 Vppd; gain 2.0134, 2.0133 |
 | | sine, ss_hot at 55 uA | 37.5 s, 23.9 s | hd3 -68.82, -68.77 dBc; swing 0.7055, 0.7051 Vppd |
 | | sine, ff_hot at 45 uA | 35.3 s, 22.2 s | hd3 -60.59, -60.62 dBc; swing 0.6346, 0.6342 Vppd |
-| noopiter in [spice] options: gmin stepping at once | ac, ss_hot | 15.3 s, 10.7 s | bw 371.80 MHz, the same |
+| noopiter: gmin stepping at once | ac, ss_hot | 15.3 s, 10.7 s | bw 371.80 MHz, the same |
 | | offset, tt sample 1 | 9.8 s, 7.5 s | offset 10.464 mV, the same |
 | | s11, tt | 16.9 s, 13.6 s | the same |
 | | startup, tt | 16.3 s, 17.3 s | 3.8828 mV, the same |
@@ -200,4 +200,14 @@ The sine step was kept at 0.39 ns while HD3 had 0.5 dB of margin; it now
 has 10 dB, and the 0.1 % of swing that the longer step reads low is small
 against the swing row's 5.6 % margin at ff_hot with 45 uA. The larger AC
 grid of the stability bench is not the cost: 20 points a decade in place
-of 40 saved 6 %. The sine step was in place at db0184e, noopiter was not.
+of 40 saved 6 %. The sine step was in place at db0184e.
+
+noopiter went first into the [spice] options of signoff/subin.toml. .ci/run
+at 90cfb63 then took 15 min 22 s and 71 CPU minutes, subin.toml 879 s and
+3,704 s of CPU time, with every figure the same as at db0184e. Summed over
+their runs, the ac, stability, s11 and offset benches took 5 to 20 % less
+time than at db0184e, but the tlp, startup, ramp and cdm benches 12 to 27 %
+more: their operating points (the
+unpowered core, the supply at 0 V) converge by direct Newton, which noopiter
+skips. noopiter now stands in the four decks whose operating point needs
+the stepping (ac, stability, s11 and offset) and nowhere else.
