@@ -43,7 +43,7 @@ ESD Protection Design for RF Applications in 40-nm CMOS Process" (Section II).
 ## Results
 
 Figures from `signoff run signoff/subin.toml` in `.ci/run` on a clean clone
-with an empty HOME, in the run of commit 90cfb63. Every cell is drawn, so every
+with an empty HOME, in the run of commit 29c61f7. Every cell is drawn, so every
 whole-input bench simulates the extracted subin_core (Magic, capacitance
 only). The stability bench simulates the extracted leaves, with the core's
 wiring between them added from the extracted core and its couplings between
@@ -120,7 +120,7 @@ SIGNOFF PASS (the booster's own DC gain is 21.1 dB at worst, ss_hot, against
 signoff/ota.toml), the exchanged RC trigger (ramp_current and clamp_ramp),
 the missing clamp gate via (lvs in signoff/rail_clamp.toml), and one
 booster with its input and reference exchanged in the core (ac_fold). The
-whole CI run took CIWALL on 8 cores, with CICPU of user and system CPU time
+whole CI run took 13 min 53 s on 8 cores, with 61 minutes of user and system CPU time
 (doc/notes/ci-time.md).
 
 The sign-off ends SIGNOFF PASS. signoff/pending holds the findings of the

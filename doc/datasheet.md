@@ -8,7 +8,7 @@ and 300 MHz or more of closed-loop bandwidth. It runs from 1.2 V (1.08 to
 1.32 V) over -20 to 85 C and draws about 3.7 mW.
 
 Every figure on this page comes from `signoff run signoff/subin.toml` in
-.ci/run on a clean clone, in the run of commit 90cfb63, unless it names another
+.ci/run on a clean clone, in the run of commit 29c61f7, unless it names another
 run. Each table says whether a figure comes from the extracted layout, from
 the extracted leaves, or from the real-number model. The corners are tt
 (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_cold

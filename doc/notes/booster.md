@@ -111,7 +111,7 @@ meet:
 | ff_cold | 412.7 | 1.24 | 1.28 | 668 | 2.74 | 63.7 |
 | ff_hot | 355.3 | 1.07 | 1.14 | 559 | 2.44 | 65.1 |
 
-The crossovers and margins are the stability bench's (CI run of 90cfb63, 50 uA). The
+The crossovers and margins are the stability bench's (CI run of 29c61f7, 50 uA). The
 booster's unity gain is from benches/booster.sp on the extracted booster
 driving a schematic cascode of the ota's size (signoff/booster.toml at tt,
 ss_hot and ff_cold, and hand copies of its decks at ss_cold and ff_hot);
@@ -134,7 +134,7 @@ pm_dm keeps 3.9 degrees and the closed-loop gain peaks 0.15 dB at most.
 
 The share is read on the same hand decks with the boosters working: 1 A of
 AC current into FP, the current out of OUTN into its AC ground. The ota's
-output resistance is the model bench's r_out_kohm (CI run of 90cfb63), fitted to the
+output resistance is the model bench's r_out_kohm (CI run of 29c61f7), fitted to the
 extracted ota with its boosters. The NMOS side is (gm + gmb) ro_cn ro_sink
 + ro_cn + ro_sink of the NMOS cascode and sink from their operating points
 on the schematic (the extraction adds only capacitance, so the operating
@@ -145,7 +145,7 @@ ff_hot, where the NMOS side is lowest).
 
 ## Results
 
-The rows that the boosters serve, from CI run of 90cfb63 (extracted):
+The rows that the boosters serve, from CI run of 29c61f7 (extracted):
 
 | Row | Limit | Worst, where | Before the boosters (CI run of 514c991) |
 |---|---|---|---|

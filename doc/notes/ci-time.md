@@ -211,3 +211,15 @@ more: their operating points (the
 unpowered core, the supply at 0 V) converge by direct Newton, which noopiter
 skips. noopiter now stands in the four decks whose operating point needs
 the stepping (ac, stability, s11 and offset) and nowhere else.
+
+.ci/run at 29c61f7, on a clean clone with an empty HOME, took 13 min 53 s
+and 61 minutes of user and system CPU time, with the same figures:
+subin.toml 791 s of wall time (spec 375 s, faults 416 s) and 3,171 s of CPU
+time. That is 3 min 30 s and 6 CPU minutes more than the run of 514c991
+before the boosters, of which the booster's own configuration takes 16 s.
+The rest is the boosted core's slower simulations, the stability bench's
+four more sweeps and the fourth fault. The faults' group is the longer half
+of the wall time: its four reruns share the cores, and the quarter-width
+pair's model reruns at five corners take most of it. noopiter in the model
+bench's decks was tried and saved 3 % of its closed-loop deck, with output
+files that differ in the last digits, so it was left out.
