@@ -13,6 +13,49 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
+# Offsets of the kit's MOS generator (um). The generator's origin is the
+# centre line of its guard ring, whose active is 0.3 wide. The end strip of
+# a row lies 0.51 inside it, and the row's N+ ends 0.15 beyond that strip,
+# 0.21 short of the ring's active.
+set ring_to_strip 0.51
+set ring_half 0.15
+set strip_to_nplus 0.15
+
+# Latch-up rule LU.b: no part of an N+ region in a PWell more than this far
+# from a pSD-PWell tie. The kit's deck does not measure it, so every NMOS
+# ring is recorded here and checked before the GDS is written.
+set lu_max 20.0
+set lu_rings {}
+
+# Record one NMOS ring: its inner edge from the ring's centre lines, and
+# the N+ of each row from the end strips and the row centres
+proc lu_record {name ring_x1 ring_y1 ring_x2 ring_y2 first last centres w} {
+    global ring_half strip_to_nplus lu_rings
+    set inner [list [expr {$ring_x1 + $ring_half}] [expr {$ring_y1 + $ring_half}] \
+        [expr {$ring_x2 - $ring_half}] [expr {$ring_y2 - $ring_half}]]
+    set rows {}
+    foreach yc $centres {
+        lappend rows [list [expr {$first - $strip_to_nplus}] [expr {$yc - $w / 2.0}] \
+            [expr {$last + $strip_to_nplus}] [expr {$yc + $w / 2.0}]]
+    }
+    lappend lu_rings [list $name $inner $rows]
+}
+
+# Farthest distance from the ring of any point of a rectangle inside it.
+# The nearest tie of a point inside a rectangular ring lies straight across
+# on one of its four sides, so each axis is taken at the point nearest the
+# ring's centre.
+proc lu_distance {inner rect} {
+    lassign $inner rx1 ry1 rx2 ry2
+    lassign $rect x1 y1 x2 y2
+    set far {}
+    foreach {a1 a2 r1 r2} [list $x1 $x2 $rx1 $rx2 $y1 $y2 $ry1 $ry2] {
+        set mid [expr {min(max(($r1 + $r2) / 2.0, $a1), $a2)}]
+        lappend far [expr {min($mid - $r1, $r2 - $mid)}]
+    }
+    return [expr {min([lindex $far 0], [lindex $far 1])}]
+}
+
 # m rows of nf fingers in one guard ring, centred on (cx, cy). Strips 0, 2,
 # 4 ... (both ends included) join the lower metal3 band and the guard ring,
 # strips 1, 3 ... the upper band. The gate strips are left to the caller.
@@ -45,6 +88,12 @@ proc block {name device w l nf m cx cy vlen} {
         rect metal1 [expr {$cx - $half - 0.45}] [expr {$yc - $hw + 0.6}] [expr {$cx - $half}] [expr {$yc + $hw - 0.6}]
         rect metal1 [expr {$cx + $half}] [expr {$yc - $hw + 0.6}] [expr {$cx + $half + 0.45}] [expr {$yc + $hw - 0.6}]
     }
+
+    # The ring's upper side lies 0.24 um above m row pitches from its lower side
+    if {[string match *nmos $device]} {
+        lu_record $name $x0 $y0 [expr {$cx + $half + $::ring_to_strip}] [expr {$y0 + $m * $dy + 0.24}] \
+            [expr {$cx - $half}] [expr {$cx + $half}] $centres $w
+    }
     return $centres
 }
 
@@ -69,27 +118,57 @@ proc tap5 {x1 y1 x2 y2} {
     }
 }
 
-# clamp MC: 1000 fingers of 20 um in ten rows
-set cx 117.5
+# Clamp MC: 1000 fingers of 20 um in ten rows of 100. Each row is cut into
+# equal segments of an even number of fingers, each segment in its own ring,
+# so that tap columns stand between the segments. The segment is the widest
+# whose middle stays within lu_max of the columns beside it. MC stands right
+# of the coupling capacitor CC, whose two columns of 27.2 um units start at
+# cc_x, with the gate bus between them.
+set cc_x 74.2
+set cc_columns [list $cc_x [expr {$cc_x + 28.6}]]
+set bus_left [expr {[lindex $cc_columns end] + 27.4}]
+set bus_right [expr {$bus_left + 1.3}]
 set cy 106.0
-set rows [block MC sg13_hv_nmos 20 0.45 100 10 $cx $cy 8.0]
+set finger_pitch [expr {0.45 + 0.38}]
+set row_fingers 100
+set tie_gap [expr {$ring_to_strip - $ring_half}]
+set max_fingers [expr {int(2.0 * ($lu_max - $tie_gap) / $finger_pitch)}]
+set segment_fingers 0
+for {set nf 2} {$nf <= $max_fingers} {incr nf 2} {
+    if {$row_fingers % $nf == 0} { set segment_fingers $nf }
+}
+if {$segment_fingers == 0} { error "MC: no even segment of $row_fingers fingers fits LU.b" }
+set segments [expr {$row_fingers / $segment_fingers}]
+set segment_pitch [expr {$segment_fingers * $finger_pitch + 2 * $ring_to_strip}]
+set first_strip [expr {$bus_right + 1.7}]
+for {set seg 0} {$seg < $segments} {incr seg} {
+    set scx [expr {$first_strip + $seg * $segment_pitch + $segment_fingers * $finger_pitch / 2.0}]
+    set rows [block MC[expr {$seg + 1}] sg13_hv_nmos 20 0.45 $segment_fingers 10 $scx $cy 8.0]
+}
+set last_strip [expr {$first_strip + ($segments - 1) * $segment_pitch + $segment_fingers * $finger_pitch}]
+puts "MC: $segments segments of $segment_fingers fingers, strips $first_strip to $last_strip um"
 
-# Gate strips of every row run out to a metal2 bus on the left of the ring
-set bus_left 73.0
-set bus_right 74.3
+# Source and drain bands run on across the tap columns
+foreach yc $rows {
+    rect metal3 [expr {$first_strip - 0.1}] [expr {$yc - 10.32}] [expr {$last_strip + 0.1}] [expr {$yc - 0.4}]
+    rect metal3 [expr {$first_strip - 0.1}] [expr {$yc + 0.4}] [expr {$last_strip + 0.1}] [expr {$yc + 10.1}]
+}
+
+# Gate strips of every row run out on metal2, across all segments, to a bus
+# on the left of the first ring
 rect metal2 $bus_left [expr {[lindex $rows 0] - 10.5}] $bus_right [expr {[lindex $rows end] + 10.5}]
 foreach yc $rows {
-    rect metal2 $bus_left [expr {$yc - 10.32}] [expr {$cx - 41.2}] [expr {$yc - 10.12}]
-    rect metal2 $bus_left [expr {$yc + 10.12}] [expr {$cx - 41.2}] [expr {$yc + 10.32}]
+    rect metal2 $bus_left [expr {$yc - 10.32}] $last_strip [expr {$yc - 10.12}]
+    rect metal2 $bus_left [expr {$yc + 10.12}] $last_strip [expr {$yc + 10.32}]
 }
 
 # TopMetal1 straps over MC, VSS (even) on the source bands and VDD (odd) on
 # the drain bands, each strap reaching its own TopMetal2 half below
-set x_left 76.0
+set x_left $first_strip
 set pitch 5.5
 set width 3.6
-set split 106.0
-for {set s 0} {$s < 15} {incr s} {
+set straps [expr {int(($last_strip + 0.1 - $width - $x_left) / $pitch) + 1}]
+for {set s 0} {$s < $straps} {incr s} {
     set x1 [expr {$x_left + $s * $pitch}]
     set x2 [expr {$x1 + $width}]
     rect metal6 $x1 1.5 $x2 210.5
@@ -171,10 +250,40 @@ rect via3 56.0 161.0 57.5 164.5
 rect via3 $bus_left 161.0 $bus_right 164.5
 rect via2 $bus_left 161.0 $bus_right 164.5
 
+# Coupling capacitor CC: fourteen 26 um units in two columns left of MC,
+# bottom plates (GATE) joined on metal5 and taken down to the gate bus at
+# every row, top plates (VDD) joined on TopMetal1 and taken up to the VDD
+# stripes. The driver's metal4 line to the bus runs under them.
+set cc_rows {}
+for {set k 0} {$k < 7} {incr k} { lappend cc_rows [expr {4.5 + $k * 28.6}] }
+set unit 0
+foreach x0 $cc_columns {
+    foreach y0 $cc_rows {
+        incr unit
+        box ${x0}um ${y0}um ${x0}um ${y0}um
+        magic::gencell sg13g2::cap_cmim CC$unit w 26 l 26
+        if {$y0 != [lindex $cc_rows end]} {
+            rect metal5 [expr {$x0 + 5}] [expr {$y0 + 27}] [expr {$x0 + 22}] [expr {$y0 + 28.8}]
+            rect metal6 [expr {$x0 + 8.6}] [expr {$y0 + 26.2}] [expr {$x0 + 18.6}] [expr {$y0 + 29.6}]
+        }
+        if {$x0 == [lindex $cc_columns 0]} {
+            rect metal5 [expr {$x0 + 27}] [expr {$y0 + 5}] [expr {$x0 + 28.8}] [expr {$y0 + 22}]
+            rect metal6 [expr {$x0 + 26.2}] [expr {$y0 + 8.6}] [expr {$x0 + 29.6}] [expr {$y0 + 18.6}]
+        }
+    }
+}
+
+# CC bottom plates to the gate bus at every row
+rect metal5 [expr {$bus_left - 0.6}] [lindex $cc_rows 0] $bus_right [expr {[lindex $cc_rows end] + 27.2}]
+foreach yc $rows {
+    tap5 $bus_left [expr {$yc - 1.5}] $bus_right [expr {$yc + 1.5}]
+}
+
 # TopMetal2: VSS below, VDD above, each as four stripes on a spine at the
 # right edge, since TopMetal2 wider than 30 um needs slits. Every MC strap
 # lands on every stripe of its own net.
-set right 161.0
+set spine [expr {$x_left + ($straps - 1) * $pitch}]
+set right [expr {$spine + 8.0}]
 set vss_stripes {{0.0 24.0} {27.3 51.3} {54.6 78.6} {81.9 104.0}}
 set vdd_stripes {{108.0 132.0} {135.3 159.3} {162.6 186.6} {189.9 213.0}}
 foreach stripe $vss_stripes {
@@ -183,9 +292,9 @@ foreach stripe $vss_stripes {
 foreach stripe $vdd_stripes {
     rect metal7 0 [lindex $stripe 0] $right [lindex $stripe 1]
 }
-rect metal7 153.0 0.0 $right 104.0
-rect metal7 153.0 108.0 $right 213.0
-for {set s 0} {$s < 15} {incr s} {
+rect metal7 $spine 0.0 $right 104.0
+rect metal7 $spine 108.0 $right 213.0
+for {set s 0} {$s < $straps} {incr s} {
     set x1 [expr {$x_left + $s * $pitch + 0.3}]
     set x2 [expr {$x1 + $width - 0.6}]
     set stripes [expr {$s % 2 == 0 ? $vss_stripes : $vdd_stripes}]
@@ -195,8 +304,35 @@ for {set s 0} {$s < 15} {incr s} {
         rect via6 $x1 $y1 $x2 $y2
     }
 }
-pin VDD metal7 153.0 108.0 $right 213.0
-pin VSS metal7 153.0 0.0 $right 104.0
+
+# CC top plates to the VDD stripes
+foreach x0 $cc_columns {
+    foreach y0 $cc_rows {
+        foreach stripe $vdd_stripes {
+            set y1 [expr {max($y0 + 0.8, [lindex $stripe 0]) + 0.5}]
+            set y2 [expr {min($y0 + 26.4, [lindex $stripe 1]) - 0.5}]
+            if {$y2 - $y1 > 1.0} {
+                rect via6 [expr {$x0 + 1.3}] $y1 [expr {$x0 + 25.9}] $y2
+            }
+        }
+    }
+}
+pin VDD metal7 $spine 108.0 $right 213.0
+pin VSS metal7 $spine 0.0 $right 104.0
+puts [format "rail_clamp: %.2f um by 213.00 um" $right]
+
+# LU.b over every NMOS ring
+foreach ring $lu_rings {
+    lassign $ring name inner rows_nplus
+    set far 0.0
+    foreach rect $rows_nplus {
+        set far [expr {max($far, [lu_distance $inner $rect])}]
+    }
+    puts [format "LU.b %s: N+ at most %.2f um from a tie" $name $far]
+    if {$far > $lu_max} {
+        error [format "LU.b: %s has N+ %.2f um from the nearest tie, more than %.1f um" $name $far $lu_max]
+    }
+}
 
 gds write rail_clamp
 quit -noprompt

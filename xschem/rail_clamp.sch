@@ -64,3 +64,50 @@ N 120 0 140 0 {lab=VSS}
 N 140 0 140 200 {lab=VSS}
 C {lab_wire.sym} -220 40 0 0 {name=l1 lab=TRIG}
 C {lab_wire.sym} 0 0 0 0 {name=l2 lab=GATE}
+N 120 -200 1040 -200 {lab=VDD}
+T {CC, fourteen 26 um units, about 14 pF: the rail's edge lifts the clamp gate before MDP conducts} 220 -280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 240 -100 0 0 {name=CC1 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+N 240 -130 240 -200 {lab=VDD}
+N 240 -70 240 -20 {lab=GATE}
+C {sg13g2_pr/cap_cmim.sym} 300 -100 0 0 {name=CC2 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+N 300 -130 300 -200 {lab=VDD}
+N 300 -70 300 -20 {lab=GATE}
+C {sg13g2_pr/cap_cmim.sym} 360 -100 0 0 {name=CC3 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+N 360 -130 360 -200 {lab=VDD}
+N 360 -70 360 -20 {lab=GATE}
+C {sg13g2_pr/cap_cmim.sym} 420 -100 0 0 {name=CC4 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+N 420 -130 420 -200 {lab=VDD}
+N 420 -70 420 -20 {lab=GATE}
+C {sg13g2_pr/cap_cmim.sym} 480 -100 0 0 {name=CC5 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+N 480 -130 480 -200 {lab=VDD}
+N 480 -70 480 -20 {lab=GATE}
+C {sg13g2_pr/cap_cmim.sym} 540 -100 0 0 {name=CC6 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+N 540 -130 540 -200 {lab=VDD}
+N 540 -70 540 -20 {lab=GATE}
+C {sg13g2_pr/cap_cmim.sym} 600 -100 0 0 {name=CC7 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+N 600 -130 600 -200 {lab=VDD}
+N 600 -70 600 -20 {lab=GATE}
+C {sg13g2_pr/cap_cmim.sym} 660 -100 0 0 {name=CC8 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+N 660 -130 660 -200 {lab=VDD}
+N 660 -70 660 -20 {lab=GATE}
+C {sg13g2_pr/cap_cmim.sym} 720 -100 0 0 {name=CC9 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+N 720 -130 720 -200 {lab=VDD}
+N 720 -70 720 -20 {lab=GATE}
+C {sg13g2_pr/cap_cmim.sym} 780 -100 0 0 {name=CC10 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+N 780 -130 780 -200 {lab=VDD}
+N 780 -70 780 -20 {lab=GATE}
+C {sg13g2_pr/cap_cmim.sym} 840 -100 0 0 {name=CC11 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+N 840 -130 840 -200 {lab=VDD}
+N 840 -70 840 -20 {lab=GATE}
+C {sg13g2_pr/cap_cmim.sym} 900 -100 0 0 {name=CC12 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+N 900 -130 900 -200 {lab=VDD}
+N 900 -70 900 -20 {lab=GATE}
+C {sg13g2_pr/cap_cmim.sym} 960 -100 0 0 {name=CC13 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+N 960 -130 960 -200 {lab=VDD}
+N 960 -70 960 -20 {lab=GATE}
+C {sg13g2_pr/cap_cmim.sym} 1020 -100 0 0 {name=CC14 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+N 1020 -130 1020 -200 {lab=VDD}
+N 1020 -70 1020 -20 {lab=GATE}
+N 240 -20 1020 -20 {lab=GATE}
+C {lab_wire.sym} 200 -20 0 0 {name=l3 lab=GATE}
+N 200 -20 240 -20 {lab=GATE}
