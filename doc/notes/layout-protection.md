@@ -23,11 +23,21 @@ The first cut had Metal2 over the whole length of every strip and the straps in 
 
 ## Rail clamp
 
-MC is one generator call of 10 rows of 100 fingers of 20 um (l = 0.45 um) in one ptap ring, centred at (117.5, 106). The bands and Metal2 coverage are as in the stages, with the sources (VSS) on the even strips and the lower band and the drains (VDD) on the odd strips and the upper band. The gate strips are not tied to a band. Both gate strips of every row run out on Metal2 to a gate bus on the left of the ring (x 73.0 to 74.3).
+MC is 1000 fingers of 20 um (l = 0.45 um) in ten rows of 100, centred on y = 106 with a row pitch of 20.94 um. Each row is cut into five segments of 20 fingers, and each segment is one generator call of ten rows in its own ptap ring. The rings of neighbouring segments share their side, so a tap column stands between every two segments. The strips run from x = 133.2 to 220.28 um and the rings cover x 132.5 to 220.9 and y 1.0 to 211.0. The bands and Metal2 coverage are as in the stages, with the sources (VSS) on the even strips and the lower band and the drains (VDD) on the odd strips and the upper band. Strips 0 and 20 of every segment are sources, tied to the ring by Metal1 bridges, and the bands run on across the tap columns. Both gate strips of every row run on Metal2 across all five segments to a gate bus on the left of the first ring (x 130.2 to 131.5).
 
-Fifteen TopMetal1 straps of 3.6 um at a 5.5 um pitch cover MC, the even ones VSS and the odd ones VDD, each with a via stack on every band of its own net in every row. TopMetal2 is VSS below y = 104 and VDD above y = 108. A TopMetal2 plate wider than 30 um needs slits, so each half is four stripes of 21 to 24 um on an 8 um spine at the right edge (x 153 to 161), and every strap lands on every stripe of its own net.
+The segment width follows the kit's latch-up rule LU.b, which allows no part of an N+ region in a PWell more than 20 um from a pSD-PWell tie. The kit's deck only checks that an N+ shape touches a tie, so the layout script checks the rule itself. The middle of a segment of n fingers lies n x 0.83 / 2 + 0.36 um from the tap columns beside it, which allows at most 46 fingers, and the script takes the widest even segment that divides the row of 100, which is 20. After drawing, it computes for every NMOS ring the largest distance from any point of the ring's N+ rows to the ring's inner edge and stops with an error above 20 um:
 
-The driver and trigger sit in a column on the left:
+| Device | Rows x fingers per ring | Largest distance to a tie |
+|---|---|---|
+| MC, each of five segments | 10 x 20 | 8.66 um |
+| MDN | 1 x 2 | 1.19 um |
+| MC as one ring, before the segments (same calculation) | 10 x 100 | 41.86 um |
+
+With segments of 50 fingers the script stops at 21.11 um.
+
+Sixteen TopMetal1 straps of 3.6 um at a 5.5 um pitch from x = 133.2 cover MC, the even ones VSS and the odd ones VDD, each with a via stack on every band of its own net in every row, over the tap columns as well. TopMetal2 is VSS below y = 104 and VDD above y = 108. A TopMetal2 plate wider than 30 um needs slits, so each half is four stripes of 21 to 24 um on an 8 um spine at the right edge (x 215.7 to 223.7), and every strap lands on every stripe of its own net. The cell is 223.7 um by 213.0 um, against 161.0 um by 213.0 um before the segments and CC.
+
+The driver, the trigger and the coupling capacitor CC sit on the left:
 
 | Part | Place | Connections |
 |---|---|---|
@@ -35,10 +45,11 @@ The driver and trigger sit in a column on the left:
 | RT | vertical at x = 66, y 90 to 154 | bottom end to TRIG, top end through a stack to the VDD plate |
 | MDN | 2 fingers of 10 um at (46, 78) | VSS band through a stack to the VSS plate |
 | MDP | 50 fingers of 10 um at (30, 160) | VDD band through four stacks to the VDD plate |
+| CC1 to CC14 | 2 x 7 units of 26 um, x 74.2 to 130.0, y 4.5 to 203.3 | bottom plates (GATE) joined on Metal5 and taken to the gate bus by a Via2 to Via4 stack at every row, top plates (VDD) joined on TopMetal1 and landed on the VDD stripes through TopVia2 |
 
-TRIG runs on a Metal5 line at x 60 to 62.5 from the capacitor tab to the driver gates and the foot of RT. GATE leaves MDP's drain band on a Metal4 line at y 161 to 164.5, MDN's drain joins it by a Metal3 riser, and the line reaches the clamp's gate bus through one Via3 and Via2 stack at x 73.0 to 74.3. The planted layout fault removes that stack.
+TRIG runs on a Metal5 line at x 60 to 62.5 from the capacitor tab to the driver gates and the foot of RT. GATE leaves MDP's drain band on a Metal4 line at y 161 to 164.5, MDN's drain joins it by a Metal3 riser, and the line runs under CC to the clamp's gate bus, which it reaches through one Via3 and Via2 stack at x 130.2 to 131.5. The planted layout fault removes that stack, which leaves MC's gates and CC's bottom plates on a net of their own.
 
-CT is 52 um a side in the first schematic, over the generator's 30 um limit, so the schematic now shows four 26 um units (CT1 to CT4) with the same plate area, drawn the same way. The perimeter term of the four units adds a little to CT.
+CT is 52 um a side in the first schematic, over the generator's 30 um limit, so the schematic now shows four 26 um units (CT1 to CT4) with the same plate area, drawn the same way. The perimeter term of the four units adds a little to CT. CC couples the rail's edge into the clamp gate before the driver conducts (rail-clamp-peak.md).
 
 ## Ports and sizes
 
@@ -114,27 +125,28 @@ R_k is the resistance from the clamp's VDD and VSS TopMetal2 shapes to the clamp
 | TopVia2, per cut | 1.1 ohm | 2.2 ohm |
 | Contact, per cut | 17 ohm | 22 ohm |
 
-The cut counts are taken from the GDS: 11 TopVia2 cuts per strap per stripe (7 VDD straps and 8 VSS straps, four stripes each), 30 TopVia1 and 160 each of Via4 and Via3 per stack (one stack per strap and row, 70 on VDD and 80 on VSS), 20 Via2 and 22 Via1 cuts per strip (500 drain and 510 source strips), and 58 contacts per strip. The current is taken as 1 A spread evenly over the 1000 fingers, and each term is the mean drop at the fingers divided by 1 A:
+The cut counts are taken from build/gds/rail_clamp.gds of the segmented clamp: 11 TopVia2 cuts per strap on each of the first three stripes of its net and 10 on the last (8 VDD and 8 VSS straps), 30 TopVia1 cuts per VDD stack and 33 per VSS stack, 160 each of Via4 and Via3 per stack (one stack per strap and row, 80 on each side), 20 Via2 and 22 Via1 cuts per strip, and 58 contacts per strip. Every segment has its own two end strips, so a row has 50 drain strips and 55 source strips. The current is taken as 1 A spread evenly over the 1000 fingers, and each term is the mean drop at the fingers divided by 1 A:
 
-- TopMetal2: each stripe is fed from the spine and feeds straps spread over 79 um, so R = R_s x 79 / (3 x 24) per stripe, four stripes in parallel, on each side.
-- TopMetal1: a strap is fed from its own half only, so the current of the five rows in the far half runs along it. With r = R_s / 3.6 um per um, a strap current of 1 A / 7 (VDD) or 1 A / 8 (VSS) and one tenth of it taken at each row, the drops at the far rows are summed and averaged over all ten rows.
+- TopMetal2: each stripe is fed from the spine and feeds the straps of its net. The VDD straps are spread over 75.2 um from the spine, since the last VDD strap lies under it. The VSS straps are spread over 77 um after 3.7 um that carry the whole current. With stripe height w, R = R_s x (L_0 / w + L / (3 w)) per stripe, four stripes in parallel on each side.
+- TopMetal1: a strap is fed from its own half only, so the current of the five rows in the far half runs along it. With r = R_s / 3.6 um per um, a strap current of 1 A / 8 on each side and one tenth of it taken at each row, the drops at the far rows are summed and averaged over all ten rows.
 - Metal3 bands: a band is fed from both sides between straps 11 um apart (7.4 um outside the stacks) and is 9.7 um tall, so R = R_s x 7.4 / (12 x 9.7) per segment, eight segments and ten rows in parallel.
-- Metal1 strips: Via1 covers 45 % of a 20 um strip, so 55 % of the contacts are fed along 10.9 um of 0.3 um Metal1.
+- Via2, Via1, Metal1 and contacts: a shared strip carries two fingers and an end strip one. Every drain strip is shared, while 100 of the 1000 fingers have an end strip as source, so the mean strip current seen by a finger is 2 mA on the drain side and 1.9 mA on the source side. Via1 covers 45 % of a 20 um strip, so 55 % of the contacts are fed along 10.9 um of 0.3 um Metal1.
 
-| Term (both sides together) | Typical, mohm | High-end, mohm |
-|---|---|---|
-| TopMetal2 stripes | 6.0 | 8.2 |
-| TopVia2 | 6.7 | 13.4 |
-| TopMetal1 straps | 11.0 | 12.8 |
-| TopVia1 | 2.0 | 3.6 |
-| Via4 and Via3 | 3.0 | 6.7 |
-| Metal3 bands | 0.1 | 0.2 |
-| Via2 and Via1 | 3.4 | 7.6 |
-| Metal1 strips | 1.6 | 2.0 |
-| R_k, metal and vias | 33.9 | 54.5 |
-| contacts | 1.2 | 1.5 |
+| Term | VDD, typical | VSS, typical | VDD, high-end | VSS, high-end |
+|---|---|---|---|---|
+| TopMetal2 stripes | 2.90 | 3.43 | 3.95 | 4.68 |
+| TopVia2 | 3.20 | 3.20 | 6.40 | 6.40 |
+| TopMetal1 straps | 5.05 | 5.04 | 5.90 | 5.88 |
+| TopVia1 | 0.92 | 0.83 | 1.67 | 1.52 |
+| Via4 and Via3 | 1.41 | 1.41 | 3.12 | 3.12 |
+| Metal3 bands | 0.07 | 0.07 | 0.08 | 0.08 |
+| Via2 and Via1 | 1.72 | 1.63 | 3.82 | 3.63 |
+| Metal1 strips | 0.81 | 0.77 | 0.99 | 0.94 |
+| R_k, metal and vias | 16.1 | 16.4 | 25.9 | 26.2 |
+| contacts | 0.59 | 0.56 | 0.76 | 0.72 |
+| R_k with contacts | 16.7 | 16.9 | 26.7 | 27.0 |
 
-So R_k is 34 mohm typical and 55 mohm at the high-end resistance corner (35 and 56 mohm with the contacts), which adds 34 to 56 mV to the stress at 1 A. The VDD side is 18.3 and 29.2 mohm of it, the VSS side 16.8 and 26.8 mohm. This assumes that the level above feeds each half along its spine. A strap that lands on one stripe only adds that stripe's own spread and the spine between stripes.
+All figures are in mohm. R_k is 32.5 mohm typical and 52.2 mohm at the high-end resistance corner (33.6 and 53.7 mohm with the contacts), which adds 34 to 54 mV to the stress at 1 A. The single-ring clamp gave 33.9 and 54.5 mohm (35 and 56 mohm with the contacts). The new spine stands as close to the straps as before, the TopVia1 and stack counts grow with the eighth VDD strap, and the extra end strips carry half a strip's current. The same calculation on the single-ring geometry reproduces each earlier term, both sides together, within 0.2 mohm. This assumes that the level above feeds each half along its spine. A strap that lands on one stripe only adds that stripe's own spread and the spine between stripes.
 
 ## Sign-off
 
