@@ -90,4 +90,4 @@ signoff/rail_clamp.toml holds the peak in the row clamp_edge_peak (at most 1.7 V
 
 The extracted figures are from `signoff run signoff/rail_clamp.toml -j 2` at commit 7e6fb1d (SIGNOFF PASS), the schematic ones from `signoff sim signoff/rail_clamp.toml edge --schematic`. The row runs under rail_clamp.toml's own solver options, which read the extracted peak about 0.02 V higher than the subin.toml header of the table above. The ramp figures before are from `signoff sim signoff/subin.toml ramp` at commit 65aab9e (tt, ss_hot, ss_cold) and the sign-off table of layout-protection.md (ff_cold). The ramp current grows five to eight times, since CC lifts the gate with the ramp before MDN conducts, and stays 33 times under the 1 mA limit. `signoff sim signoff/subin.toml ramp` over all five corners gives 0.0150 (tt), 0.0182 (ss_cold), 0.0220 (ss_hot), 0.0155 (ff_cold) and 0.0302 mA (ff_hot).
 
-In the whole input, with the clamp of commit 7e6fb1d placed in a scratch copy of the core's layout script (clamp_x moved to the centre less half the new width, the right stripe ends moved to the new width), `signoff sim signoff/subin.toml tlp --corner ss_hot` gave a rail peak of 1.387 V in PS and 1.380 V in ND, against 2.061 and 2.074 V, with the late rail unchanged (1.339 and 1.338 V). The ND stress fell from 2.054 to 2.039 V, and its worst moment moved from 6.0 ns, on the edge, to 15 ns. tlp_stress stays 2.067 V, set in PS by a gate-to-bulk stress late in the pulse, which the clamp does not touch. This run used a layout script that the project does not hold, so it shows what the core will give once it places the wider clamp.
+In the whole input, with the clamp of commit 7e6fb1d placed in a scratch copy of the core's layout script (clamp_x moved to the centre less half the new width, the right stripe ends moved to the new width), `signoff sim signoff/subin.toml tlp --corner ss_hot` gave a rail peak of 1.387 V in PS and 1.380 V in ND, against 2.061 and 2.074 V, with the late rail unchanged (1.339 and 1.338 V). The ND stress fell from 2.054 to 2.039 V, and its worst moment moved from 6.0 ns, on the edge, to 15 ns. tlp_stress stays 2.067 V, set in PS by a gate-to-bulk stress late in the pulse, which the clamp does not touch. The same run at ss_cold gave a rail peak of 1.414 V in PS and 1.409 V in ND, against the 2.07 to 2.08 V of the design review (R2), a late rail of 1.287 and 1.286 V, and tlp_stress 2.113 V, again set in PS at 54 ns. That corner was not run at commit 65aab9e. This run used a layout script that the project does not hold, so it shows what the core will give once it places the wider clamp.
