@@ -21,7 +21,7 @@ The bench's gap is larger than the whole input's, because the stages add rail ca
 
 ## Experiments
 
-Each row changes one thing in the netlist of commit 65aab9e and runs clamp_edge at ss_hot. The extracted gate net carries 0.71 pF of wiring to VDD, 1.64 pF to VSS and 20 fF to TRIG; TRIG carries 60 fF to VDD and 86 fF to VSS; VDD carries 2.15 pF to VSS. "Gate at 1 V" is taken at the gate net, which for a one-instance MC lies outside the instance's own gate resistance.
+Each row changes one thing in the netlist of commit 65aab9e and runs clamp_edge at ss_hot. The extracted gate net carries 0.71 pF of wiring to VDD, 1.64 pF to VSS and 20 fF to TRIG. TRIG carries 60 fF to VDD and 86 fF to VSS, and VDD carries 2.15 pF to VSS. "Gate at 1 V" is taken at the gate net, which for a one-instance MC lies outside the instance's own gate resistance.
 
 | Experiment | Rail peak | Gate at 1 V | What it shows |
 |---|---|---|---|
