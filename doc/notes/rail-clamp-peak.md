@@ -17,7 +17,7 @@ The whole input and the bench show the same gap at commit 65aab9e:
 | clamp_edge at tt | 1.366 V | 2.120 V |
 | clamp_edge, plateau_v | 1.330 V | 1.330 V |
 
-The bench's gap is larger than the whole input's, because the stages add rail capacitance that slows the first nanosecond of the edge.
+The bench's gap is larger than the whole input's, probably because the stages add rail capacitance that slows the first nanosecond of the edge.
 
 ## Experiments
 
