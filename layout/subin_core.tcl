@@ -101,18 +101,30 @@ proc side_rect {side layer x1 y1 x2 y2} {
 }
 
 # Floorplan (um). The clamp sits at the bottom, with its VSS stripes below
-# its VDD stripes. The stage columns are mirrored about the centre line,
-# each with its rail buses outside it (VDD on TopMetal2, VSS on TopMetal1),
-# and the buses take the clamp's stripes at the bottom. Termination,
-# feedback, ota and cmfb stack up the centre line, so the line and summing
-# nodes stay short.
+# its VDD stripes, and its width comes from its GDS. The stage columns are
+# mirrored about the centre line. Each pad stage sits beside the clamp
+# across the two halves of its stripes, so that its VSS plate is part of the
+# top VSS stripe and its VDD plate joins the VDD stripes. Each line stage
+# stays by the termination, upside down so that its VDD plate comes first
+# from below, with its buses outside it on TopMetal2 over TopMetal1: VSS
+# from the VSS stripes, VDD from the VDD stripes. Termination, feedback, ota
+# and cmfb stack up the centre line, so the line and summing nodes stay
+# short.
 set width 320.0
 set centre [expr {$width / 2.0}]
 proc mirror {x} { return [expr {$::width - $x}] }
 
-set clamp_x [expr {$centre - 80.5}]
+# A rectangle given for the left side, and its mirror image
+proc both {layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    rect $layer [mirror $x2] $y1 [mirror $x1] $y2
+}
+
+lassign [size_of rail_clamp] clamp_w clamp_h
+set clamp_x [expr {$centre - $clamp_w / 2.0}]
 set vss_stripes {{0.0 24.0} {27.3 51.3} {54.6 78.6} {81.9 104.0}}
 set vdd_stripes {{108.0 132.0} {135.3 159.3} {162.6 186.6} {189.9 213.0}}
+set tm2_space 2.0
 
 set term_x [expr {$centre - 31.1}]
 set term_y 225.0
@@ -121,10 +133,27 @@ set fb_y [expr {$term_y + 83.8}]
 set ota_x $fb_x
 set ota_y [expr {$fb_y + 46.0}]
 set cmfb_x [expr {$ota_x - 56.5}]
-set line_y [expr {$term_y + 60.0}]
-set pad_y [expr {$line_y + [dict get $line_frame cell_top] + 6.0}]
+set stage_w 44.0
+set amp_vss_x2 [expr {$clamp_x - 0.5}]
+set amp_vss_x1 [expr {$amp_vss_x2 - 7.0}]
+set pad_x [expr {$amp_vss_x1 - 2.0 - $stage_w}]
+set pad_y [expr {[lindex [lindex $vss_stripes end] 1] - [lindex [dict get $pad_frame vss] 1]}]
 set pad_top [expr {$pad_y + [dict get $pad_frame cell_top]}]
-set column 28.0
+set line_x 52.0
+set line_h [dict get $line_frame cell_top]
+# the line stage upside down, its node plate centred on the TopMetal1 lead
+# to the termination's leg
+lassign [dict get $line_frame node] node1 node2
+set line_y [expr {$term_y + 73.8 - ($line_h - ($node1 + $node2) / 2.0)}]
+proc line_span {plate} {
+    lassign [dict get $::line_frame $plate] y1 y2
+    return [list [expr {$::line_y + $::line_h - $y2}] [expr {$::line_y + $::line_h - $y1}]]
+}
+lassign [line_span node] line_node1 line_node2
+lassign [line_span vdd] line_vdd1 line_vdd2
+lassign [line_span vss] line_vss1 line_vss2
+set vss_bus {0.0 22.0}
+set vdd_bus {24.0 50.0}
 
 place rail_clamp XCLAMP $clamp_x 0
 place termination XTERM $term_x $term_y
@@ -160,60 +189,61 @@ puts "boosters at $booster_y to $booster_top um"
 set cmfb_y [expr {max($ota_top, $booster_top) + 6.0}]
 set top [expr {$cmfb_y + 104.7}]
 place cmfb XCMFB $cmfb_x $cmfb_y h
-place esd_line XESDLP $column $line_y
-place esd_pad XESDPP $column $pad_y
-place esd_line XESDLN [expr {[mirror $column] - 44.0}] $line_y h
-place esd_pad XESDPN [expr {[mirror $column] - 44.0}] $pad_y h
+place esd_line XESDLP $line_x $line_y v
+place esd_pad XESDPP $pad_x $pad_y
+place esd_line XESDLN [expr {[mirror $line_x] - $stage_w}] $line_y 180
+place esd_pad XESDPN [expr {[mirror $pad_x] - $stage_w}] $pad_y h
 
-# Rail buses and the clamp's stripes. Every stripe runs out to the buses of
-# its own net on both sides, so the pulse spreads over all of them.
-foreach side {left right} {
-    if {$side eq "left"} {
-        set vdd_bus {0.0 12.0}; set vss_bus {14.0 26.0}; set outer 0.0; set inner 14.0
-        set cx1 $clamp_x
-    } else {
-        set vdd_bus [list [mirror 12.0] $width]; set vss_bus [list [mirror 26.0] [mirror 14.0]]
-        set outer $width; set inner [mirror 14.0]
-        set cx1 [expr {$clamp_x + 161.0}]
+# The clamp's stripes. VSS runs out to the VSS bus at the edge, through the
+# pad stage's VSS plate. VDD runs out to the VDD bus, and round the pad
+# stage: a piece between the stage and the clamp, which takes the stage's
+# VDD plate, keeps clear of its node plate.
+lassign [dict get $pad_frame vdd] v1 v2
+set pad_vdd1 [expr {$pad_y + $v1}]
+set pad_vdd2 [expr {$pad_y + $v2}]
+set pad_right [expr {$pad_x + $stage_w}]
+set above_pad [expr {$pad_top + $tm2_space}]
+lassign $vss_bus b1 b2
+lassign $vdd_bus d1 d2
+foreach stripe $vss_stripes {
+    lassign $stripe y1 y2
+    both metal7 $b1 $y1 $clamp_x $y2
+}
+foreach stripe $vdd_stripes {
+    lassign $stripe y1 y2
+    if {$y2 <= $pad_y || $y1 >= $above_pad} {
+        both metal7 $d1 $y1 $clamp_x $y2
+        continue
     }
-    lassign $vdd_bus b1 b2
-    rect metal7 $b1 108.0 $b2 $pad_top
-    lassign $vss_bus s1 s2
-    rect metal6 $s1 0.0 $s2 [expr {$pad_y + [lindex [dict get $pad_frame vss] 1]}]
-    foreach stripe $vdd_stripes {
-        lassign $stripe y1 y2
-        rect metal7 [expr {min($outer, $cx1)}] $y1 [expr {max($outer, $cx1)}] $y2
+    both metal7 [expr {$pad_right + $tm2_space}] $y1 $clamp_x $y2
+    if {$y1 < $pad_vdd2 && $y2 > $pad_vdd1} {
+        both metal7 [expr {$pad_right - 1.0}] [expr {max($y1, $pad_vdd1)}] [expr {$pad_right + $tm2_space + 0.1}] [expr {min($y2, $pad_vdd2)}]
     }
-    foreach stripe $vss_stripes {
-        lassign $stripe y1 y2
-        rect metal7 [expr {min($inner, $cx1)}] $y1 [expr {max($inner, $cx1)}] $y2
-        rect via6 [expr {$s1 + 0.5}] [expr {$y1 + 0.5}] [expr {$s2 - 0.5}] [expr {$y2 - 0.5}]
-    }
-
-    # stage strips out to the buses
-    if {$side eq "left"} { set c1 0.0; set c2 $column } else { set c1 [mirror $column]; set c2 $width }
-    foreach {y0 frame} [list $line_y $line_frame $pad_y $pad_frame] {
-        set vss [dict get $frame vss]
-        set vdd [dict get $frame vdd]
-        lassign $vdd v1 v2
-        rect metal7 [expr {$side eq "left" ? 0.0 : $c1}] [expr {$y0 + $v1}] [expr {$side eq "left" ? $c2 : $width}] [expr {$y0 + $v2}]
-        lassign $vss v1 v2
-        if {$side eq "left"} {
-            rect metal7 $s1 [expr {$y0 + $v1}] $c2 [expr {$y0 + $v2}]
-        } else {
-            rect metal7 $c1 [expr {$y0 + $v1}] $s2 [expr {$y0 + $v2}]
-        }
-        rect via6 [expr {$s1 + 0.5}] [expr {$y0 + $v1 + 0.5}] [expr {$s2 - 0.5}] [expr {$y0 + $v2 - 0.5}]
+    if {$y2 > $above_pad} {
+        both metal7 $d1 $above_pad $clamp_x $y2
     }
 }
 
+# Line stage buses, TopMetal2 over TopMetal1 with TopVia2 all along: VSS
+# from the bottom up to the line stage's VSS plate, which lies above the
+# top of the VDD bus, and VDD from above the pad stage to the line stage's
+# VDD plate.
+foreach {x1 y1 x2 y2} [list $b1 0.0 $b2 $line_vss2 \
+        $b1 $line_vss1 [expr {$line_x - 2.0}] $line_vss2 \
+        $d1 $above_pad $d2 $line_vdd2 \
+        $d1 $line_vdd1 [expr {$line_x - 2.0}] $line_vdd2] {
+    foreach layer {metal6 metal7 via6} {
+        both $layer $x1 $y1 $x2 $y2
+    }
+}
+both metal7 [expr {$line_x - 2.5}] $line_vss1 [expr {$line_x + 1.0}] $line_vss2
+both metal7 [expr {$line_x - 2.5}] $line_vdd1 [expr {$line_x + 1.0}] $line_vdd2
+
 # The amplifier's supply is its own branch from the clamp's stripes, so the
 # pulse current in the stage buses never flows through it. VSS rises on
-# Metal5 beside the clamp into the termination's capacitor sheet, VDD on
-# TopMetal2 from the clamp's top stripe to the ota and cmfb.
-set amp_vss_x1 50.0
-set amp_vss_x2 58.0
-rect metal7 $amp_vss_x1 81.9 $amp_vss_x2 104.0
+# Metal5 between the pad stage and the clamp into the termination's
+# capacitor sheet, VDD on TopMetal2 from the clamp's top stripe to the ota
+# and cmfb.
 stack 5 7 $amp_vss_x1 84.0 $amp_vss_x2 102.0
 rect metal5 $amp_vss_x1 84.0 $amp_vss_x2 [expr {$term_y + 6.0}]
 rect metal5 $amp_vss_x1 $term_y [expr {$term_x + 4.0}] [expr {$term_y + 6.0}]
@@ -249,27 +279,26 @@ rect metal1 $spine_x1 [expr {$ota_y - 0.8}] $ota_x [expr {$ota_y + 0.36}]
 stack 1 3 $spine_x1 [expr {$cmfb_y - 1.8}] $spine_x2 [expr {$cmfb_y - 0.3}]
 rect metal3 $spine_x1 [expr {$cmfb_y - 1.8}] $spine_x2 [expr {$cmfb_y + 1.6}]
 
-lassign [dict get $line_frame node] node1 node2
 # Line nodes: the stage's strip runs out past the column on TopMetal2 and
 # drops to TopMetal1, which joins the termination's leg and goes down to the
 # feedback's Metal3 input.
 foreach side {left right} {
     if {$side eq "left"} {
-        set e1 [expr {$column + 44.0}]; set e2 [expr {$column + 54.0}]
-        set s1 [expr {$column + 46.0}]; set s2 $e2
+        set e1 [expr {$line_x + 44.0}]; set e2 [expr {$line_x + 54.0}]
+        set s1 [expr {$line_x + 46.0}]; set s2 $e2
         set t2 [expr {$term_x + 24.96}]
         set k1 [expr {$fb_x - 7.1}]; set k2 [expr {$fb_x - 3.6}]
         set m1 $k2; set m2 $fb_x
     } else {
-        set e1 [mirror [expr {$column + 54.0}]]; set e2 [mirror [expr {$column + 44.0}]]
-        set s1 $e1; set s2 [mirror [expr {$column + 46.0}]]
+        set e1 [mirror [expr {$line_x + 54.0}]]; set e2 [mirror [expr {$line_x + 44.0}]]
+        set s1 $e1; set s2 [mirror [expr {$line_x + 46.0}]]
         set t2 [expr {$term_x + 37.24}]
         set k1 [expr {$fb_x + 43.6}]; set k2 [expr {$fb_x + 47.1}]
         set m1 [expr {$fb_x + 40.0}]; set m2 $k1
     }
-    rect metal7 $e1 [expr {$line_y + $node1}] $e2 [expr {$line_y + $node2}]
-    rect metal6 $s1 [expr {min($term_y + 71.8, $line_y + $node1)}] $s2 [expr {$line_y + $node2 - 0.5}]
-    rect via6 [expr {$s1 + 0.5}] [expr {$line_y + $node1 + 0.6}] [expr {$s2 - 0.5}] [expr {$line_y + $node2 - 1.0}]
+    rect metal7 $e1 $line_node1 $e2 $line_node2
+    rect metal6 $s1 [expr {min($term_y + 71.8, $line_node1)}] $s2 [expr {$line_node2 - 0.5}]
+    rect via6 [expr {$s1 + 0.5}] [expr {$line_node1 + 0.6}] [expr {$s2 - 0.5}] [expr {$line_node2 - 1.0}]
     rect metal6 [expr {min($s1, $t2)}] [expr {$term_y + 71.8}] [expr {max($s2, $t2)}] [expr {$term_y + 75.8}]
     rect metal6 $k1 [expr {$term_y + 71.8}] $k2 [expr {$fb_y + 10.6}]
     stack 3 6 $k1 [expr {$fb_y + 7.4}] $k2 [expr {$fb_y + 10.6}]
@@ -383,15 +412,15 @@ rect via4 [expr {$bias_x - 0.2}] [expr {$bar_y - 0.2}] [expr {$bias_x + 0.2}] [e
 
 # ports
 lassign [dict get $pad_frame node] pad1 pad2
-pin PADP metal7 $column [expr {$pad_y + $pad1}] [expr {$column + 44.0}] [expr {$pad_y + $pad2}]
-pin PADN metal7 [expr {[mirror $column] - 44.0}] [expr {$pad_y + $pad1}] [mirror $column] [expr {$pad_y + $pad2}]
-pin LINEP metal7 $column [expr {$line_y + $node1}] [expr {$column + 44.0}] [expr {$line_y + $node2}]
-pin LINEN metal7 [expr {[mirror $column] - 44.0}] [expr {$line_y + $node1}] [mirror $column] [expr {$line_y + $node2}]
+pin PADP metal7 $pad_x [expr {$pad_y + $pad1}] $pad_right [expr {$pad_y + $pad2}]
+pin PADN metal7 [mirror $pad_right] [expr {$pad_y + $pad1}] [mirror $pad_x] [expr {$pad_y + $pad2}]
+pin LINEP metal7 $line_x $line_node1 [expr {$line_x + $stage_w}] $line_node2
+pin LINEN metal7 [expr {[mirror $line_x] - $stage_w}] $line_node1 [mirror $line_x] $line_node2
 pin OUTP metal6 [expr {$outp_x - 1.0}] [expr {$top - 2.0}] [expr {$outp_x + 1.0}] $top
 pin OUTN metal7 [expr {$outn_x - 2.0}] [expr {$top - 2.0}] [expr {$outn_x + 2.0}] $top
 pin VOCM metal7 [expr {$cmfb_x - 19.5}] [expr {$top - 2.0}] [expr {$cmfb_x - 13.5}] $top
 pin IBIAS metal7 [expr {$cmfb_x - 9.5}] [expr {$top - 2.0}] [expr {$cmfb_x - 3.5}] $top
-pin VDD metal7 0.0 108.0 12.0 132.0
+pin VDD metal7 $d1 162.6 [expr {$d1 + 12.0}] 186.6
 pin VSS metal7 $clamp_x 0.0 [expr {$clamp_x + 20.0}] 24.0
 
 gds write subin_core
