@@ -9,11 +9,12 @@ namespace eval esd_stage {
     # units per device. The reasons for the sizes are in the schematics.
     # Fingers under 2.5 um leave the node's via stacks (yc + 0.5 to yc + w/2)
     # too short for a TopVia1 cut, and the drains drop off the node.
-    # Then the widths (um) of the node and rail straps, as wide as the
+    # Then the widths (um) of the node and rail straps, and how far (um)
+    # Via3 and Via4 run along the band past a strap's edges, as far as the
     # stage's capacitance share allows.
     variable sizes {
-        esd_pad  {PAD  2.5 3.8 4 3.0 2.4}
-        esd_line {LINE 2.5 3.5 2 3.4 4.3}
+        esd_pad  {PAD  2.5 3.8 4 3.0 2.4 0.0}
+        esd_line {LINE 2.5 3.5 2 3.4 4.3 1.0}
     }
     variable nf 50
     variable lu_max 20.0
@@ -91,29 +92,33 @@ namespace eval esd_stage {
         return $centres
     }
 
-    # Via stack from a band up to a TopMetal1 strap. TopVia1 spans tv1 to
-    # tv2, and TopMetal1 must overlap it by 0.42 um, so via5 is drawn
-    # narrower than the strap. Metal3 to Metal5 run 0.05 um past the ends of
-    # Via3 and Via4 for the endcap rules, wherever the grid puts the cuts.
-    proc stack {x1 y1 x2 y2 tv1 tv2} {
-        rect via3 $x1 $y1 $x2 $y2
-        rect via4 $x1 $y1 $x2 $y2
+    # Via stack from a band up to a TopMetal1 strap. Via3 and Via4 run reach
+    # past the strap's edges along the band, within the cell's blocks. TopVia1 spans tv1 to tv2, and
+    # TopMetal1 must overlap it by 0.42 um, so via5 is drawn narrower than
+    # the strap. Metal3 to Metal5 run 0.05 um past the ends of Via3 and Via4
+    # for the endcap rules, wherever the grid puts the cuts.
+    proc stack {x1 y1 x2 y2 tv1 tv2 reach} {
+        variable xc
+        set v1 [expr {min($x1, max($x1 - $reach, $xc - 20.5))}]
+        set v2 [expr {max($x2, min($x2 + $reach, $xc + 20.5))}]
+        rect via3 $v1 $y1 $v2 $y2
+        rect via4 $v1 $y1 $v2 $y2
         foreach metal {metal3 metal4 metal5} {
-            rect $metal [expr {$x1 - 0.05}] $y1 [expr {$x2 + 0.05}] $y2
+            rect $metal [expr {$v1 - 0.05}] $y1 [expr {$v2 + 0.05}] $y2
         }
         rect via5 [expr {$x1 + 0.35}] $tv1 [expr {$x2 - 0.35}] $tv2
     }
 
     # Node stacks on the upper band, rail stacks on the lower. TopVia1
     # comes in to 0.05 um from the row centre.
-    proc node_stack {x1 x2 yc w} {
+    proc node_stack {x1 x2 yc w reach} {
         stack $x1 [expr {$yc + 0.5}] $x2 [expr {$yc + $w / 2.0}] \
-            [expr {$yc + 0.05}] [expr {$yc + $w / 2.0}]
+            [expr {$yc + 0.05}] [expr {$yc + $w / 2.0}] $reach
     }
 
-    proc rail_stack {x1 x2 yc w} {
+    proc rail_stack {x1 x2 yc w reach} {
         stack $x1 [expr {$yc - $w / 2.0 - 0.32}] $x2 [expr {$yc - 0.5}] \
-            [expr {$yc - $w / 2.0 - 0.32}] [expr {$yc - 0.05}]
+            [expr {$yc - $w / 2.0 - 0.32}] [expr {$yc - 0.05}] $reach
     }
 
     # LU.b: the largest distance from any point of a device's diffusion rows
@@ -169,7 +174,7 @@ proc esd_stage::draw {cell} {
     variable lu_max
     variable nf
     variable xc
-    lassign [dict get $sizes $cell] name wp wn rows node_width rail_width
+    lassign [dict get $sizes $cell] name wp wn rows node_width rail_width reach
     set f [frame $cell]
     dict with f {}
     load $cell
@@ -196,13 +201,13 @@ proc esd_stage::draw {cell} {
         lappend straps $x1 $x2
         if {$s % 2 == 0} {
             rect metal6 $x1 [lindex $node_straps 0] $x2 [lindex $node_straps 1]
-            foreach yc $rows_n { node_stack $x1 $x2 $yc $wn }
-            foreach yc $rows_p { node_stack $x1 $x2 $yc $wp }
+            foreach yc $rows_n { node_stack $x1 $x2 $yc $wn $reach }
+            foreach yc $rows_p { node_stack $x1 $x2 $yc $wp $reach }
         } else {
             rect metal6 $x1 0.6 $x2 [expr {[lindex $rows_n end] + 0.3}]
             rect metal6 $x1 $p_bot $x2 $top
-            foreach yc $rows_n { rail_stack $x1 $x2 $yc $wn }
-            foreach yc $rows_p { rail_stack $x1 $x2 $yc $wp }
+            foreach yc $rows_n { rail_stack $x1 $x2 $yc $wn $reach }
+            foreach yc $rows_p { rail_stack $x1 $x2 $yc $wp $reach }
         }
     }
 
