@@ -152,8 +152,8 @@ proc line_span {plate} {
 lassign [line_span node] line_node1 line_node2
 lassign [line_span vdd] line_vdd1 line_vdd2
 lassign [line_span vss] line_vss1 line_vss2
-set vss_bus {0.0 22.0}
-set vdd_bus {24.0 50.0}
+set vss_bus [list 0.0 [expr {$pad_x - 4.0}]]
+set vdd_bus [list [expr {$pad_x - 2.0}] [expr {$line_x - 2.0}]]
 
 place rail_clamp XCLAMP $clamp_x 0
 place termination XTERM $term_x $term_y
