@@ -224,11 +224,20 @@ foreach stripe $vdd_stripes {
     }
 }
 
+# The pad stage's node plate runs out to the core's edge on TopMetal2, where
+# the bond pad's lead lands.
+lassign [dict get $pad_frame node] pad1 pad2
+set pad_node1 [expr {$pad_y + $pad1}]
+set pad_node2 [expr {$pad_y + $pad2}]
+both metal7 0.0 $pad_node1 [expr {$pad_x + 1.0}] $pad_node2
+
 # Line stage buses, TopMetal2 over TopMetal1 with TopVia2 all along: VSS
 # from the bottom up to the line stage's VSS plate, which lies above the
 # top of the VDD bus, and VDD from above the pad stage to the line stage's
-# VDD plate.
-foreach {x1 y1 x2 y2} [list $b1 0.0 $b2 $line_vss2 \
+# VDD plate. The VSS bus passes under the pad's lead on TopMetal1 alone.
+both metal6 $b1 0.0 $b2 $line_vss2
+foreach {x1 y1 x2 y2} [list $b1 0.0 $b2 [expr {$pad_node1 - $tm2_space}] \
+        $b1 [expr {$pad_node2 + $tm2_space}] $b2 $line_vss2 \
         $b1 $line_vss1 [expr {$line_x - 2.0}] $line_vss2 \
         $d1 $above_pad $d2 $line_vdd2 \
         $d1 $line_vdd1 [expr {$line_x - 2.0}] $line_vdd2] {
@@ -411,9 +420,8 @@ rect metal5 [expr {$bias_x - 0.4}] [expr {$bar_y - 0.3}] [expr {[flip $bias_col]
 rect via4 [expr {$bias_x - 0.2}] [expr {$bar_y - 0.2}] [expr {$bias_x + 0.2}] [expr {$bar_y + 0.2}]
 
 # ports
-lassign [dict get $pad_frame node] pad1 pad2
-pin PADP metal7 $pad_x [expr {$pad_y + $pad1}] $pad_right [expr {$pad_y + $pad2}]
-pin PADN metal7 [mirror $pad_right] [expr {$pad_y + $pad1}] [mirror $pad_x] [expr {$pad_y + $pad2}]
+pin PADP metal7 0.0 $pad_node1 $pad_x $pad_node2
+pin PADN metal7 [mirror $pad_x] $pad_node1 $width $pad_node2
 pin LINEP metal7 $line_x $line_node1 [expr {$line_x + $stage_w}] $line_node2
 pin LINEN metal7 [expr {[mirror $line_x] - $stage_w}] $line_node1 [mirror $line_x] $line_node2
 pin OUTP metal6 [expr {$outp_x - 1.0}] [expr {$top - 2.0}] [expr {$outp_x + 1.0}] $top
