@@ -136,6 +136,61 @@ The cut counts are taken from the GDS: 11 TopVia2 cuts per strap per stripe (7 V
 
 So R_k is 34 mohm typical and 55 mohm at the high-end resistance corner (35 and 56 mohm with the contacts), which adds 34 to 56 mV to the stress at 1 A. The VDD side is 18.3 and 29.2 mohm of it, the VSS side 16.8 and 26.8 mohm. This assumes that the level above feeds each half along its spine. A strap that lands on one stripe only adds that stripe's own spread and the spine between stripes.
 
+## Path resistance
+
+The tlp bench gives each block of the 1 A path its own rail nodes and joins them through lumped resistors. Each value below is computed from the drawn geometry of commit 8528b86 with the sheet and per-cut values of the table in the previous section, the way R_k is. The cut counts are read from the GDS in build/gds. The current is spread evenly over the fingers of the device that conducts (or over the taps of a bus), and each value is the mean drop at the fingers divided by the segment's current. Where current runs along a strap, a band or a bus with several feeds and taps, the drop is solved as a one-dimensional resistor line. The right-hand stages and buses are mirror images of the left-hand ones and have the same values.
+
+### Drawn path
+
+In each stage the current enters and leaves on its three TopMetal2 plates. Below MN and above MP a 7 um TopMetal1 sheet joins the rail straps and lands on its plate through a grid of 63 to 67 TopVia2 cuts. The node straps (3.0 um in esd_pad, 3.4 um in esd_line) and the rail straps (2.4 um and 4.3 um) reach every row through a via stack whose TopVia1 array runs from 0.05 um off the row centre to the finger end. In esd_line, Via3 and Via4 run 1 um along the band past each strap. Via2 covers the whole Metal2 of every strip, which gives two cuts on an MP strip and four on an MN strip. The Via1 and contacts are the kit generator's.
+
+In subin_core each pad stage sits beside the clamp across the two halves of its stripes. Its VSS plate is part of the top VSS stripe (y 81.9 to 104), and its VDD plate joins two VDD stripes between the stage and the clamp, so the stage is about 10 um from the clamp. Each line stage stays by the termination, upside down, with its VDD plate at the bottom. It has its own buses, each TopMetal2 over TopMetal1 with TopVia2 over their whole area: VSS (22 um wide) from the four VSS stripes up to its VSS plate, and VDD (26 um wide) from the three VDD stripes above the pad stage up to its VDD plate. The pad stage's node plate runs out to the core's edge on TopMetal2, where the bond pad's lead lands, and the VSS bus passes under it on TopMetal1 alone. The amplifier's VSS rises on a 7 um Metal5 riser between the pad stage and the clamp, and its VDD on the 10 um TopMetal2 column from the clamp's top stripe.
+
+### Segments
+
+The stage segments run from the plate to the devices. A node segment ends at the drains of the device that conducts, so it is given through MP (PS, PD) and through MN (NS, ND). The node plate is taken as the port node, and the rail plates are fed from the edge that faces their bus.
+
+| Segment | From, to | Rests on | Typical (mohm) | High-end (mohm) |
+|---|---|---|---|---|
+| R_padp_node, through MP | esd_pad node plate, MP drains | 32 TopVia2 on four 3.0 um node straps, 16 stacks of 3 TopVia1, 14 Via4 and 14 Via3, four 0.95 um Metal3 bands, 100 drain strips of 2 Via2, 2 Via1 and 7 contacts | 300 | 593 |
+| R_padp_node, through MN | esd_pad node plate, MN drains | 32 TopVia2, 16 stacks of 6 TopVia1, 21 Via4 and 21 Via3, four 1.6 um bands, 100 strips of 4 Via2, 4 Via1 and 11 contacts | 192 | 375 |
+| R_padp_vdd | MP sources, esd_pad VDD plate | sheet with 63 TopVia2 and 12 on four 2.4 um straps, 16 stacks of 4 TopVia1 and 18 Via4 and Via3, 104 strips of 2 Via2, 2 Via1 and 7 contacts | 252 | 491 |
+| R_padp_vss | MN sources, esd_pad VSS plate | sheet with 63 TopVia2 and 12 on the straps, 16 stacks of 4 TopVia1 and 20 Via4 and Via3, 104 strips of 4 Via2, 4 Via1 and 11 contacts | 190 | 366 |
+| R_linep_node, through MP | LINEP (the node plate), MP drains | 16 TopVia2 on four 3.4 um node straps, 8 stacks of 3 TopVia1 and 22 to 26 Via4 and Via3, two 0.95 um bands, 50 strips of 2 Via2, 2 Via1 and 7 contacts | 517 | 1015 |
+| R_linep_node, through MN | LINEP (the node plate), MN drains | 16 TopVia2, 8 stacks of 6 TopVia1 and 33 to 39 Via4 and Via3, two 1.45 um bands, 50 strips of 4 Via2, 4 Via1 and 10 contacts | 331 | 640 |
+| R_linep_vdd | MP sources, esd_line VDD plate | sheet with 67 TopVia2 and 8 on four 4.3 um straps, 8 stacks of 8 TopVia1 and 39 to 45 Via4 and Via3, 52 strips of 2 Via2, 2 Via1 and 7 contacts | 354 | 695 |
+| R_linep_vss | MN sources, esd_line VSS plate | sheet with 63 TopVia2 and 4 on the straps, 8 stacks of 8 TopVia1 and 33 to 39 Via4 and Via3, 52 strips of 4 Via2, 4 Via1 and 10 contacts | 263 | 506 |
+| pad lead | PADP at the core's edge, esd_pad node plate | 26 um of 17.6 um TopMetal2 | 16 | 22 |
+| pad VSS | VSS, vss_plate_padp | 9.5 um of the 22.1 um VSS stripe between the stage and the clamp | 4.7 | 6.4 |
+| pad VDD | VDD, vdd_plate_padp | two joints of 4.4 and 7.2 um and 7.5 um of two 24 um VDD stripes | 3.6 | 4.9 |
+| line VSS bus | VSS, vss_bus_left_line | four VSS stripes 68.5 um long into the 22 um bus (1547 TopVia2), 218 um up to the stage's strip, 21.6 um of it on TopMetal1 alone under the pad's lead | 92 | 117 |
+| line VSS strip | vss_bus_left_line, vss_plate_linep | 41 um of 10.3 um TopMetal2 over TopMetal1 (56 TopVia2) | 27 | 35 |
+| line VDD bus | VDD, vdd_bus_left_line | three VDD stripes 42.5 um long into the 26 um bus (962 TopVia2), 84 um up to the stage's strip | 32 | 42 |
+| line VDD strip | vdd_bus_left_line, vdd_plate_linep | 15 um of 11.5 um TopMetal2 over TopMetal1 (72 TopVia2) | 8.9 | 11.5 |
+| amplifier VSS | VSS, vss_amp | stack of 24 TopVia2 and 140 TopVia1 on the top VSS stripe, 135 um of 7 um Metal5 riser, 55 um of 6 um Metal5 to the termination's sheet | 2573 | 3060 |
+| amplifier VDD column | VDD, vdd_amp_column | 232 um of the 10 um TopMetal2 column from the clamp's top stripe | 255 | 347 |
+| amplifier VDD, ota | vdd_amp_column, vdd_amp_ota | stack of 4 TopVia2, 44 TopVia1 and 168 Via4 onto the Metal4 sheet of the ota and boosters | 379 | 760 |
+| amplifier VDD, cmfb | vdd_amp_column, vdd_amp_cmfb | 98 um more of the column and a stack of 4 TopVia2 and 44 TopVia1 | 433 | 788 |
+| clamp | VDD and VSS stripes, fingers | R_k with the contacts, section "Clamp strap and via resistance" | 35 | 56 |
+
+The right-hand side has the same segments, named with padn, linen and right. The pad stages no longer share a bus with the line stages, so there is no chain from one stage to the other. The amplifier's branches carry only the amplifier's own current in a pulse. Their high values come from the Metal5 riser and the four TopVia2 cuts of each VDD tap.
+
+### Before and after
+
+The first drawn path had one Via2 cut per strip, 2.4 um straps, TopVia2 only on the straps (8 and 12 cuts on esd_pad's rail plates, 4 and 4 on esd_line's), and both stage columns high above the clamp on a 12 um TopMetal2 VDD bus and a 12 um TopMetal1 VSS bus.
+
+| Segment | First drawn, typical / high-end (mohm) | Now, typical / high-end (mohm) |
+|---|---|---|
+| R_padp_node through MP / through MN | 384 / 768, 316 / 630 | 300 / 593, 192 / 375 |
+| R_padp_vdd / R_padp_vss | 462 / 910, 336 / 670 | 252 / 491, 190 / 366 |
+| R_linep_node through MP / through MN | 753 / 1518, 624 / 1252 | 517 / 1015, 331 / 640 |
+| R_linep_vdd / R_linep_vss | 905 / 1795, 805 / 1613 | 354 / 695, 263 / 506 |
+| pad stage to the clamp, VDD / VSS | 192 / 262, 433 / 562 | 3.6 / 4.9, 4.7 / 6.4 |
+| line stage to the clamp, VDD / VSS | 171 / 233, 563 / 853 | 41 / 53, 120 / 152 |
+| amplifier VSS | 2685 / 3192 | 2573 / 3060 |
+
+So the pad stage's path in PS, from PADP through MP, its VDD side and its bus, falls from 1.04 to 0.57 ohm typical (1.94 to 1.11 ohm high-end), and in NS from 1.08 to 0.40 ohm. The line stage's path in PS falls from 1.83 to 0.91 ohm. The stages are still the largest terms of the path, and esd_pad has no room left for more metal, since it reads 674 fF at ss_hot against its 680 fF (`signoff run signoff/esd_pad.toml` at dbfa44f, the stages being the same since 9442e18). esd_line reads 335 fF against 350 fF. What remains in each stage is spread over TopVia1, Via3 and Via4, Via2, the generator's Via1 and the contacts, and each of these is bounded by the finger pitch and the band height, which the capacitance sets. The wiring that the core adds to PADP is 10.2 fF and to LINEP 26.9 fF (the sum of the C elements of `signoff extract` on subin_core less the stage's own), against 0.4 fF and 29.6 fF before.
+
 ## Sign-off
 
 Each cell has signoff/CELL.toml of kind analog with the corners tt, ss_hot and ff_cold and one row on the cell alone, from `signoff run signoff/CELL.toml -j 2`. Figures are from the extracted layout.
