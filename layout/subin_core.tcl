@@ -120,7 +120,7 @@ proc both {layer x1 y1 x2 y2} {
     rect $layer [mirror $x2] $y1 [mirror $x1] $y2
 }
 
-lassign [size_of rail_clamp] clamp_w clamp_h
+lassign [size_of rail_clamp] clamp_w
 set clamp_x [expr {$centre - $clamp_w / 2.0}]
 set vss_stripes {{0.0 24.0} {27.3 51.3} {54.6 78.6} {81.9 104.0}}
 set vdd_stripes {{108.0 132.0} {135.3 159.3} {162.6 186.6} {189.9 213.0}}
@@ -133,6 +133,9 @@ set fb_y [expr {$term_y + 83.8}]
 set ota_x $fb_x
 set ota_y [expr {$fb_y + 46.0}]
 set cmfb_x [expr {$ota_x - 56.5}]
+
+# stage columns, from the clamp's left edge out: the amplifier's VSS riser,
+# the pad stage, the VDD bus above it and the VSS bus at the edge
 set stage_w 44.0
 set amp_vss_x2 [expr {$clamp_x - 0.5}]
 set amp_vss_x1 [expr {$amp_vss_x2 - 7.0}]
@@ -245,6 +248,7 @@ foreach {x1 y1 x2 y2} [list $b1 0.0 $b2 [expr {$pad_node1 - $tm2_space}] \
         both $layer $x1 $y1 $x2 $y2
     }
 }
+# TopMetal2 alone onto the line stage's plates
 both metal7 [expr {$line_x - 2.5}] $line_vss1 [expr {$line_x + 1.0}] $line_vss2
 both metal7 [expr {$line_x - 2.5}] $line_vdd1 [expr {$line_x + 1.0}] $line_vdd2
 
