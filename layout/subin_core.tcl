@@ -110,7 +110,10 @@ proc side_rect {side layer x1 y1 x2 y2} {
 # from the VSS stripes, VDD from the VDD stripes. Termination, feedback, ota
 # and cmfb stack up the centre line, so the line and summing nodes stay
 # short.
-set width 320.0
+# The core's width follows the clamp's, so that the pad stages and the
+# buses outside them keep their widths.
+lassign [size_of rail_clamp] clamp_w
+set width [expr {$clamp_w + 159.0}]
 set centre [expr {$width / 2.0}]
 proc mirror {x} { return [expr {$::width - $x}] }
 
@@ -120,7 +123,6 @@ proc both {layer x1 y1 x2 y2} {
     rect $layer [mirror $x2] $y1 [mirror $x1] $y2
 }
 
-lassign [size_of rail_clamp] clamp_w
 set clamp_x [expr {$centre - $clamp_w / 2.0}]
 set vss_stripes {{0.0 24.0} {27.3 51.3} {54.6 78.6} {81.9 104.0}}
 set vdd_stripes {{108.0 132.0} {135.3 159.3} {162.6 186.6} {189.9 213.0}}
@@ -142,7 +144,7 @@ set amp_vss_x1 [expr {$amp_vss_x2 - 7.0}]
 set pad_x [expr {$amp_vss_x1 - 2.0 - $stage_w}]
 set pad_y [expr {[lindex [lindex $vss_stripes end] 1] - [lindex [dict get $pad_frame vss] 1]}]
 set pad_top [expr {$pad_y + [dict get $pad_frame cell_top]}]
-set line_x 52.0
+set line_x [expr {$centre - 108.0}]
 set line_h [dict get $line_frame cell_top]
 # the line stage upside down, its node plate centred on the TopMetal1 lead
 # to the termination's leg
@@ -156,7 +158,10 @@ lassign [line_span node] line_node1 line_node2
 lassign [line_span vdd] line_vdd1 line_vdd2
 lassign [line_span vss] line_vss1 line_vss2
 set vss_bus [list 0.0 [expr {$pad_x - 4.0}]]
-set vdd_bus [list [expr {$pad_x - 2.0}] [expr {$line_x - 2.0}]]
+# The VDD bus keeps 2 um clear of the clamp, whose spine would otherwise
+# widen it past the 30 um at which TopMetal2 needs slits.
+set vdd_bus_right [expr {min($line_x, $clamp_x) - 2.0}]
+set vdd_bus [list [expr {$vdd_bus_right - 26.0}] $vdd_bus_right]
 
 place rail_clamp XCLAMP $clamp_x 0
 place termination XTERM $term_x $term_y
