@@ -8,7 +8,7 @@ ifeq ($(strip $(HOME)),)
 export HOME := $(CURDIR)/build/home
 endif
 
-.PHONY: all netlists layout typical signoff test clean crossings model-test model-hd3 model-spectrum plots datasheet
+.PHONY: all netlists layout typical signoff test clean crossings tlp-2a model-test model-hd3 model-spectrum plots datasheet
 
 all: netlists layout
 
@@ -36,8 +36,11 @@ build/gds/subin_core.gds: $(CELLS:%=build/gds/%.gds)
 # the two stages and the core's stage wiring follow one script
 build/gds/esd_pad.gds build/gds/esd_line.gds build/gds/subin_core.gds: layout/lib/esd_stage.tcl
 
+# A script that stops with an error (a latch-up check, say) writes no GDS, so
+# the old one is removed first and cannot pass for the new one.
 build/gds/%.gds: layout/%.tcl layout/resistor_layers.py
 	@mkdir -p build/gds
+	rm -f $@
 	cd build/gds && timeout 600 magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/gds/$*.log; exit 1; }
 	python3 layout/resistor_layers.py $@
@@ -83,6 +86,13 @@ datasheet:
 
 clean:
 	rm -rf build
+
+# The tlp bench at a 2 A plateau, recorded in doc/notes/tlp-2a.md with its
+# failures (not part of CI)
+tlp-2a: netlists layout
+	rm -rf build/tlp-2a
+	-signoff sim signoff/subin.toml tlp --corner tt,ss_hot --at tlp_amps=2 -j 2 --out build/tlp-2a 2>&1 | tee build/tlp-2a.log
+	python3 doc/tlp_record.py build/tlp-2a --log build/tlp-2a.log --revision "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')"
 
 # Crossings outside the sign-off corners, run once and recorded in
 # doc/notes/crossings.md (not part of CI)
