@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""TLP bench: every sg13_lv device of the whole input, unpowered, under a 1 A pulse in PS, PD, NS and ND."""
+"""TLP bench: every sg13_lv device of the whole input, unpowered, under a 1 A pulse in PS, PD, NS and ND on each pad."""
 
 import concurrent.futures
 import dataclasses
@@ -13,9 +13,10 @@ import numpy as np
 
 TOP = Path("spice/subin.sp")
 TOP_CELL = "subin"
+CORE_CELL = "subin_core"
 INSTANCE = "xdut"
 PORTS = ("padp", "padn", "outp", "outn", "vocm", "ibias", "vdd", "vss")
-LINE, SUPPLY, GROUND = "xdut.linep", "vdd", "vss"
+PADS = ("padp", "padn")
 
 # pad polarity and reference rail of each mode
 MODES = {"ps": (1, "vss"), "pd": (1, "vdd"), "ns": (-1, "vss"), "nd": (-1, "vdd")}
@@ -40,18 +41,59 @@ LATE = DELAY + RISE + WIDTH - 5e-9
 # with an error.
 TAIL = 10e-9
 
-# The extraction keeps capacitance only, so the rails inside the core are
-# ideal nodes. The amplifier's supply branches off at the clamp's terminals,
-# so the drop that adds to its rail in PS and ND is the clamp's own strap
-# and via resistance, taken at the high-resistance end (layout-protection
-# note, R_k).
-CLAMP_STRAP_OHMS = 0.056
-STRAP_MODES = ("ps", "nd")
+# Path resistance. The extraction keeps capacitance only, so each block of
+# the 1 A path gets rail nodes of its own inside the core, joined to the
+# core's VDD and VSS (the clamp's TopMetal2 stripes) through these lumped
+# resistors: ohms at the kit's high-end sheet and cut values, from the drawn
+# layout (layout-protection note, Path resistance).
+BLOCKS = ("padp", "padn", "linep", "linen", "clamp", "amp")
+STAGES = {"padp": "PADP", "padn": "PADN", "linep": "LINEP", "linen": "LINEN"}
+
+
+def stage_path(stage, lead, node_p, node_n, vdd, vss, vdd_bus, vss_bus):
+    """A stage's segments: its node plate to the MP and MN drains, its MP and MN sources to its rail plates,
+    and the plates to the clamp's stripes, each bus given as (node, ohms) pieces from the plate outwards."""
+    plate = f"path_{stage}_plate" if lead else STAGES[stage]
+    segments = [(STAGES[stage], plate, lead)] if lead else []
+    segments += [(plate, f"path_{stage}_node_p", node_p), (plate, f"path_{stage}_node_n", node_n),
+                 (f"path_{stage}_vdd", f"path_{stage}_vdd_plate", vdd),
+                 (f"path_{stage}_vss", f"path_{stage}_vss_plate", vss)]
+    for rail, bus in (("vdd", vdd_bus), ("vss", vss_bus)):
+        here = f"path_{stage}_{rail}_plate"
+        for node, ohms in bus:
+            segments.append((here, node, ohms))
+            here = node
+    return segments
+
+
+# ohms at the high end; the pad stages sit beside the clamp and take its
+# stripes directly, the line stages have buses of their own on each side
+PATH = (
+    *stage_path("padp", 0.022, 0.593, 0.375, 0.491, 0.366, [("VDD", 0.0049)], [("VSS", 0.0064)]),
+    *stage_path("padn", 0.022, 0.593, 0.375, 0.491, 0.366, [("VDD", 0.0049)], [("VSS", 0.0064)]),
+    *stage_path("linep", 0.0, 1.015, 0.640, 0.695, 0.506,
+                [("path_vdd_bus_left", 0.013), ("VDD", 0.042)], [("path_vss_bus_left", 0.074), ("VSS", 0.117)]),
+    *stage_path("linen", 0.0, 1.015, 0.640, 0.695, 0.506,
+                [("path_vdd_bus_right", 0.013), ("VDD", 0.042)], [("path_vss_bus_right", 0.074), ("VSS", 0.117)]),
+    # the clamp's straps, stripes to fingers
+    ("path_clamp_vdd", "VDD", 0.0267),
+    ("path_clamp_vss", "VSS", 0.0270),
+    # the amplifier's own branch from the clamp's stripes: the TopMetal2
+    # column and the ota's taps, and the Metal5 riser
+    ("path_amp_vdd", "VDD", 1.107),
+    ("path_amp_vss", "VSS", 3.060),
+)
+
+# the amplifier's rail and the clamp's own, inside the core instance
+CORE = f"{INSTANCE}.xcore"
+SUPPLY, GROUND = f"{CORE}.path_amp_vdd", f"{CORE}.path_amp_vss"
+CLAMP_SUPPLY, CLAMP_GROUND = f"{CORE}.path_clamp_vdd", f"{CORE}.path_clamp_vss"
 
 # pulse sizing: each mode starts from the DUT voltage that the schematic
-# settled on at tt, so most modes need one run
-TARGET_AMPS = 1.02
-ACCEPT_AMPS = (1.0, 1.06)
+# settled on at tt, so most modes need one run. SIGNOFF_TLP_AMPS sets
+# another plateau (make tlp-2a).
+PLATEAU_AMPS = 1.0
+TARGET, ACCEPT = 1.02, (1.0, 1.06)
 FIRST_DUT_VOLTS = {"ps": 5.9, "pd": 4.6, "ns": 3.3, "nd": 4.6}
 RUNS = 3
 
@@ -129,6 +171,165 @@ def lv_devices(listing):
 
 def has_node(listing, node):
     return re.search(rf"\s{re.escape(node)}(\s|$)", listing, re.M) is not None
+
+
+# path resistance
+
+def logical_lines(text):
+    """The netlist's lines with continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.rstrip())
+    return lines
+
+
+def element_nodes(words):
+    """(nodes, model) of one element line; the model is None for R, C and L."""
+    kind = words[0][0].lower()
+    if kind in "rcl":
+        if len(words) < 4:
+            raise TlpError(f"can't read the element {' '.join(words)!r}")
+        return [word for word in words[1:3]], None
+    if kind == "x":
+        named = [index for index, word in enumerate(words) if "=" in word]
+        end = named[0] if named else len(words)
+        if end < 3:
+            raise TlpError(f"can't read the instance {' '.join(words)!r}")
+        return words[1:end - 1], words[end - 1]
+    raise TlpError(f"the core holds an element that the bench can't place: {' '.join(words)!r}")
+
+
+def block_of(nodes, model):
+    """The block of the 1 A path whose rails an element of the core sits on."""
+    low = [node.lower() for node in nodes]
+    model = (model or "").lower()
+    by_node = {node.lower(): block for block, node in STAGES.items()}
+    if model in ("esd_pad", "esd_line"):
+        if low[0] not in by_node:
+            raise TlpError(f"a {model} on {nodes[0]}, which is not a pad or line node")
+        return by_node[low[0]]
+    if model == "rail_clamp" or any(node.startswith("xclamp_") for node in low):
+        return "clamp"
+    stages = {by_node[node] for node in low if node in by_node}
+    if len(stages) == 1:
+        stage = stages.pop()
+        if model.startswith("sg13_hv_") and set(low) <= {"vdd", "vss", STAGES[stage].lower()}:
+            return stage
+        if model == "":
+            return stage
+    return "amp"
+
+
+def rewire(words, block):
+    """The element on its block's rails; a stage's MP and MN fingers leave its node for their own drain nodes.
+
+    A stage drawn as one instance (the schematic) keeps its node on the port, since its MP and MN sit inside it.
+    """
+    nodes, model = element_nodes(words)
+    drain = {"sg13_hv_pmos": "node_p", "sg13_hv_nmos": "node_n"}.get((model or "").lower())
+    renamed = []
+    for node in nodes:
+        low = node.lower()
+        if low in ("vdd", "vss"):
+            renamed.append(f"path_{block}_{low}")
+        elif block in STAGES and drain and low == STAGES[block].lower():
+            renamed.append(f"path_{block}_{drain}")
+        else:
+            renamed.append(node)
+    return [words[0], *renamed, *words[1 + len(nodes):]]
+
+
+def merged(elements):
+    """Parallel sg13_hv devices of the same size on the same nodes as one instance with m.
+
+    ngspice's m multiplies every current and charge of the kit's device, so this
+    is the same circuit with fewer instances to solve.
+    """
+    groups, order = {}, []
+    for words in elements:
+        nodes, model = element_nodes(words)
+        parameters = words[1 + len(nodes) + (model is not None):]
+        if model and model.lower().startswith("sg13_hv_") and not any(p.lower().startswith("m=") for p in parameters):
+            key = (tuple(node.lower() for node in nodes), model.lower(), tuple(sorted(p.lower() for p in parameters)))
+            if key in groups:
+                groups[key][1] += 1
+                continue
+            groups[key] = [words, 1]
+            order.append(key)
+        else:
+            order.append(words)
+    lines = []
+    for item in order:
+        if isinstance(item, tuple):
+            words, count = groups[item]
+            lines.append(" ".join(words + ([f"m={count}"] if count > 1 else [])))
+        else:
+            lines.append(" ".join(item))
+    return lines
+
+
+ANCHORS = {"vdd", "vss", *(node.lower() for node in STAGES.values())}
+
+
+def check_path(path, used):
+    """Every block node that an element uses is in the path, and each reaches a port of the core."""
+    links = {}
+    for node_a, node_b, ohms in path:
+        if not ohms > 0:
+            raise TlpError(f"the path segment {node_a} to {node_b} has {ohms} ohm")
+        links.setdefault(node_a.lower(), set()).add(node_b.lower())
+        links.setdefault(node_b.lower(), set()).add(node_a.lower())
+    if missing := sorted(node for node in used if node not in links):
+        raise TlpError(f"the path has no segment on {', '.join(missing)}")
+    for start in links:
+        seen, todo = {start}, [start]
+        while todo:
+            for other in links[todo.pop()] - seen:
+                seen.add(other)
+                todo.append(other)
+        if not ANCHORS & seen:
+            raise TlpError(f"the path node {start} reaches none of the core's ports")
+
+
+def wrap_core(text, path=PATH):
+    """The netlist with the core's blocks on rails of their own, joined by the path's resistors."""
+    lines = logical_lines(text)
+    heads = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", CORE_CELL]]
+    if len(heads) != 1:
+        raise TlpError(f"the netlist defines {CORE_CELL} {len(heads)} times, not once")
+    head = heads[0]
+    ends = [index for index in range(head + 1, len(lines)) if lines[index].lower().startswith(".ends")]
+    if not ends:
+        raise TlpError(f"{CORE_CELL} has no .ends")
+    end = ends[0]
+
+    elements, blocks, used = [], set(), set()
+    for line in lines[head + 1:end]:
+        words = line.split()
+        if not words or words[0].startswith("*") or words[0].startswith("$"):
+            continue
+        if words[0].startswith("."):
+            raise TlpError(f"{CORE_CELL} holds a control line {line!r}")
+        nodes, model = element_nodes(words)
+        block = block_of(nodes, model)
+        if model is None and {node.lower() for node in nodes} <= {"vdd", "vss"}:
+            elements.append(words)
+            continue
+        words = rewire(words, block)
+        used.update(node.lower() for node in words[1:1 + len(nodes)] if node.lower().startswith("path_"))
+        blocks.add(block)
+        elements.append(words)
+    if missing := [block for block in BLOCKS if block not in blocks]:
+        raise TlpError(f"{CORE_CELL} has no element of {', '.join(missing)}")
+    check_path(path, used)
+
+    resistors = [f"RPATH{index} {node_a} {node_b} {ohms:.6g}" for index, (node_a, node_b, ohms) in enumerate(path)]
+    body = ["* blocks on rails of their own, parallel hv devices merged (benches/tlp.py)", *merged(elements),
+            "* path resistance", *resistors]
+    return "\n".join(lines[:head + 1] + body + lines[end:]) + "\n"
 
 
 # waveforms
@@ -215,23 +416,38 @@ def extreme(values):
     return float(values[int(np.argmax(np.abs(values)))])
 
 
+def pulse_key(mode, pad):
+    """The name of a mode on a pad in the printed figures: ps on PADP, ps_padn on PADN."""
+    return mode if pad == "padp" else f"{mode}_{pad}"
+
+
 @dataclasses.dataclass
 class Result:
     mode: str
     stress: Stress
     amps: float
     pad: float
+    pad_plateau: float
     line: float
     rail: float
     rail_late: float
+    clamp: float
     dut_volts: float
-    strap_volts: float = 0.0
+    pad_name: str = "padp"
     amplitude: float = 0.0
     runs: int = 0
 
     @property
     def lv_stress(self):
-        return self.stress.volts + self.strap_volts
+        return self.stress.volts
+
+    @property
+    def rail_peak(self):
+        return abs(self.rail)
+
+    @property
+    def key(self):
+        return pulse_key(self.mode, self.pad_name)
 
 
 def late_peaks(time, peaks, tail=TAIL):
@@ -239,51 +455,59 @@ def late_peaks(time, peaks, tail=TAIL):
     return [name for name, at in peaks.items() if at > time[-1] - tail]
 
 
-def measure(waves, devices, mode, stop=STOP, strap_ohms=CLAMP_STRAP_OHMS):
+def measure(waves, devices, mode, pad="padp", stop=STOP):
     time = wave(waves, "time")
     if time[-1] < stop * (1 - 1e-6):
         raise TlpError(f"the transient stopped at {time[-1]:g} s, not {stop:g} s")
     reference = wave(waves, MODES[mode][1])
-    pad = wave(waves, "padp") - reference
-    line = wave(waves, LINE) - reference
+    pad_volts = wave(waves, pad) - reference
+    line = wave(waves, line_node(pad)) - reference
     rail = wave(waves, SUPPLY) - wave(waves, GROUND)
+    clamp = wave(waves, CLAMP_SUPPLY) - wave(waves, CLAMP_GROUND)
     inside = (time >= WINDOW[0]) & (time <= WINDOW[1])
     amps = plateau_current(time, wave(waves, "i(vtlp)"), *WINDOW)
     stress = worst_stress(gate_stress(waves, device) for device in devices)
 
     peaks = {"worst gate voltage": stress.time}
-    peaks.update((name, float(time[np.argmax(np.abs(values))])) for name, values in (("pad", pad), ("line", line), ("rail", rail)))
+    peaks.update((name, float(time[np.argmax(np.abs(values))]))
+                 for name, values in (("pad", pad_volts), ("line", line), ("rail", rail)))
     if late := late_peaks(time, peaks):
-        raise TlpError(f"{mode.upper()}: the {', '.join(late)} peaks in the last {TAIL * 1e9:g} ns of the run, "
-                       "so the run ends too soon")
+        raise TlpError(f"{pulse_key(mode, pad).upper()}: the {', '.join(late)} peaks in the last {TAIL * 1e9:g} ns "
+                       "of the run, so the run ends too soon")
 
     return Result(
         mode=mode,
         stress=stress,
         amps=amps,
-        pad=extreme(pad),
+        pad=extreme(pad_volts),
+        pad_plateau=float(np.mean(pad_volts[inside])),
         line=extreme(line),
         rail=extreme(rail),
         rail_late=float(np.interp(LATE, time, rail)),
-        dut_volts=float(np.mean(np.abs(pad[inside]))),
-        strap_volts=amps * strap_ohms if mode in STRAP_MODES else 0.0,
+        clamp=extreme(clamp),
+        dut_volts=float(np.mean(np.abs(pad_volts[inside]))),
+        pad_name=pad,
     )
 
 
 # decks
 
-def saved_nodes(devices):
-    nodes = {"padp", LINE, "vdd", "vss", SUPPLY, GROUND}
+def line_node(pad):
+    return f"{INSTANCE}.line{pad[-1]}"
+
+
+def saved_nodes(devices, pad):
+    nodes = {pad, line_node(pad), "vdd", "vss", SUPPLY, GROUND, CLAMP_SUPPLY, CLAMP_GROUND}
     nodes.update(node for device in devices for node in (device.drain, device.gate, device.source, device.bulk))
     return sorted(nodes - {"0"})
 
 
-def deck(mode, amplitude, devices, header, netlist, top, raw):
+def deck(mode, pad, amplitude, devices, header, netlist, top, raw):
     sign, reference = MODES[mode]
-    floating = [port for port in PORTS if port not in ("padp", "outp", "outn", reference)]
-    saves = [f"v({node})" for node in saved_nodes(devices)] + ["i(vtlp)"]
+    floating = [port for port in PORTS if port not in (pad, "outp", "outn", reference)]
+    saves = [f"v({node})" for node in saved_nodes(devices, pad)] + ["i(vtlp)"]
     lines = [
-        f"* SUBIN TLP {mode.upper()}, {sign * amplitude:+.3f} V behind {SOURCE_OHMS:g} ohm",
+        f"* SUBIN TLP {mode.upper()} on {pad.upper()}, {sign * amplitude:+.3f} V behind {SOURCE_OHMS:g} ohm",
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{top}"',
@@ -292,7 +516,7 @@ def deck(mode, amplitude, devices, header, netlist, top, raw):
         "",
         "* TLP source",
         f"VTLP SRC 0 PULSE(0 {sign * amplitude:.6g} {DELAY:g} {RISE:g} {FALL:g} {WIDTH:g} 1)",
-        f"RTLP SRC PADP {SOURCE_OHMS:g}",
+        f"RTLP SRC {pad.upper()} {SOURCE_OHMS:g}",
         "",
         "* reference, floating pins and loads",
         "* A 0 V source ties the reference rail to ground, so that the node names are the same in every mode.",
@@ -313,47 +537,64 @@ def deck(mode, amplitude, devices, header, netlist, top, raw):
     return "\n".join(lines) + "\n"
 
 
-def simulate(mode, amplitude, devices, paths, folder, run):
-    stem = folder / f"tlp_{mode}_{run}"
+def simulate(mode, pad, amplitude, devices, paths, folder, run):
+    stem = folder / f"tlp_{pulse_key(mode, pad)}_{run}"
     raw, log = stem.with_suffix(".raw"), stem.with_suffix(".log")
     raw.unlink(missing_ok=True)
-    stem.with_suffix(".sp").write_text(deck(mode, amplitude, devices, *paths, raw.name))
+    stem.with_suffix(".sp").write_text(deck(mode, pad, amplitude, devices, *paths, raw.name))
     with open(log, "w") as output:
         done = subprocess.run(["ngspice", "-b", stem.with_suffix(".sp").name], cwd=folder, stdout=output,
                               stderr=subprocess.STDOUT, check=False)
     text = log.read_text(errors="replace")
     if done.returncode or (error := LOG_ERRORS.search(text)):
         cause = error[0].strip() if done.returncode == 0 else f"exit code {done.returncode}"
-        raise TlpError(f"ngspice failed in {mode.upper()} ({cause}); see {log}")
+        raise TlpError(f"ngspice failed in {pulse_key(mode, pad).upper()} ({cause}); see {log}")
     temperatures = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
     if (wanted := os.environ.get("SIGNOFF_TEMP")) and temperatures != {float(wanted)}:
         raise TlpError(f"{log} ran at {', '.join(map(str, temperatures)) or 'no temperature'}, not {wanted} C")
-    return measure(read_raw(raw), devices, mode)
+    return measure(read_raw(raw), devices, mode, pad)
 
 
-def run_mode(mode, devices, paths, folder):
-    """Run the mode, resizing the pulse from the DUT voltage until the plateau lands near 1 A."""
-    amplitude = SOURCE_OHMS * TARGET_AMPS + FIRST_DUT_VOLTS[mode]
+def plateau_goal():
+    """The plateau current that the pulse is sized for, 1 A unless SIGNOFF_TLP_AMPS says otherwise."""
+    text = os.environ.get("SIGNOFF_TLP_AMPS", "")
+    if not text:
+        return PLATEAU_AMPS
+    try:
+        amps = float(text)
+    except ValueError:
+        raise TlpError(f"SIGNOFF_TLP_AMPS is {text!r}, not a current in A") from None
+    if not 0.1 <= amps <= 5.0:
+        raise TlpError(f"SIGNOFF_TLP_AMPS is {amps:g} A, outside 0.1 to 5 A")
+    return amps
+
+
+def run_mode(mode, pad, devices, paths, folder, goal=PLATEAU_AMPS):
+    """Run the mode, resizing the pulse from the DUT voltage until the plateau lands near the goal."""
+    low, high = (goal * bound for bound in ACCEPT)
+    amplitude = SOURCE_OHMS * TARGET * goal + FIRST_DUT_VOLTS[mode]
     for run in range(1, RUNS + 1):
-        result = simulate(mode, amplitude, devices, paths, folder, run)
+        result = simulate(mode, pad, amplitude, devices, paths, folder, run)
         result.amplitude, result.runs = amplitude, run
-        if ACCEPT_AMPS[0] <= result.amps <= ACCEPT_AMPS[1]:
+        if low <= result.amps <= high:
             break
-        amplitude = SOURCE_OHMS * TARGET_AMPS + result.dut_volts
+        amplitude = SOURCE_OHMS * TARGET * goal + result.dut_volts
     return result
 
 
 def report(result):
-    stress = result.stress
+    stress, key = result.stress, result.key
     return "\n".join([
         f"lv_stress_v = {result.lv_stress:.4f}",
         f"pulse_a = {result.amps:.4f}",
-        f"{result.mode}_vpad_v = {result.pad:.4f}",
-        f"{result.mode}_vline_v = {result.line:.4f}",
-        f"{result.mode}_rail_v = {result.rail:.4f}",
-        f"{result.mode}_rail_late_v = {result.rail_late:.4f}",
-        f"{result.mode}_strap_v = {result.strap_volts:.4f}",
-        f"# {result.mode.upper()} worst device {stress.device}, gate to {stress.terminal}, {stress.volts:.3f} V "
+        f"rail_peak_v = {result.rail_peak:.4f}",
+        f"{key}_vpad_v = {result.pad:.4f}",
+        f"{key}_vpad_plateau_v = {result.pad_plateau:.4f}",
+        f"{key}_vline_v = {result.line:.4f}",
+        f"{key}_rail_v = {result.rail:.4f}",
+        f"{key}_rail_late_v = {result.rail_late:.4f}",
+        f"{key}_clamp_v = {result.clamp:.4f}",
+        f"# {key.upper()} worst device {stress.device}, gate to {stress.terminal}, {stress.volts:.3f} V "
         f"at {stress.time * 1e9:.1f} ns (source {result.amplitude:.2f} V, run {result.runs} of at most {RUNS})",
     ])
 
@@ -365,23 +606,29 @@ def main():
             raise TlpError(f"{', '.join(missing)} not set")
         header, netlist, folder = (Path(names[key]).resolve() for key in ("header", "netlist", "dir"))
         top = TOP.resolve()
+        goal = plateau_goal()
+        if not netlist.is_file():
+            raise TlpError(f"{netlist}: no such file")
 
-        listing = flat_listing(header, netlist, top, folder)
+        wrapped = folder / "tlp_core.spice"
+        wrapped.write_text(wrap_core(netlist.read_text(errors="replace")))
+        listing = flat_listing(header, wrapped, top, folder)
         devices = lv_devices(listing)
-        if absent := [node for node in (LINE, SUPPLY, GROUND) if not has_node(listing, node)]:
+        nodes = [line_node(pad) for pad in PADS] + [SUPPLY, GROUND, CLAMP_SUPPLY, CLAMP_GROUND]
+        if absent := [node for node in nodes if not has_node(listing, node)]:
             raise TlpError(f"the expanded netlist has no node {', '.join(absent)}")
 
-        # two modes at a time
-        paths = (header, netlist, top)
+        # two runs at a time
+        paths = (header, wrapped, top)
         with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            jobs = [pool.submit(run_mode, mode, devices, paths, folder) for mode in MODES]
+            jobs = [pool.submit(run_mode, mode, pad, devices, paths, folder, goal) for pad in PADS for mode in MODES]
             results = [job.result() for job in jobs]
     except TlpError as error:
         print(f"tlp: {error}", file=sys.stderr)
         return 1
 
-    print(f"# {len(devices)} sg13_lv devices")
-    print(f"r_k_ohm = {CLAMP_STRAP_OHMS:.4f}")
+    print(f"# {len(devices)} sg13_lv devices, plateau aimed at {goal:g} A")
+    print(f"# path resistance: {len(PATH)} segments, {sum(ohms for *_, ohms in PATH):.3f} ohm in all")
     for result in results:
         print(report(result))
     return 0

@@ -14,7 +14,7 @@ DATASHEET = ROOT / "doc" / "datasheet.md"
 CONFIG = ROOT / "signoff" / "subin.toml"
 LIMITS = ROOT / "signoff" / "subin.limits.toml"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-TLP_MODES = ["ps", "pd", "ns", "nd"]
+TLP_PULSES = ["ps", "pd", "ns", "nd", "ps_padn", "pd_padn", "ns_padn", "nd_padn"]
 
 # rows of the project's own that the electrical table shows (the operating-point rows are summed up below it)
 PROJECT_ROWS = ["model_bw", "loop_gain", "bandwidth_ibias", "hd3_ibias", "hd3_swing_ibias", "gain_ibias",
@@ -158,28 +158,35 @@ def command_log(run, bench, corner):
     return path
 
 
+def tlp_blocks(path):
+    """{pulse: {figure: value}, with the worst device's terminal as 'terminal'} from the tlp bench's command.log."""
+    blocks, current = {}, {}
+    for line in path.read_text(errors="replace").splitlines():
+        if match := re.fullmatch(r"(\w+) = (\S+)", line.strip()):
+            current[match[1]] = float(match[2])
+        elif match := re.match(r"# (\w+) worst device \S+, gate to (\w+), ", line):
+            key = match[1].lower()
+            figures = {name.removeprefix(f"{key}_"): value for name, value in current.items()}
+            wanted = ("lv_stress_v", "pulse_a", "rail_peak_v", "vpad_v", "vpad_plateau_v", "vline_v", "rail_v")
+            if key in blocks or any(name not in figures for name in wanted):
+                raise TableError(f"{path}: the lines of {match[1]} are out of order or incomplete")
+            blocks[key] = {**figures, "terminal": match[2]}
+            current = {}
+    if list(blocks) != TLP_PULSES:
+        raise TableError(f"{path}: the eight pulses are not all there ({', '.join(blocks) or 'none'})")
+    return blocks
+
+
 def tlp(run):
-    # the pulse is the plateau average, every voltage the extreme over the whole run
-    lines = ["| Corner | Mode | Pulse, plateau (A) | Pad, extreme (V) | Line, extreme (V) | VDD to VSS, extreme (V) | "
-             "Worst sg13_lv, extreme (V), terminal |",
-             "|---|---|---|---|---|---|---|"]
+    lines = ["| Corner | Pulse | Current, plateau (A) | Pad, plateau (V) | Pad, extreme (V) | Line, extreme (V) | "
+             "VDD to VSS at the amplifier, extreme (V) | Worst sg13_lv, extreme (V), terminal |",
+             "|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
-        path = command_log(run, "tlp", corner)
-        text = path.read_text(errors="replace")
-        # each mode's block starts at its lv_stress_v and pulse_a lines
-        blocks = re.findall(r"(?ms)^lv_stress_v = (\S+)\n(?:lv_stress_v = \S+\n)?pulse_a = (\S+)\n(.*?)^# (\w\w) worst "
-                            r"device \S+, gate to (\w+), ([\d.]+) V", text)
-        if [block[3].lower() for block in blocks] != TLP_MODES:
-            raise TableError(f"{path}: the four modes are not all there")
-        for stress, amps, body, mode, terminal, _ in blocks:
-            mode = mode.lower()
-            pad = re.search(rf"(?m)^{mode}_vpad_v = (\S+)$", body)
-            line = re.search(rf"(?m)^{mode}_vline_v = (\S+)$", body)
-            rail = re.search(rf"(?m)^{mode}_rail_v = (\S+)$", body)
-            if not (pad and line and rail):
-                raise TableError(f"{path}: {mode} lacks its pad, line or rail voltage")
-            lines.append(f"| {corner} | {mode.upper()} | {float(amps):.3f} | {float(pad[1]):.2f} | {float(line[1]):.2f} | "
-                         f"{float(rail[1]):.2f} | {float(stress):.2f}, gate to {terminal} |")
+        for key, figures in tlp_blocks(command_log(run, "tlp", corner)).items():
+            mode, _, pad = key.partition("_")
+            lines.append(f"| {corner} | {mode.upper()} on {(pad or 'padp').upper()} | {figures['pulse_a']:.3f} | "
+                         f"{figures['vpad_plateau_v']:.2f} | {figures['vpad_v']:.2f} | {figures['vline_v']:.2f} | "
+                         f"{figures['rail_v']:.2f} | {figures['lv_stress_v']:.2f}, gate to {figures['terminal']} |")
     return "\n".join(lines)
 
 

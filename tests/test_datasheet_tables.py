@@ -1,3 +1,4 @@
+import importlib.util
 import sys
 from pathlib import Path
 
@@ -60,3 +61,38 @@ def test_report_without_spec_items_fails(tmp_path):
     (tmp_path / "report.json").write_text('{"checks": {"spec": ')
     with pytest.raises(TableError):
         tables.read_status(tmp_path)
+
+
+def tlp_log(tmp_path, pulses):
+    """A command.log as benches/tlp.py prints it, with the pad's plateau voltage set to 1 + the pulse's index."""
+    spec = importlib.util.spec_from_file_location("tlp", ROOT / "benches" / "tlp.py")
+    tlp = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(tlp)
+    reports = ["# 319 sg13_lv devices, plateau aimed at 1 A"]
+    for index, key in enumerate(pulses):
+        mode, _, pad = key.partition("_")
+        result = tlp.Result(mode, tlp.Stress(2.0 - 0.1 * index, "xdut.xcore.x1", "bulk", 5e-8), 1.02, -4.0, 1.0 + index,
+                            3.5, 1.8, 1.3, 1.7, 5.0, pad_name=pad or "padp", amplitude=56.0, runs=1)
+        reports.append(tlp.report(result))
+    path = tmp_path / "command.log"
+    path.write_text("\n".join(reports) + "\n")
+    return path
+
+
+def test_tlp_blocks(tmp_path):
+    blocks = tables.tlp_blocks(tlp_log(tmp_path, tables.TLP_PULSES))
+    assert list(blocks) == tables.TLP_PULSES
+    assert blocks["ps_padn"]["vpad_plateau_v"] == 5.0 and blocks["ps"]["vpad_plateau_v"] == 1.0
+    assert blocks["nd_padn"]["lv_stress_v"] == pytest.approx(1.3)
+    assert blocks["pd"]["vpad_v"] == -4.0 and blocks["pd"]["terminal"] == "bulk"
+
+
+def test_tlp_blocks_need_every_pulse(tmp_path):
+    with pytest.raises(TableError, match="eight pulses"):
+        tables.tlp_blocks(tlp_log(tmp_path, tables.TLP_PULSES[:-1]))
+    with pytest.raises(TableError, match="eight pulses"):
+        tables.tlp_blocks(tlp_log(tmp_path, tables.TLP_PULSES[::-1]))
+    path = tlp_log(tmp_path, tables.TLP_PULSES)
+    path.write_text(path.read_text().replace("nd_padn_vline_v", "nd_padn_line"))
+    with pytest.raises(TableError, match="incomplete"):
+        tables.tlp_blocks(path)

@@ -90,6 +90,10 @@ def test_tlp_modes():
         "pd": (0.5945, "xdut.xcore.x445", "source", 1),
         "ns": (0.8158, "xdut.xcore.x224", "bulk", 2),
         "nd": (2.0735, "xdut.xcore.x445", "source", 1),
+        "ps_padn": (2.0512, "xdut.xcore.x230", "bulk", 1),
+        "pd_padn": (0.5901, "xdut.xcore.x445", "source", 1),
+        "ns_padn": (0.8203, "xdut.xcore.x230", "bulk", 1),
+        "nd_padn": (2.0698, "xdut.xcore.x450", "source", 3),
     }
 
 

@@ -23,7 +23,8 @@ def kit_folder(tmp_path):
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
     (tmp_path / ".spiceinit").write_text("".join(f"osdi {kit / 'osdi' / name}\n" for name in OSDI))
     header = tmp_path / "header.spice"
-    header.write_text("* tt\n" + "".join(f".lib {kit / 'models' / lib}\n" for lib in KIT_LIBS) + ".temp 27\n")
+    header.write_text("* tt\n" + "".join(f".lib {kit / 'models' / lib}\n" for lib in KIT_LIBS)
+                      + f".include {kit / 'models' / 'sg13g2_bondpad.lib'}\n.temp 27\n")
     return header
 
 
@@ -156,52 +157,58 @@ def test_extreme_keeps_sign(values, expected):
     assert tlp.extreme(np.array(values)) == expected
 
 
-def test_measure_against_vdd():
+AMP_VDD, AMP_VSS = tlp.SUPPLY, tlp.GROUND
+CLAMP_VDD, CLAMP_VSS = tlp.CLAMP_SUPPLY, tlp.CLAMP_GROUND
+
+
+def nd_waves(amps, pad="padp"):
     shape = np.interp(TIME, [0, 5e-9, 15e-9, 115e-9, 125e-9, 200e-9], [0, 0, 1, 1, 0, 0])
-    waves = waves_of(**{"padp": -3.0 * shape, "vdd": 0.0, "vss": -1.5 * shape, "xdut.linep": -2.5 * shape,
-                        "xdut.vdd_a": -0.1 * shape, "xdut.vss_a": -1.6 * shape, "i(vtlp)": 1.01 * shape,
-                        "ga": -2.5 * shape, "da": 0.0, "ba": -1.6 * shape})
-    result = tlp.measure(waves, [DEVICE_A], "nd", strap_ohms=0.0)
+    return waves_of(**{pad: -3.0 * shape, "vdd": 0.0, "vss": -1.5 * shape, tlp.line_node(pad): -2.5 * shape,
+                       AMP_VDD: -0.1 * shape, AMP_VSS: -1.6 * shape, CLAMP_VDD: -0.05 * shape,
+                       CLAMP_VSS: -1.45 * shape, "i(vtlp)": amps * shape,
+                       "ga": -2.0 * shape, "da": 0.0, "ba": -1.6 * shape})
+
+
+def test_measure_against_vdd():
+    waves = nd_waves(1.01)
+    waves["ga"] = 1.25 * waves["ga"]
+    result = tlp.measure(waves, [DEVICE_A], "nd")
     assert result.stress.volts == pytest.approx(2.5, abs=1e-9)
     assert result.amps == pytest.approx(1.01, abs=1e-9)
     assert (result.pad, result.line) == (pytest.approx(-3.0), pytest.approx(-2.5))
-    assert result.rail == pytest.approx(1.5)
+    assert result.pad_plateau == pytest.approx(-3.0)
+    # the amplifier's rail, not the clamp's
+    assert result.rail == pytest.approx(1.5) and result.rail_peak == pytest.approx(1.5)
+    assert result.clamp == pytest.approx(1.4)
     assert result.rail_late == pytest.approx(1.5)
     with pytest.raises(tlp.TlpError):
         tlp.measure({name: values[:1000] for name, values in waves.items()}, [DEVICE_A], "nd")
 
 
-def nd_waves(amps):
-    shape = np.interp(TIME, [0, 5e-9, 15e-9, 115e-9, 125e-9, 200e-9], [0, 0, 1, 1, 0, 0])
-    return waves_of(**{"padp": -3.0 * shape, "vdd": 0.0, "vss": -1.5 * shape, "xdut.linep": -2.5 * shape,
-                       "xdut.vdd_a": -0.1 * shape, "xdut.vss_a": -1.6 * shape, "i(vtlp)": amps * shape,
-                       "ga": -2.0 * shape, "da": 0.0, "ba": -1.6 * shape})
+def test_measure_on_padn():
+    result = tlp.measure(nd_waves(1.0, "padn"), [DEVICE_A], "nd", "padn")
+    assert (result.pad, result.line) == (pytest.approx(-3.0), pytest.approx(-2.5))
+    assert result.key == "nd_padn"
+    assert "\nnd_padn_vpad_v = -3.0000\n" in tlp.report(result)
+    with pytest.raises(tlp.TlpError):
+        tlp.measure(nd_waves(1.0, "padn"), [DEVICE_A], "nd", "padp")
 
 
-def test_strap_drop_in_ps_and_nd():
-    # 2.0 V on the device, 1.2 A through 0.05 ohm of clamp strap: 2.06 V in ND, 2.0 V in PD
-    nd = tlp.measure(nd_waves(1.2), [DEVICE_A], "nd", strap_ohms=0.05)
-    assert nd.strap_volts == pytest.approx(0.06, abs=1e-9)
-    assert nd.lv_stress == pytest.approx(2.06, abs=1e-9)
-    pd = tlp.measure(nd_waves(1.2), [DEVICE_A], "pd", strap_ohms=0.05)
-    assert pd.lv_stress == pytest.approx(2.0, abs=1e-9)
-    assert "lv_stress_v = 2.0600" in tlp.report(nd)
-
-
-def test_larger_strap_gives_larger_stress():
-    low = tlp.measure(nd_waves(1.0), [DEVICE_A], "nd", strap_ohms=0.02)
-    high = tlp.measure(nd_waves(1.0), [DEVICE_A], "nd", strap_ohms=0.2)
-    assert high.lv_stress > low.lv_stress
-    assert high.lv_stress - low.lv_stress == pytest.approx(0.18, abs=1e-9)
+def test_rail_peak_is_the_magnitude():
+    waves = nd_waves(1.0)
+    waves[AMP_VDD], waves[AMP_VSS] = waves[AMP_VSS], waves[AMP_VDD]
+    result = tlp.measure(waves, [DEVICE_A], "nd")
+    assert result.rail == pytest.approx(-1.5) and result.rail_peak == pytest.approx(1.5)
+    assert "\nrail_peak_v = 1.5000\n" in tlp.report(result)
 
 
 def late_waves(bump, at):
     waves = nd_waves(1.0)
-    waves[bump] = waves[bump] + triangle(2.0 if bump == "vdd" else -4.0, at, half_width=2e-9)
+    waves[bump] = waves[bump] + triangle(2.0 if bump == AMP_VDD else -4.0, at, half_width=2e-9)
     return waves
 
 
-@pytest.mark.parametrize("bump, figure", [("ga", "stress"), ("vdd", "rail"), ("padp", "pad"), ("xdut.linep", "line")])
+@pytest.mark.parametrize("bump, figure", [("ga", "stress"), (AMP_VDD, "rail"), ("padp", "pad"), ("xdut.linep", "line")])
 def test_late_peak_fails(bump, figure):
     # a bump larger than the plateau's value, 5 ns before the end of the 200 ns run
     with pytest.raises(tlp.TlpError, match="ends too soon"):
@@ -210,7 +217,7 @@ def test_late_peak_fails(bump, figure):
     plain, early = (tlp.measure(waves, [DEVICE_A], "nd") for waves in (nd_waves(1.0), late_waves(bump, 100e-9)))
     value = {"stress": lambda result: result.stress.volts, "rail": lambda result: result.rail,
              "pad": lambda result: -result.pad, "line": lambda result: -result.line}[figure]
-    assert value(early) == pytest.approx(value(plain) + (2.0 if bump == "vdd" else 4.0), abs=1e-9)
+    assert value(early) == pytest.approx(value(plain) + (2.0 if bump == AMP_VDD else 4.0), abs=1e-9)
 
 
 def test_late_peaks():
@@ -222,7 +229,7 @@ def test_late_peaks():
 def test_run_outlasts_the_pulse():
     fall_end = tlp.DELAY + tlp.RISE + tlp.WIDTH + tlp.FALL
     assert tlp.STOP - tlp.TAIL >= fall_end + 5e-9
-    text = tlp.deck("ps", 56.0, [DEVICE_A], "h.spice", "c.spice", "subin.sp", "out.raw")
+    text = tlp.deck("ps", "padp", 56.0, [DEVICE_A], "h.spice", "c.spice", "subin.sp", "out.raw")
     assert "\n.tran 1e-10 1.4e-07 0 2e-09\n" in text
 
 
@@ -242,30 +249,186 @@ def test_bad_raw_fails(name):
 # decks and sizing
 
 def test_deck_polarity_and_reference():
-    text = tlp.deck("nd", 55.0, [DEVICE_A], "h.spice", "c.spice", "subin.sp", "out.raw")
-    assert "PULSE(0 -55 " in text
+    text = tlp.deck("nd", "padp", 55.0, [DEVICE_A], "h.spice", "c.spice", "subin.sp", "out.raw")
+    assert "PULSE(0 -55 " in text and "\nRTLP SRC PADP 50\n" in text
     assert "\nVREF VDD 0 0\n" in text
-    assert "\nRFVSS VSS 0 1G\n" in text and "\nRFPADN PADN 0 1G\n" in text
+    assert "\nRFVSS VSS 0 1G\n" in text and "\nRFPADN PADN 0 1G\n" in text and "RFPADP" not in text
     assert '.include "h.spice"' in text and '.include "c.spice"' in text
     assert "v(ga)" in text and "v(0)" not in text and "i(vtlp)" in text
+    assert f"v({tlp.SUPPLY})" in text and f"v({tlp.CLAMP_GROUND})" in text
 
 
-def test_sizing_is_bounded(monkeypatch):
+def test_deck_on_padn():
+    text = tlp.deck("ps", "padn", 56.0, [DEVICE_A], "h.spice", "c.spice", "subin.sp", "out.raw")
+    assert "PULSE(0 56 " in text and "\nRTLP SRC PADN 50\n" in text
+    assert "\nRFPADP PADP 0 1G\n" in text and "RFPADN" not in text
+    assert "v(padn)" in text and "v(xdut.linen)" in text and "v(xdut.linep)" not in text
+
+
+def test_every_mode_on_both_pads(monkeypatch):
+    runs = []
+
+    def record(mode, pad, devices, paths, folder, goal):
+        runs.append((mode, pad))
+        raise tlp.TlpError("stop")
+
+    monkeypatch.setattr(tlp, "run_mode", record)
+    assert [(mode, pad) for pad in tlp.PADS for mode in tlp.MODES] == [
+        ("ps", "padp"), ("pd", "padp"), ("ns", "padp"), ("nd", "padp"),
+        ("ps", "padn"), ("pd", "padn"), ("ns", "padn"), ("nd", "padn")]
+
+
+@pytest.mark.parametrize("goal", [1.0, 2.0])
+def test_sizing_is_bounded(monkeypatch, goal):
     calls = []
 
-    def weak(mode, amplitude, devices, paths, folder, run):
+    def weak(mode, pad, amplitude, devices, paths, folder, run):
         calls.append(amplitude)
-        return tlp.Result(mode, tlp.Stress(1.0, "x", "bulk", 0.0), 0.5, 1.0, 1.0, 1.0, 1.0, dut_volts=30.0)
+        return tlp.Result(mode, tlp.Stress(1.0, "x", "bulk", 0.0), 0.5, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0, dut_volts=30.0)
 
     monkeypatch.setattr(tlp, "simulate", weak)
-    result = tlp.run_mode("ps", [DEVICE_A], (), Path("."))
+    result = tlp.run_mode("ps", "padp", [DEVICE_A], (), Path("."), goal)
     assert len(calls) == tlp.RUNS
     assert result.runs == tlp.RUNS and result.amps == 0.5
-    assert calls[0] == pytest.approx(tlp.SOURCE_OHMS * tlp.TARGET_AMPS + tlp.FIRST_DUT_VOLTS["ps"])
-    assert calls[1] == pytest.approx(tlp.SOURCE_OHMS * tlp.TARGET_AMPS + 30.0)
+    assert calls[0] == pytest.approx(tlp.SOURCE_OHMS * tlp.TARGET * goal + tlp.FIRST_DUT_VOLTS["ps"])
+    assert calls[1] == pytest.approx(tlp.SOURCE_OHMS * tlp.TARGET * goal + 30.0)
+
+
+@pytest.mark.parametrize("goal", [1.0, 2.0])
+def test_sizing_stops_in_the_window(monkeypatch, goal):
+    calls = []
+
+    def near(mode, pad, amplitude, devices, paths, folder, run):
+        calls.append(amplitude)
+        amps = 1.03 * goal if run == 2 else 0.9 * goal
+        return tlp.Result(mode, tlp.Stress(1.0, "x", "bulk", 0.0), amps, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0, dut_volts=6.0)
+
+    monkeypatch.setattr(tlp, "simulate", near)
+    result = tlp.run_mode("nd", "padn", [DEVICE_A], (), Path("."), goal)
+    assert len(calls) == 2 and result.runs == 2 and result.amps == pytest.approx(1.03 * goal)
+
+
+@pytest.mark.parametrize("text, amps", [("", 1.0), ("2", 2.0), ("2.04", 2.04)])
+def test_plateau_goal(monkeypatch, text, amps):
+    monkeypatch.setenv("SIGNOFF_TLP_AMPS", text)
+    assert tlp.plateau_goal() == amps
+
+
+@pytest.mark.parametrize("text", ["two", "2 A", "0", "50"])
+def test_bad_plateau_goal_fails(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_TLP_AMPS", text)
+    with pytest.raises(tlp.TlpError):
+        tlp.plateau_goal()
+
+
+# path resistance
+
+def wrapped_lines(name, path=tlp.PATH):
+    text = tlp.wrap_core((CASES / name).read_text(), path)
+    body = text.split(".subckt subin_core", 1)[1].split(".ends", 1)[0]
+    return {line.split()[0]: line.split() for line in body.splitlines()[1:] if line and not line.startswith("*")}
+
+
+def test_flat_core_on_block_rails():
+    lines = wrapped_lines("tlp_path_core.sp")
+    # two equal MP fingers on PADP, one of them written with a continuation line, become one with m=2
+    assert lines["X0"][1:6] == ["path_padp_node_p", "path_padp_vdd", "path_padp_vdd", "path_padp_vdd", "sg13_hv_pmos"]
+    assert lines["X0"][-1] == "m=2" and "X2" not in lines
+    # X1 has its drain and source the other way round, so it stays apart
+    assert lines["X1"][1:5] == ["path_padp_vdd", "path_padp_vdd", "path_padp_node_p", "path_padp_vdd"]
+    # MN's fingers have a drain node of their own
+    assert lines["X3"][1:5] == ["path_padp_node_n", "path_padp_vss", "path_padp_vss", "path_padp_vss"]
+    assert lines["X9"][1:5] == ["path_linen_node_n", "path_linen_vss", "path_linen_vss", "path_linen_vss"]
+    assert lines["X10"][1:5] == ["path_clamp_vdd", "xclamp_gate", "path_clamp_vss", "path_clamp_vss"]
+    assert lines["X13"][1:4] == ["path_clamp_vdd", "xclamp_trig", "path_clamp_vss"]
+    # the amplifier: gate clamps, lv devices and the input resistors keep the line node
+    assert lines["X16"][1:5] == ["sump", "path_amp_vdd", "path_amp_vdd", "path_amp_vdd"]
+    assert lines["X17"][1:5] == ["OUTP", "sump", "path_amp_vss", "path_amp_vss"]
+    assert lines["X19"][1:4] == ["sump", "LINEP", "path_amp_vss"]
+    # wiring: a pad's to its stage's rail, the rails' own stay on the ports
+    assert lines["Cw0"][1:3] == ["PADP", "path_padp_vss"]
+    assert lines["Cw1"][1:3] == ["VDD", "VSS"]
+    assert lines["Cw2"][1:3] == ["xclamp_gate", "path_clamp_vdd"]
+    assert lines["Cw4"][1:3] == ["LINEN", "path_linen_vdd"]
+    resistors = [words for name, words in lines.items() if name.startswith("RPATH")]
+    assert len(resistors) == len(tlp.PATH)
+    assert ["RPATH0", *tlp.PATH[0][:2]] == resistors[0][:3]
+    assert float(resistors[0][3]) == pytest.approx(tlp.PATH[0][2])
+
+
+def test_hierarchical_core_on_block_rails():
+    lines = wrapped_lines("tlp_path_hier.sp")
+    assert lines["XESDPP"][1:5] == ["PADP", "path_padp_vdd", "path_padp_vss", "esd_pad"]
+    assert lines["XESDLN"][1:5] == ["LINEN", "path_linen_vdd", "path_linen_vss", "esd_line"]
+    assert lines["XTERM"][1:5] == ["LINEP", "LINEN", "path_amp_vss", "termination"]
+    assert lines["XCLAMP"][1:4] == ["path_clamp_vdd", "path_clamp_vss", "rail_clamp"]
+    # a stage drawn as one instance keeps its node on the port; the leaf's own devices are left alone
+    text = tlp.wrap_core((CASES / "tlp_path_hier.sp").read_text())
+    assert "XMP PAD VDD VDD VDD sg13_hv_pmos w=5u l=0.4u ng=2 m=100" in text
+
+
+def test_path_must_reach_every_block():
+    short = tuple(segment for segment in tlp.PATH if segment[0] != "path_clamp_vss")
+    with pytest.raises(tlp.TlpError, match="path_clamp_vss"):
+        tlp.wrap_core((CASES / "tlp_path_core.sp").read_text(), short)
+    island = short + (("path_clamp_vss", "path_island", 0.1),)
+    with pytest.raises(tlp.TlpError, match="reaches none"):
+        tlp.wrap_core((CASES / "tlp_path_core.sp").read_text(), island)
+    zero = tuple((a, b, 0.0 if a == "path_amp_vdd" else r) for a, b, r in tlp.PATH)
+    with pytest.raises(tlp.TlpError, match="0.0 ohm"):
+        tlp.wrap_core((CASES / "tlp_path_core.sp").read_text(), zero)
+
+
+@pytest.mark.parametrize("change", ["no core", "two cores", "no clamp", "no ends", "control line", "odd element"])
+def test_bad_core_fails(change):
+    text = (CASES / "tlp_path_core.sp").read_text()
+    text = {
+        "no core": text.replace("subin_core", "other_core"),
+        "two cores": text + text,
+        "no clamp": "\n".join(line for line in text.splitlines() if "xclamp" not in line),
+        "no ends": text.replace(".ends subin_core", ""),
+        "control line": text.replace("Cw0 ", ".param a=1\nCw0 "),
+        "odd element": text.replace("Cw0 PADP VSS 1e-15", "D1 PADP VSS dmodel"),
+    }[change]
+    with pytest.raises(tlp.TlpError):
+        tlp.wrap_core(text)
+
+
+@pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="needs the kit's models")
+def test_larger_path_gives_larger_pad_and_stress(tmp_path):
+    # ND on the small core at a fixed 20 V pulse, once with the path as drawn and once four times larger
+    header = kit_folder(tmp_path)
+    results = []
+    for scale in (1.0, 4.0):
+        folder = tmp_path / f"scale{scale:g}"
+        folder.mkdir()
+        (folder / ".spiceinit").write_text((tmp_path / ".spiceinit").read_text())
+        path = tuple((a, b, ohms * scale) for a, b, ohms in tlp.PATH)
+        wrapped = folder / "tlp_core.spice"
+        wrapped.write_text(tlp.wrap_core((CASES / "tlp_path_core.sp").read_text(), path))
+        top = (ROOT / tlp.TOP).resolve()
+        devices = tlp.lv_devices(tlp.flat_listing(header, wrapped, top, folder))
+        results.append(tlp.simulate("nd", "padp", 20.0, devices, (header, wrapped, top), folder, 1))
+    low, high = results
+    print(f"pad {low.pad_plateau:.4f} and {high.pad_plateau:.4f} V, stress {low.lv_stress:.4f} and {high.lv_stress:.4f} V")
+    assert 0.2 < low.amps < 0.5
+    assert high.pad_plateau < low.pad_plateau - 0.2
+    assert high.lv_stress > low.lv_stress + 0.03
 
 
 def test_main_needs_its_inputs(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
     assert tlp.main() == 1
+
+
+def test_stage_path_segments():
+    segments = tlp.stage_path("linep", 0.0, 1.0, 0.5, 0.7, 0.4, [("path_vdd_bus_left", 0.01), ("VDD", 0.04)], [("VSS", 0.1)])
+    assert segments == [
+        ("LINEP", "path_linep_node_p", 1.0), ("LINEP", "path_linep_node_n", 0.5),
+        ("path_linep_vdd", "path_linep_vdd_plate", 0.7), ("path_linep_vss", "path_linep_vss_plate", 0.4),
+        ("path_linep_vdd_plate", "path_vdd_bus_left", 0.01), ("path_vdd_bus_left", "VDD", 0.04),
+        ("path_linep_vss_plate", "VSS", 0.1)]
+    with_lead = tlp.stage_path("padn", 0.02, 1.0, 0.5, 0.7, 0.4, [("VDD", 0.004)], [("VSS", 0.006)])
+    assert with_lead[:3] == [("PADN", "path_padn_plate", 0.02), ("path_padn_plate", "path_padn_node_p", 1.0),
+                             ("path_padn_plate", "path_padn_node_n", 0.5)]

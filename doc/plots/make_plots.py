@@ -109,8 +109,11 @@ def netlist_source(folder):
     raise PlotError(f"{path}: can't tell whether subin_core is extracted or drawn ({lines[1]!r})")
 
 
+TLP_KEYS = {tlp.pulse_key(mode, pad): (mode, pad) for pad in tlp.PADS for mode in tlp.MODES}
+
+
 def tlp_modes(path):
-    """{mode: (lv_stress_v, device, terminal, run)} from the lines that benches/tlp.py prints."""
+    """{pulse: (lv_stress_v, device, terminal, run)} from the lines that benches/tlp.py prints, pulse as ps or ps_padn."""
     path = Path(path)
     if not path.is_file():
         raise PlotError(f"{path}: no such file")
@@ -118,14 +121,15 @@ def tlp_modes(path):
     for line in path.read_text(errors="replace").splitlines():
         if match := re.fullmatch(rf"lv_stress_v = ({NUMBER})", line.strip()):
             stress = float(match[1])
-        elif match := re.match(r"# (PS|PD|NS|ND) worst device (\S+), gate to (source|drain|bulk), .*\brun (\d+) of", line):
-            mode = match[1].lower()
-            if stress is None or mode in found:
-                raise PlotError(f"{path}: the lines of mode {match[1]} are out of order")
-            found[mode] = (stress, match[2], match[3], int(match[4]))
+        elif match := re.match(r"# ((?:PS|PD|NS|ND)(?:_PADN)?) worst device (\S+), gate to (source|drain|bulk), .*\brun (\d+) of",
+                               line):
+            key = match[1].lower()
+            if stress is None or key in found:
+                raise PlotError(f"{path}: the lines of {match[1]} are out of order")
+            found[key] = (stress, match[2], match[3], int(match[4]))
             stress = None
-    if sorted(found) != sorted(tlp.MODES):
-        raise PlotError(f"{path}: modes {', '.join(sorted(found)) or 'none'} printed, expected {', '.join(sorted(tlp.MODES))}")
+    if sorted(found) != sorted(TLP_KEYS):
+        raise PlotError(f"{path}: modes {', '.join(sorted(found)) or 'none'} printed, expected {', '.join(sorted(TLP_KEYS))}")
     return found
 
 
@@ -336,15 +340,16 @@ def lv_devices(folder):
 def plot_tlp(context):
     corners, rows = limits()
     ceiling = limit(rows, "tlp_stress", "max")
-    folder, mode, (stress, device_name, terminal, run) = worst_tlp(context)
-    raw = folder / f"tlp_{mode}_{run}.raw"
-    later = folder / f"tlp_{mode}_{run + 1}.raw"
+    folder, key, (stress, device_name, terminal, run) = worst_tlp(context)
+    mode, pad = TLP_KEYS[key]
+    raw = folder / f"tlp_{key}_{run}.raw"
+    later = folder / f"tlp_{key}_{run + 1}.raw"
     if later.exists():
         raise PlotError(f"{later} is a later run than the run {run} that the log reports")
 
     waves = tlp.read_raw(raw)
     devices = lv_devices(folder)
-    result = tlp.measure(waves, devices, mode)
+    result = tlp.measure(waves, devices, mode, pad)
     if result.stress.device != device_name or abs(result.lv_stress - stress) > 2e-3:
         raise PlotError(f"{raw}: gives {result.stress.device} at {result.lv_stress:.4f} V, "
                         f"the log prints {device_name} at {stress:.4f} V")
@@ -352,11 +357,12 @@ def plot_tlp(context):
 
     time = tlp.wave(waves, "time") * 1e9
     reference = tlp.MODES[mode][1]
+    line = f"LINE{pad[-1].upper()}"
     traces = [
-        (f"PADP to {reference.upper()}", tlp.wave(waves, "padp") - tlp.wave(waves, reference), "tab:blue"),
-        (f"LINEP to {reference.upper()}", tlp.wave(waves, tlp.LINE) - tlp.wave(waves, reference), "tab:orange"),
-        ("VDD to VSS", tlp.wave(waves, tlp.SUPPLY) - tlp.wave(waves, tlp.GROUND), "tab:green"),
-        (f"{device_name} gate to {terminal} (+{result.strap_volts:.3f} V strap)",
+        (f"{pad.upper()} to {reference.upper()}", tlp.wave(waves, pad) - tlp.wave(waves, reference), "tab:blue"),
+        (f"{line} to {reference.upper()}", tlp.wave(waves, tlp.line_node(pad)) - tlp.wave(waves, reference), "tab:orange"),
+        ("VDD to VSS at the amplifier", tlp.wave(waves, tlp.SUPPLY) - tlp.wave(waves, tlp.GROUND), "tab:green"),
+        (f"{device_name} gate to {terminal}",
          tlp.wave(waves, device.gate) - tlp.wave(waves, getattr(device, terminal)), "tab:red"),
     ]
     sign = np.sign(tlp.extreme(traces[-1][1])) or 1.0
@@ -371,7 +377,7 @@ def plot_tlp(context):
     axes.set_ylim(low - 0.4 * (high - low), high)
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("voltage (V)")
-    axes.set_title(f"TLP {mode.upper()} at {corner_label(corners, folder.name)}: "
+    axes.set_title(f"TLP {mode.upper()} on {pad.upper()} at {corner_label(corners, folder.name)}: "
                    f"{result.amps:.3f} A, worst sg13_lv {result.lv_stress:.2f} V", fontsize=10)
     axes.grid(True, linewidth=0.4)
     axes.legend(fontsize=6.5, loc="lower center", ncol=2)

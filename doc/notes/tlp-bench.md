@@ -4,32 +4,60 @@ The tlp bench (benches/tlp.py) puts the whole input, unpowered, under a 1 A tran
 
 ## Modes
 
-Each mode is one transient of 140 ns with a largest internal step of 2 ns. The pulse source is an ideal pulse behind 50 ohm with 10 ns edges and a 100 ns plateau. Each output carries 0.5 pF to VSS.
+Each mode is one transient of 140 ns with a largest internal step of 2 ns. The pulse source is an ideal pulse behind 50 ohm with 10 ns edges and a 100 ns plateau. Each output carries 0.5 pF to VSS. The core is not mirror-symmetric (the ports, the clamp's driver column and the amplifier's supply branch sit on the left), so every mode is run on PADP and on PADN, eight runs in all.
 
-| Mode | PADP | Reference (ground) | Through 1 Gohm to ground |
+| Mode | Pulsed pad | Reference (ground) | Through 1 Gohm to ground |
 |---|---|---|---|
-| PS | positive | VSS | VDD, PADN, VOCM, IBIAS |
-| PD | positive | VDD | VSS, PADN, VOCM, IBIAS |
-| NS | negative | VSS | VDD, PADN, VOCM, IBIAS |
-| ND | negative | VDD | VSS, PADN, VOCM, IBIAS |
+| PS | PADP or PADN, positive | VSS | VDD, the other pad, VOCM, IBIAS |
+| PD | PADP or PADN, positive | VDD | VSS, the other pad, VOCM, IBIAS |
+| NS | PADP or PADN, negative | VSS | VDD, the other pad, VOCM, IBIAS |
+| ND | PADP or PADN, negative | VDD | VSS, the other pad, VOCM, IBIAS |
 
-The first run uses 50 ohm x 1.02 A plus the DUT voltage that the schematic settled on at tt (56.9 V in PS, 55.6 V in PD and ND, 54.3 V in NS). When the plateau current (the mean of |I| from 70 % to 90 % of the plateau) falls outside 1.00 to 1.06 A, the amplitude is set to 50 ohm x 1.02 A plus the measured DUT voltage and the mode is run again, three runs at most. Two modes run at once.
+The first run uses 50 ohm x 1.02 A plus the DUT voltage that the schematic settled on at tt (5.9 V in PS, 4.6 V in PD and ND, 3.3 V in NS). When the plateau current (the mean of |I| from 70 % to 90 % of the plateau) falls outside 1.00 to 1.06 A, the amplitude is set to 50 ohm x 1.02 A plus the measured DUT voltage and the mode is run again, three runs at most. Two runs go at once. With SIGNOFF_TLP_AMPS set (`--at tlp_amps=2`) the same sizing aims at that plateau instead, which `make tlp-2a` uses.
+
+## Path resistance
+
+Only capacitance is extracted, so inside the extracted core every block of the 1 A path would sit on the same ideal VDD and VSS. The bench therefore rewrites the core's subcircuit before it simulates it (tlp_core.spice in the run folder):
+
+- Each element is put on the rails of its block: the pad stages (padp, padn), the line stages (linep, linen), the rail clamp and the amplifier. A stage's sg13_hv devices are those between its node and VDD or VSS, the clamp's are those on a net of the clamp (xclamp_gate, xclamp_trig), and everything else is the amplifier's. A wiring capacitor goes with the pad, line or clamp net it touches, and the capacitors between VDD and VSS alone stay on the ports.
+- A stage's devices also leave its node: the port (the stage's TopMetal2 plate) reaches them through the stage's own node resistance.
+- Lumped resistors join the block rails to the clamp's TopMetal2 stripes, which are the core's VDD and VSS ports, along the drawn path: each stage's node, VDD and VSS sides, the buses from each stage to the clamp, the clamp's straps and the amplifier's own supply branch. The values are in PATH in benches/tlp.py, at the kit's high-end sheet and cut resistances, and their calculation is in layout-protection.md (Path resistance).
+- The bench stops with an error when the core has no element of one of the six blocks, when a block node has no path segment, when a path node reaches no port, or when a segment has no resistance.
+
+A hierarchical core (the schematic netlists, `--schematic`) is rewritten the same way, instance by instance. The amplifier's rail in every figure is the rail at the amplifier's own supply branch, and the lv devices' gate voltages are read against the nodes they sit on, so the path's drops are in lv_stress_v itself. The single clamp-strap term R_k that the bench used to add to lv_stress_v in PS and ND is gone.
+
+## Merged devices
+
+Magic writes every finger as a device of its own, so the extracted core holds 2,260 sg13_hv devices, most of them equal fingers on the same nodes once the blocks have their own rails. The rewrite merges equal sg13_hv devices on the same nodes into one instance with m, which the kit's subcircuit passes to the PSP model as mult and which scales every current and charge. The sg13_lv devices stay as they are, since each is judged. The core then has 409 instances in place of 2,619. On the extracted core of the CI run of 29c61f7, with the path resistances set to a thousandth of their value so that the circuit is that of the earlier bench:
+
+| Run | Separate devices | Merged |
+|---|---|---|
+| PS on PADP, tt: ngspice wall time | 22.6 s | 3.1 s |
+| PS on PADP, tt: lv_stress_v | 1.8886 V | 1.8886 V |
+| PS on PADP, tt: rail peak | 1.9244 V | 1.9260 V |
+| ND on PADP, ss_cold: ngspice wall time | 19.0 s | 2.8 s |
+| ND on PADP, ss_cold: lv_stress_v | 2.0054 V | 2.0131 V |
+| ND on PADP, ss_cold: rail peak | 2.0824 V | 2.0899 V |
+
+The plateau figures agree to the fourth decimal. The edge peaks move by up to 8 mV, which is the resolution of a peak on the 10 ns edge (see below), and in the cautious direction here.
 
 ## Figures
 
-For each mode, in the order PS, PD, NS, ND, the bench prints:
+For each of the eight runs, PS, PD, NS and ND on PADP and then on PADN, the bench prints the following. KEY is the mode (ps) on PADP and the mode with the pad (ps_padn) on PADN.
 
 | Figure | Meaning |
 |---|---|
 | lv_stress_v | peak over the run of \|Vg - Vs\|, \|Vg - Vd\| and \|Vg - Vb\|, worst over all sg13_lv devices |
 | pulse_a | plateau current |
-| MODE_vpad_v | PADP against the reference rail, the value of largest magnitude with its sign |
-| MODE_vline_v | LINEP against the reference rail, likewise |
-| MODE_rail_v | VDD_A - VSS_A at the amplifier's supply pins, likewise |
-| MODE_rail_late_v | VDD_A - VSS_A 5 ns before the fall, which shows whether the clamp is still on |
-| MODE_strap_v | the drop of pulse_a in the clamp's straps (R_k), added to lv_stress_v in PS and ND |
+| rail_peak_v | the largest \|VDD - VSS\| at the amplifier's supply branch over the run, edges included |
+| KEY_vpad_v | the pulsed pad against the reference rail, the value of largest magnitude with its sign |
+| KEY_vpad_plateau_v | the same, averaged over the plateau window |
+| KEY_vline_v | the pulsed side's line node against the reference rail, the value of largest magnitude |
+| KEY_rail_v | VDD - VSS at the amplifier's supply branch, the value of largest magnitude with its sign |
+| KEY_rail_late_v | the same 5 ns before the fall, which shows whether the clamp is still on |
+| KEY_clamp_v | VDD - VSS at the clamp's fingers, the value of largest magnitude with its sign |
 
-A comment line after each mode names the worst device, its terminal pair and the time of the peak. The bench's decks, logs and ASCII raw files stay in the run folder as tlp_MODE_RUN.*.
+A comment line after each run names the worst device, its terminal pair and the time of the peak. The bench's decks, logs and ASCII raw files stay in the run folder as tlp_KEY_RUN.*, beside tlp_core.spice.
 
 ## Run length, step and solver
 
