@@ -72,9 +72,9 @@ PATH = (
     *stage_path("padp", 0.022, 0.593, 0.375, 0.491, 0.366, [("VDD", 0.0049)], [("VSS", 0.0064)]),
     *stage_path("padn", 0.022, 0.593, 0.375, 0.491, 0.366, [("VDD", 0.0049)], [("VSS", 0.0064)]),
     *stage_path("linep", 0.0, 1.015, 0.640, 0.695, 0.506,
-                [("path_vdd_bus_left", 0.013), ("VDD", 0.042)], [("path_vss_bus_left", 0.074), ("VSS", 0.117)]),
+                [("path_vdd_bus_left", 0.0144), ("VDD", 0.042)], [("path_vss_bus_left", 0.062), ("VSS", 0.117)]),
     *stage_path("linen", 0.0, 1.015, 0.640, 0.695, 0.506,
-                [("path_vdd_bus_right", 0.013), ("VDD", 0.042)], [("path_vss_bus_right", 0.074), ("VSS", 0.117)]),
+                [("path_vdd_bus_right", 0.0144), ("VDD", 0.042)], [("path_vss_bus_right", 0.062), ("VSS", 0.117)]),
     # the clamp's straps, stripes to fingers
     ("path_clamp_vdd", "VDD", 0.0267),
     ("path_clamp_vss", "VSS", 0.0270),

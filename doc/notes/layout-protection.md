@@ -8,18 +8,20 @@ Each stage device is one generator call of m rows of 50 fingers inside one guard
 
 | Device | Rows x fingers | Finger | Cell |
 |---|---|---|---|
-| esd_pad MP | 4 x 50 | 2.5 um, l = 0.4 um | 44.0 um by 39.2 um |
+| esd_pad MP | 4 x 50 | 2.5 um, l = 0.4 um | 44.0 um by 53.61 um |
 | esd_pad MN | 4 x 50 | 3.8 um, l = 0.45 um | |
-| esd_line MP | 2 x 50 | 2.5 um, l = 0.4 um | 44.0 um by 23.4 um |
+| esd_line MP | 2 x 50 | 2.5 um, l = 0.4 um | 44.0 um by 36.8 um |
 | esd_line MN | 2 x 50 | 3.5 um, l = 0.45 um | |
 
 The first drawn stages had fingers of 3.5 and 5.5 um (esd_pad) and 4 and 8 um (esd_line), with the same rows. They were narrowed to the stages' capacitance shares (esd-protection.md, Stage capacitance against its share).
 
 Every row has two Metal3 bands. The lower band is the rail. It takes the rail strips through Via2 and the lower gate strip, since the gates of the stage devices sit on their own rail. The upper band takes the pad strips. The generator is asked for Metal2 on the lower 45 % of a rail strip and the upper 45 % of a pad strip only (viadrn +45, viasrc -45), so the pad's Metal2 never runs beside the rail's.
 
-Above the blocks run eight TopMetal1 straps, 2.4 um wide at a 5.5 um pitch. The even straps are the pad (or line) and run over both blocks. The odd straps are VSS over MN and VDD over MP. Where a strap crosses a band of its own net a Via3, Via4 and TopVia1 stack joins them, and Metal4 and Metal5 exist only inside these stacks. Three TopMetal2 plates span the cell: VSS over the lower half of MN, the pad across the middle, and VDD over the upper half of MP. Each plate lands on its own straps through TopVia2.
+Above the blocks run eight TopMetal1 straps at a 5.5 um pitch, the node straps 3.0 um wide in esd_pad and 3.4 um in esd_line, the rail straps 2.4 um and 4.3 um. The even straps are the pad (or line) and run over both blocks. The odd straps are VSS over MN and VDD over MP. Where a strap crosses a band of its own net a Via3, Via4 and TopVia1 stack joins them, with the TopVia1 array from 0.05 um off the row centre to the finger end, and Metal4 and Metal5 exist only inside these stacks. Via2 covers the whole Metal2 of every strip (two cuts on an MP strip, four on an MN strip). Below MN and above MP a 7 um TopMetal1 sheet joins the rail straps. Three TopMetal2 plates span the cell: VSS over the lower sheet, the pad across the middle, and VDD over the upper sheet. The node plate lands on its straps through TopVia2, and each rail plate on its sheet through a grid of 63 to 67 TopVia2 cuts. The resistance of each part is in the section Path resistance below.
 
-The first cut had Metal2 over the whole length of every strip and the straps in Metal4 to TopMetal1 over the full height. Its extracted pad stage read 1203 fF at ss_hot. Most of the extra was side coupling between the Metal2 strips and between the stacked straps and the rail bands. The same layout with the first drawn fingers read 909 fF, and with the present fingers it reads 666 fF at ss_hot (esd_line 321 fF), against shares of 680 and 350 fF.
+The script computes the largest distance from any point of MN's N+ rows to its guard ring from the geometry it draws and stops with an error above 20 um (LU.b). It reads 9.59 um for esd_pad and 4.55 um for esd_line, taking the ring's outer edge as the tie so that the figure errs long.
+
+The first cut had Metal2 over the whole length of every strip and the straps in Metal4 to TopMetal1 over the full height. Its extracted pad stage read 1203 fF at ss_hot. Most of the extra was side coupling between the Metal2 strips and between the stacked straps and the rail bands. The same layout with the first drawn fingers read 909 fF, and with the present fingers 666 fF at ss_hot (esd_line 321 fF). With the wider straps, the rail sheets and the Via2 cover of the path resistance work it reads 674 fF (esd_line 335 fF), against shares of 680 and 350 fF.
 
 ## Rail clamp
 
@@ -55,16 +57,16 @@ CT is 52 um a side in the first schematic, over the generator's 30 um limit, so 
 
 | Cell | Size (um) | Port | Shape (TopMetal2, um) | Label at |
 |---|---|---|---|---|
-| esd_pad | 44.0 x 49.8 | PAD | x 0 to 44, y 15.2 to 38.1 (22.9 tall) | (1.0, 26.65) |
-| | | VDD | x 0 to 44, y 41.1 to 49.8 (8.7 tall) | (1.0, 45.45) |
-| | | VSS | x 0 to 44, y 0 to 12.2 (12.2 tall) | (1.0, 6.1) |
-| esd_line | 44.0 x 34.2 | LINE | x 0 to 44, y 11.4 to 26.5 (15.1 tall) | (1.0, 18.95) |
-| | | VDD | x 0 to 44, y 29.5 to 34.2 (4.7 tall) | (1.0, 31.85) |
-| | | VSS | x 0 to 44, y 0 to 8.4 (8.4 tall) | (1.0, 4.2) |
-| rail_clamp | 161.0 x 213.0 | VDD | stripes x 0 to 161 and spine x 153 to 161, y 108 to 213 | (157.0, 160.5) |
-| | | VSS | stripes x 0 to 161 and spine x 153 to 161, y 0 to 104 | (157.0, 52.0) |
+| esd_pad | 44.0 x 53.61 | PAD | x 0 to 44, y 18.15 to 35.71 | (1.0, 26.93) |
+| | | VDD | x 0 to 44, y 38.71 to 53.61 | (1.0, 46.16) |
+| | | VSS | x 0 to 44, y 0 to 15.15 | (1.0, 7.58) |
+| esd_line | 44.0 x 36.8 | LINE | x 0 to 44, y 13.26 to 22.34 | (1.0, 17.8) |
+| | | VDD | x 0 to 44, y 25.34 to 36.8 | (1.0, 31.07) |
+| | | VSS | x 0 to 44, y 0 to 10.26 | (1.0, 5.13) |
+| rail_clamp | 223.7 x 213.0 | VDD | stripes x 0 to 223.7 and spine x 215.7 to 223.7, y 108 to 213 | (219.7, 160.5) |
+| | | VSS | stripes x 0 to 223.7 and spine x 215.7 to 223.7, y 0 to 104 | (219.7, 52.0) |
 
-Every cell has its origin at the lower left. The plates reach both side edges, so the level above can strap to them from either side.
+Every cell has its origin at the lower left. The plates reach both side edges, so the level above can strap to them from either side. The shapes were read from build/gds after `make layout` at the commit that the README's CI run names.
 
 ## Schematics
 
@@ -150,7 +152,7 @@ All figures are in mohm. R_k is 32.5 mohm typical and 52.2 mohm at the high-end 
 
 ## Path resistance
 
-The tlp bench gives each block of the 1 A path its own rail nodes and joins them through lumped resistors. Each value below is computed from the drawn geometry of commit 8528b86 with the sheet and per-cut values of the table in the previous section, the way R_k is. The cut counts are read from the GDS in build/gds. The current is spread evenly over the fingers of the device that conducts (or over the taps of a bus), and each value is the mean drop at the fingers divided by the segment's current. Where current runs along a strap, a band or a bus with several feeds and taps, the drop is solved as a one-dimensional resistor line. The right-hand stages and buses are mirror images of the left-hand ones and have the same values.
+The tlp bench gives each block of the 1 A path its own rail nodes and joins them through lumped resistors (tlp-bench.md, Path resistance). Each value below is computed from the drawn geometry of commit 8528b86, with the first drawn clamp (161 um wide) with the sheet and per-cut values of the table in the previous section, the way R_k is. The cut counts are read from the GDS in build/gds. The current is spread evenly over the fingers of the device that conducts (or over the taps of a bus), and each value is the mean drop at the fingers divided by the segment's current. Where current runs along a strap, a band or a bus with several feeds and taps, the drop is solved as a one-dimensional resistor line. The right-hand stages and buses are mirror images of the left-hand ones and have the same values.
 
 ### Drawn path
 
@@ -176,14 +178,16 @@ The stage segments run from the plate to the devices. A node segment ends at the
 | pad VSS | VSS, vss_plate_padp | 9.5 um of the 22.1 um VSS stripe between the stage and the clamp | 4.7 | 6.4 |
 | pad VDD | VDD, vdd_plate_padp | two joints of 4.4 and 7.2 um and 7.5 um of two 24 um VDD stripes | 3.6 | 4.9 |
 | line VSS bus | VSS, vss_bus_left_line | four VSS stripes 68.5 um long into the 22 um bus (1547 TopVia2), 218 um up to the stage's strip, 21.6 um of it on TopMetal1 alone under the pad's lead | 92 | 117 |
-| line VSS strip | vss_bus_left_line, vss_plate_linep | 41 um of 10.3 um TopMetal2 over TopMetal1 (56 TopVia2) | 27 | 35 |
+| line VSS strip | vss_bus_left_line, vss_plate_linep | 72 um of 10.3 um TopMetal2 over TopMetal1, in the core of the wider clamp (41 um and 27 / 35 mohm before) | 48 | 62 |
 | line VDD bus | VDD, vdd_bus_left_line | three VDD stripes 42.5 um long into the 26 um bus (962 TopVia2), 84 um up to the stage's strip | 32 | 42 |
-| line VDD strip | vdd_bus_left_line, vdd_plate_linep | 15 um of 11.5 um TopMetal2 over TopMetal1 (72 TopVia2) | 8.9 | 11.5 |
+| line VDD strip | vdd_bus_left_line, vdd_plate_linep | 19 um of 11.5 um TopMetal2 over TopMetal1, in the core of the wider clamp (15 um and 8.9 / 11.5 mohm before) | 11.2 | 14.4 |
 | amplifier VSS | VSS, vss_amp | stack of 24 TopVia2 and 140 TopVia1 on the top VSS stripe, 135 um of 7 um Metal5 riser, 55 um of 6 um Metal5 to the termination's sheet | 2573 | 3060 |
 | amplifier VDD column | VDD, vdd_amp_column | 232 um of the 10 um TopMetal2 column from the clamp's top stripe | 255 | 347 |
 | amplifier VDD, ota | vdd_amp_column, vdd_amp_ota | stack of 4 TopVia2, 44 TopVia1 and 168 Via4 onto the Metal4 sheet of the ota and boosters | 379 | 760 |
 | amplifier VDD, cmfb | vdd_amp_column, vdd_amp_cmfb | 98 um more of the column and a stack of 4 TopVia2 and 44 TopVia1 | 433 | 788 |
-| clamp | VDD and VSS stripes, fingers | R_k with the contacts, section "Clamp strap and via resistance" | 35 | 56 |
+| clamp | VDD and VSS stripes, fingers | R_k with the contacts, section "Clamp strap and via resistance": 16.7 and 26.7 mohm on the VDD side, 16.9 and 27.0 mohm on the VSS side | 33.6 | 53.7 |
+
+The rail clamp then grew to 223.7 um for its tap columns and its gate coupling capacitor (Rail clamp, above). The core widens by the same 62.7 um to 382.7 um, so that the pad stages, the clamp's stripes between them and the VSS bus keep their drawn shapes, and the amplifier and the line stages keep their places about the centre line. The line stages' strips to their buses grow (the two rows above, the sheet times the new length over the plate's height). The VDD bus keeps 2 um clear of the clamp, where it now sits, so its feeds from the stripes are shorter than in the calculation of the line VDD bus, whose figure is kept and errs high. The bench's PATH holds the high-end column.
 
 The right-hand side has the same segments, named with padn, linen and right. The pad stages no longer share a bus with the line stages, so there is no chain from one stage to the other. The amplifier's branches carry only the amplifier's own current in a pulse. Their high values come from the Metal5 riser and the four TopVia2 cuts of each VDD tap.
 
