@@ -15,6 +15,12 @@ AMPS = 2.0
 STRESS_LIMIT = 2.5
 
 
+def label(key):
+    """ps as PS on PADP, ps_padn as PS on PADN."""
+    mode, _, pad = key.partition("_")
+    return f"{mode.upper()} on {(pad or 'padp').upper()}"
+
+
 def corner_folder(run, corner):
     folders = sorted((Path(run) / "spec" / "tlp").glob(f"{corner}_tlp_amps_*"))
     if len(folders) != 1:
@@ -56,16 +62,15 @@ def note(run, revision, log_tail):
             continue
         for key in TLP_PULSES:
             figures = blocks[key]
-            mode, _, pad = key.partition("_")
             stress = figures["lv_stress_v"]
-            lines.append(f"| {corner} | {mode.upper()} on {(pad or 'padp').upper()} | {figures['pulse_a']:.3f} | "
+            lines.append(f"| {corner} | {label(key)} | {figures['pulse_a']:.3f} | "
                          f"{figures['vpad_plateau_v']:.2f} | {figures['rail_v']:.2f} | {stress:.3f} | "
                          f"{STRESS_LIMIT - stress:+.3f} |")
             if worst is None or stress > worst[0]:
                 worst = (stress, corner, key)
     lines.append("")
     if worst:
-        lines.append(f"Worst sg13_lv gate voltage: {worst[0]:.3f} V in {worst[2].upper()} at {worst[1]}, "
+        lines.append(f"Worst sg13_lv gate voltage: {worst[0]:.3f} V in {label(worst[2])} at {worst[1]}, "
                      f"{STRESS_LIMIT - worst[0]:+.3f} V from {STRESS_LIMIT:g} V.")
     if failures:
         lines += ["", "Runs that gave no figures:", ""] + [f"- {failure}" for failure in failures]

@@ -24,7 +24,7 @@ def test_record_of_both_corners(tmp_path):
     # lv_stress_v is 2.0 - 0.1 x the pulse's index, so PS on PADP is the worst at 2.0 V, 0.5 V from the limit
     assert "| tt | PS on PADP | 1.020 | 1.00 | 1.80 | 2.000 | +0.500 |" in text
     assert "| ss_hot | ND on PADN | 1.020 | 8.00 | 1.80 | 1.300 | +1.200 |" in text
-    assert "Worst sg13_lv gate voltage: 2.000 V in PS at tt, +0.500 V from 2.5 V." in text
+    assert "Worst sg13_lv gate voltage: 2.000 V in PS on PADP at tt, +0.500 V from 2.5 V." in text
     assert "abc1234" in text and "no figures" not in text
 
 
