@@ -6,9 +6,11 @@ reading of the plan and the specification added D11 and D12. The servo path
 that the first transistor cut added to cmfb changed the architecture, so it
 was reviewed in the same way, which gave D13 and D14. D15 to D19 are the
 findings L1 to L5 of the review of the layout phase. D20 to D25 are the
-findings R5 to R8, R10 and R11 of the review of the drawn design; its
-findings R1 to R4 and R9, and the reviews of the amplifier revision and of
-the 3.3 V I/O variant, wait for later work and stand in ``signoff/pending``.
+findings R5 to R8, R10 and R11 of the review of the drawn design, D26 its
+finding R9, D27 to D31 the findings G1 to G5 of the review of the
+amplifier revision, and D32 to D35 the findings R1 to R4 of the review of
+the drawn design. The review of the 3.3 V I/O variant waits for that
+variant and stands in ``signoff/pending``.
 Each finding
 below was worked as a concrete failing case by hand. The table keeps the
 failing case, its severity, the fix in the design and the test or run that
@@ -130,8 +132,9 @@ stand in ``signoff/pending``.
        clamp and the stages. Once they are drawn, that path's resistance is
        extracted or calculated from the drawn metal and vias and goes into
        the netlist that the tlp bench simulates.
-     - Replaced by D15: the rail estimate is gone from ``subin``, and the
-       tlp bench adds the drawn clamp's strap drop.
+     - Replaced by D15 and D32: the rail estimate is gone from ``subin``,
+       and the tlp bench joins the blocks of the extracted core through the
+       drawn path's resistance.
    * - D12
      - If only the leaf cells are drawn, the wiring that joins feedback, ota,
        cmfb and the outputs is never extracted. 50 fF on each output costs
@@ -171,11 +174,12 @@ stand in ``signoff/pending``.
      - The amplifier's supply is its own branch from the clamp's stripes in
        ``layout/subin_core.tcl``. The clamp's strap and via resistance R_k
        (56 mohm at the high-resistance end) is computed in the
-       layout-protection note, and the tlp bench adds I_plateau x R_k to
-       ``lv_stress_v`` in PS and ND and prints ``r_k_ohm``.
-     - ``tests/test_tlp.py`` (a known R_k and current give the known
-       addition, a larger R_k a larger stress), and rows tlp_stress and
-       tlp_current on the extracted core at every corner.
+       layout-protection note. The tlp bench first added I_plateau x R_k
+       to ``lv_stress_v`` in PS and ND. It now carries R_k and the rest of
+       the path as resistors inside the core (D32).
+     - ``tests/test_tlp.py`` (a larger path resistance gives a larger pad
+       voltage and stress), and rows tlp_stress and tlp_current on the
+       extracted core at every corner.
    * - D16 (layout L2)
      - Once a cell is drawn, a fault patched into its schematic alone
        changes nothing that is simulated.
@@ -356,3 +360,55 @@ stand in ``signoff/pending``.
        with extracted wiring against the booster loop's crossover.
      - The booster loop rows, and the booster note's table of both bounds
        at each corner.
+   * - D32 (drawn R1)
+     - The TLP figures carried the clamp's strap resistance (56 mohm) but
+       not the stages' cuts and plates or the buses, 0.6 to 3.2 ohm by the
+       cut counts of the GDS, and only PADP was pulsed although the core is
+       not mirror-symmetric.
+     - serious
+     - The tlp bench puts each block of the 1 A path (both pad stages, both
+       line stages, the clamp, the amplifier) on rails of its own inside
+       the extracted core and joins them through lumped resistors computed
+       from the drawn cuts and sheets at the kit's high-end values
+       (layout-protection note, Path resistance). The stages have Via2
+       over every strip's Metal2, TopMetal1 rail sheets under a TopVia2
+       grid and wider straps, and the pad stages sit beside the clamp and
+       take its stripes directly. Every mode is run on PADP and PADN.
+     - Rows tlp_stress and tlp_current over eight runs at every corner,
+       and the test in which four times the path resistance gives a
+       larger pad voltage and lv_stress_v (tests/test_tlp.py).
+   * - D33 (drawn R2)
+     - The extracted VDD-to-VSS voltage peaked at 2.07 V on the 10 ns edge
+       against 1.42 V on the schematic, with no row and no known cause.
+     - serious
+     - The cause is the form of the clamp device in the kit's model: one
+       instance of ng = 1000 (the schematic) carries its gate's edge
+       through 35 ohm of model gate resistance and conducts early, which
+       1000 drawn fingers do not. A coupling capacitor CC (fourteen 26 um
+       cap_cmim units) from VDD to the clamp gate turns the clamp on with
+       the rail's edge (rail-clamp-peak note).
+     - Row tlp_rail_peak (1.8 V, the plan's clamp and rail resistance
+       budgets) over eight runs at every corner, the rail_clamp row
+       clamp_edge_peak (1.7 V), and ramp_current at every corner.
+   * - D34 (drawn R3)
+     - The clamp's N+ rows reached about 42 um from a tie against LU.b's
+       20 um, which the kit's DRC deck does not flag.
+     - serious
+     - MC's rows are cut into five segments of 20 fingers, each in its own
+       ptap ring. The clamp's and the stages' layout scripts compute the
+       largest distance from any N+ to a tie from the geometry they draw
+       and stop with an error above 20 um.
+     - The scripts' own checks on every build, and the clamp's, the
+       stages' and the core's configurations passing DRC and LVS.
+   * - D35 (drawn R4)
+     - The pad stands 6 to 7 V above VSS in PS on a silicided, unballasted
+       sg13_hv NMOS whose model has no drain breakdown.
+     - serious, open for process data
+     - The tlp bench prints the pad's plateau voltage in PS with the path
+       resistance included, as a figure with no limit, and the notes and
+       the datasheet state that the breakdown is not modelled. The pad
+       stage's path resistance was lowered where its capacitance share
+       allows.
+     - The printed ps_vpad_plateau_v, and the 2 A record of
+       ``make tlp-2a`` (doc/notes/tlp-2a.md).
+

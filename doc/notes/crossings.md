@@ -30,25 +30,20 @@ were run by hand for the amplifier benches only, before the gate clamp change
 
 ## Protection benches at the passive crossings
 
-`signoff sim benches/crossings.toml s11 ramp tlp cdm` ran the protection
-benches at the transistor corners crossed against the other passive corner,
-and at the two supply crossings. It ran on the schematic netlists before the
-cells were drawn (first-cut amplifier sizes), so it is a check of the
-protection circuit and not of the drawn one. tlp_stress is the worst of the
-four modes, without the clamp's strap drop that the bench now adds.
+`signoff sim benches/crossings.toml s11 ramp tlp cdm -j 5` ran the protection benches once more on the extracted core at commit e2ae93e, after the path resistance, the clamp's coupling capacitor and tap columns, and the pad stages beside the clamp. It took 4 min 0 s and 18 CPU minutes. The tlp bench ran eight pulses per crossing, PS, PD, NS and ND on each pad, with the drawn path's resistance (its line-stage strips at their first values, 74 and 13 mohm, 12 mohm and 1.4 mohm above the present ones).
 
-| Corner | s11_max_db | clamp_peak_ma | lv_stress_v | pulse_a, least | gate_peak_v (cdm) |
-|---|---|---|---|---|---|
-| ss, bcs passives, -20 C, 1.08 V | -24.8 | 0.0030 | 2.155 | 1.002 | 2.75 |
-| ss, bcs passives, 85 C, 1.08 V | -23.7 | 0.0023 | 2.252 | 1.004 | 3.00 |
-| ff, wcs passives, -20 C, 1.32 V | -16.7 | 0.0038 | 1.828 | 1.009 | 2.23 |
-| ff, wcs passives, 85 C, 1.32 V | -16.3 | 0.0036 | 1.987 | 1.005 | 2.42 |
-| ss, wcs, -20 C, 1.32 V | -16.4 | 0.0039 | 2.125 | 1.002 | 2.61 |
-| ff, bcs, 85 C, 1.08 V | -24.6 | 0.0024 | 2.015 | 1.005 | 2.58 |
+| Corner | s11_max_db (-12) | clamp_peak_ma (1.0) | lv_stress_v (2.5), pulse | pulse_a, least (1.0) | rail_peak_v (1.8) | PS pad, plateau (V) | gate_peak_v, cdm (3.0 at tt) |
+|---|---|---|---|---|---|---|---|
+| ss, bcs passives, -20 C, 1.08 V | -24.7 | 0.0144 | 2.164, PS on PADN | 1.014 | 1.486 | 6.20 | 2.71 |
+| ss, bcs passives, 85 C, 1.08 V | -24.4 | 0.0108 | 2.129, PS on PADN | 1.012 | 1.448 | 6.28 | 2.81 |
+| ff, wcs passives, -20 C, 1.32 V | -18.0 | 0.0297 | 1.802, PS on PADN | 1.020 | 1.205 | 5.69 | 2.19 |
+| ff, wcs passives, 85 C, 1.32 V | -17.7 | 0.1189 | 1.925, ND on PADN | 1.017 | 1.261 | 5.83 | 2.28 |
+| ss, wcs, -20 C, 1.32 V | -17.8 | 0.0220 | 2.127, PS on PADN | 1.014 | 1.417 | 6.21 | 2.59 |
+| ff, bcs, 85 C, 1.08 V | -24.3 | 0.0233 | 1.954, ND on PADN | 1.018 | 1.262 | 5.81 | 2.41 |
 
-Every row that applies at every corner held. The cdm gate peak reached
-3.004 V at ss devices with bcs passives and 85 C, just over the 3 V of the
-stretch row, which the specification sets at tt only.
+Every row held at every crossing. The worst lv stress, 2.164 V, is PS late in the pulse at ss devices with bcs passives and -20 C, a gate-to-bulk stress of the rail plus the gate clamp's drop; PADN reads within 1 mV of PADP. The rail's peak on the edge no longer sets the stress. The clamp's ramp current is highest at ff devices with wcs passives and 85 C (0.119 mA), four times that of ff_hot, since the coupling capacitor lifts the clamp gate during the ramp until the driver's NMOS conducts, and the wcs capacitor and the hot, fast clamp device add to it. It stays eight times under the 1 mA limit.
+
+The first run of these benches, on the schematic netlists before the cells were drawn, gave lv_stress_v of 1.83 to 2.25 V and s11 of -16.3 to -24.8 dB at the same crossings. It is replaced by the table above.
 
 ## All benches on the extracted core
 

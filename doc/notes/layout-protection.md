@@ -114,7 +114,7 @@ rail_clamp extracts to 1000 MC devices of 20 um, 50 MDP devices of 10 um, 2 MDN 
 
 ## Clamp strap and via resistance
 
-R_k is the resistance from the clamp's VDD and VSS TopMetal2 shapes to the clamp fingers, which the tlp bench adds as 1 A x R_k to the stress. It is computed from the drawn geometry and the kit's sheet and via resistances in $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech, typical and high-end variants (the typical values agree with libs.tech/parasitics/itf/sg13g2_typ.itf):
+R_k is the resistance from the clamp's VDD and VSS TopMetal2 shapes to the clamp fingers, which the tlp bench carries as one resistor on each side (Path resistance, below). It is computed from the drawn geometry and the kit's sheet and via resistances in $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech, typical and high-end variants (the typical values agree with libs.tech/parasitics/itf/sg13g2_typ.itf):
 
 | Layer | Typical | High-end |
 |---|---|---|
