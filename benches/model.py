@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+from fingers import NetlistError, merge_cell
+
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "subin.sv"
 TONES_BENCH = ROOT / "model" / "subin_tones_tb.sv"
@@ -535,6 +537,12 @@ def main():
         header, netlist, folder = (Path(names[key]).resolve() for key in ("header", "netlist", "dir"))
         corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
 
+        # The core's equal sg13_hv fingers as one instance each: the same
+        # circuit, twenty times faster in the closed-loop deck.
+        merged = folder / "cells_merged.spice"
+        merged.write_text(merge_cell(netlist.read_text(errors="replace"), "subin_core"))
+        netlist = merged
+
         def ota_runs():
             small = spice("parameters", parameter_deck(header, netlist), folder)
             deck = transconductance_deck(header, netlist, read_printed(small, "sum_cm_v"), read_printed(small, "ocm_v"))
@@ -548,7 +556,7 @@ def main():
         model = model_response(values, freq, folder, corner)
         transistor_gain, model_gain = positive_gain(transistors, "transistors'"), positive_gain(model, "model's")
         transistor_bw, model_bw = bandwidth(freq, transistors), bandwidth(freq, model)
-    except (ModelError, OSError, ValueError) as error:
+    except (ModelError, NetlistError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 

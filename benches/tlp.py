@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
+from fingers import NetlistError, body, cell_span, element_nodes, logical_lines, merged
+
 TOP = Path("spice/subin.sp")
 TOP_CELL = "subin"
 CORE_CELL = "subin_core"
@@ -66,8 +68,8 @@ def stage_path(stage, lead, node_p, node_n, vdd, vss, vdd_bus, vss_bus):
     return segments
 
 
-# ohms at the high end; the pad stages sit beside the clamp and take its
-# stripes directly, the line stages have buses of their own on each side
+# The pad stages sit beside the clamp and take its stripes directly. The
+# line stages have buses of their own.
 PATH = (
     *stage_path("padp", 0.022, 0.593, 0.375, 0.491, 0.366, [("VDD", 0.0049)], [("VSS", 0.0064)]),
     *stage_path("padn", 0.022, 0.593, 0.375, 0.491, 0.366, [("VDD", 0.0049)], [("VSS", 0.0064)]),
@@ -78,8 +80,9 @@ PATH = (
     # the clamp's straps, stripes to fingers
     ("path_clamp_vdd", "VDD", 0.0267),
     ("path_clamp_vss", "VSS", 0.0270),
-    # the amplifier's own branch from the clamp's stripes: the TopMetal2
-    # column and the ota's taps, and the Metal5 riser
+    # The amplifier's own branch from the clamp's stripes: the TopMetal2
+    # column and the ota's taps, and the Metal5 riser. The cmfb's tap (0.79
+    # ohm) is taken as the ota's, since both carry microamperes in a pulse.
     ("path_amp_vdd", "VDD", 1.107),
     ("path_amp_vss", "VSS", 3.060),
 )
@@ -175,33 +178,6 @@ def has_node(listing, node):
 
 # path resistance
 
-def logical_lines(text):
-    """The netlist's lines with continuation lines joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.rstrip())
-    return lines
-
-
-def element_nodes(words):
-    """(nodes, model) of one element line; the model is None for R, C and L."""
-    kind = words[0][0].lower()
-    if kind in "rcl":
-        if len(words) < 4:
-            raise TlpError(f"can't read the element {' '.join(words)!r}")
-        return [word for word in words[1:3]], None
-    if kind == "x":
-        named = [index for index, word in enumerate(words) if "=" in word]
-        end = named[0] if named else len(words)
-        if end < 3:
-            raise TlpError(f"can't read the instance {' '.join(words)!r}")
-        return words[1:end - 1], words[end - 1]
-    raise TlpError(f"the core holds an element that the bench can't place: {' '.join(words)!r}")
-
-
 def block_of(nodes, model):
     """The block of the 1 A path whose rails an element of the core sits on."""
     low = [node.lower() for node in nodes]
@@ -242,35 +218,6 @@ def rewire(words, block):
     return [words[0], *renamed, *words[1 + len(nodes):]]
 
 
-def merged(elements):
-    """Parallel sg13_hv devices of the same size on the same nodes as one instance with m.
-
-    ngspice's m multiplies every current and charge of the kit's device, so this
-    is the same circuit with fewer instances to solve.
-    """
-    groups, order = {}, []
-    for words in elements:
-        nodes, model = element_nodes(words)
-        parameters = words[1 + len(nodes) + (model is not None):]
-        if model and model.lower().startswith("sg13_hv_") and not any(p.lower().startswith("m=") for p in parameters):
-            key = (tuple(node.lower() for node in nodes), model.lower(), tuple(sorted(p.lower() for p in parameters)))
-            if key in groups:
-                groups[key][1] += 1
-                continue
-            groups[key] = [words, 1]
-            order.append(key)
-        else:
-            order.append(words)
-    lines = []
-    for item in order:
-        if isinstance(item, tuple):
-            words, count = groups[item]
-            lines.append(" ".join(words + ([f"m={count}"] if count > 1 else [])))
-        else:
-            lines.append(" ".join(item))
-    return lines
-
-
 ANCHORS = {"vdd", "vss", *(node.lower() for node in STAGES.values())}
 
 
@@ -296,40 +243,31 @@ def check_path(path, used):
 
 def wrap_core(text, path=PATH):
     """The netlist with the core's blocks on rails of their own, joined by the path's resistors."""
-    lines = logical_lines(text)
-    heads = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", CORE_CELL]]
-    if len(heads) != 1:
-        raise TlpError(f"the netlist defines {CORE_CELL} {len(heads)} times, not once")
-    head = heads[0]
-    ends = [index for index in range(head + 1, len(lines)) if lines[index].lower().startswith(".ends")]
-    if not ends:
-        raise TlpError(f"{CORE_CELL} has no .ends")
-    end = ends[0]
-
-    elements, blocks, used = [], set(), set()
-    for line in lines[head + 1:end]:
-        words = line.split()
-        if not words or words[0].startswith("*") or words[0].startswith("$"):
-            continue
-        if words[0].startswith("."):
-            raise TlpError(f"{CORE_CELL} holds a control line {line!r}")
-        nodes, model = element_nodes(words)
-        block = block_of(nodes, model)
-        if model is None and {node.lower() for node in nodes} <= {"vdd", "vss"}:
+    try:
+        lines = logical_lines(text)
+        head, end = cell_span(lines, CORE_CELL)
+        elements, blocks, used = [], set(), set()
+        for words in body(lines, head, end, CORE_CELL):
+            nodes, model = element_nodes(words)
+            if model is None and {node.lower() for node in nodes} <= {"vdd", "vss"}:
+                elements.append(words)
+                continue
+            block = block_of(nodes, model)
+            words = rewire(words, block)
+            used.update(node.lower() for node in words[1:1 + len(nodes)] if node.lower().startswith("path_"))
+            blocks.add(block)
             elements.append(words)
-            continue
-        words = rewire(words, block)
-        used.update(node.lower() for node in words[1:1 + len(nodes)] if node.lower().startswith("path_"))
-        blocks.add(block)
-        elements.append(words)
-    if missing := [block for block in BLOCKS if block not in blocks]:
-        raise TlpError(f"{CORE_CELL} has no element of {', '.join(missing)}")
-    check_path(path, used)
+        if missing := [block for block in BLOCKS if block not in blocks]:
+            raise TlpError(f"{CORE_CELL} has no element of {', '.join(missing)}")
+        check_path(path, used)
+        elements = merged(elements)
+    except NetlistError as error:
+        raise TlpError(str(error)) from None
 
     resistors = [f"RPATH{index} {node_a} {node_b} {ohms:.6g}" for index, (node_a, node_b, ohms) in enumerate(path)]
-    body = ["* blocks on rails of their own, parallel hv devices merged (benches/tlp.py)", *merged(elements),
+    core = ["* blocks on rails of their own, parallel hv devices merged (benches/tlp.py)", *elements,
             "* path resistance", *resistors]
-    return "\n".join(lines[:head + 1] + body + lines[end:]) + "\n"
+    return "\n".join(lines[:head + 1] + core + lines[end:]) + "\n"
 
 
 # waveforms

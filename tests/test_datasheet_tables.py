@@ -6,6 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "doc"))
+sys.path.insert(0, str(ROOT / "benches"))
 import datasheet_tables as tables  # noqa: E402
 from datasheet_tables import TableError  # noqa: E402
 

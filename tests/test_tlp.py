@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
+sys.path.insert(0, str(ROOT / "benches"))
 spec = importlib.util.spec_from_file_location("tlp", ROOT / "benches" / "tlp.py")
 tlp = importlib.util.module_from_spec(spec)
 sys.modules["tlp"] = tlp

@@ -154,18 +154,20 @@ folders of a sign-off run; each names its run and source in its footnote.
 
 ### Transmission-line pulse
 
-Each mode drives PADP with a 100 ns, 10 ns rise pulse behind 50 ohm, with the
-chip unpowered and the other pins floating (1 Gohm) apart from the mode's
-reference rail. The bench sizes the pulse for a plateau of 1.02 A and reads
-every sg13_lv device of the extracted core. In PS and ND the clamp's strap
-and via resistance R_k (56 mohm, computed from the drawn straps in
-doc/notes/layout-protection.md) adds I x R_k to the amplifier's rail. The
-pulse current is the plateau average from 70 to 90 % of the pulse. The pad,
-line, rail and sg13_lv voltages are extremes over the whole run, so the ND
-rail column holds its peak on the 10 ns edge, well above the 1.12 to
-1.34 V that the bench prints late in the pulse (nd_rail_late_v). Only capacitance is extracted, and the resistance of
-the path through the stages and buses other than R_k is not yet in these
-figures.
+Each mode drives PADP, and then PADN, with a 100 ns pulse of 10 ns rise
+behind 50 ohm, with the chip unpowered and the other pins floating (1 Gohm)
+apart from the mode's reference rail. The bench sizes the pulse for a
+plateau of 1.02 A and reads every sg13_lv device of the extracted core.
+Only capacitance is extracted, so the bench puts each block of the 1 A path
+on rails of its own and joins them through the drawn path's resistance: each
+stage's plates, cuts and strips, the buses, the clamp's straps and the
+amplifier's own supply branch, at the kit's high-end sheet and cut values
+(doc/notes/layout-protection.md, Path resistance). The current and the pad's
+plateau voltage are averages from 70 to 90 % of the pulse. The other
+voltages are extremes over the whole run, edges included. The VDD to VSS
+column is the rail at the amplifier's supply branch, which the project's row
+tlp_rail_peak holds at 1.8 V, the plan's 1.7 V for the clamp and 0.1 V for
+the rail resistance at 1 A.
 
 <!-- generated: tlp -->
 | Corner | Mode | Pulse, plateau (A) | Pad, extreme (V) | Line, extreme (V) | VDD to VSS, extreme (V) | Worst sg13_lv, extreme (V), terminal |
@@ -192,14 +194,22 @@ figures.
 | ff_hot | ND | 1.030 | -4.17 | -3.67 | 1.76 | 1.92, gate to source |
 <!-- end generated -->
 
-PS and ND are the worst modes, within 0.12 V of each other at every corner:
-in PS the current reaches VDD through the stages' PMOS junctions and leaves
-through the rail clamp, in ND it leaves VDD through the clamp and reaches
-the pad through the stages' NMOS junctions, so either way the amplifier sees
-the clamp's voltage on its supply. PS is the worst at ss_cold (2.11 V, gate
-to bulk). The waveforms of the worst case are below.
+@@TLP_PROSE@@
 
 ![TLP waveforms of the worst mode](plots/tlp.png)
+
+In PS the pad stage's sg13_hv NMOS holds the pad's whole voltage across its
+drain, @@PS_PAD@@ on the plateau. The kit's model of that device has no
+drain breakdown, and the stage's NMOS is fully silicided and unballasted (the
+drawn esd_pad has no salicide block), so whether a finger snaps back there
+and takes the whole current is a question for the process's ESD data, which
+these benches cannot judge.
+
+At a 2 A plateau (doc/notes/tlp-2a.md, from `make tlp-2a` at commit 97f7cac)
+the worst sg13_lv gate voltage is 2.385 V at tt, 0.115 V under the 2.5 V of
+tlp_stress, and 2.552 V at ss_hot, 0.052 V over it, with the pad 10.6 V
+above VSS in PS at ss_hot. The design's margin therefore reaches about 2 A
+at tt and falls just short of it at ss_hot.
 
 ### CDM-like pulse
 
@@ -210,9 +220,12 @@ specification's stretch row, tt only) raises the amplifier's input gates to
 
 ### Supply ramp
 
-During a 10 us ramp of VDD from 0, the rail clamp draws 0.0031 mA at tt and
-0.0036 mA at worst (ff_cold), three decades under the 1 mA limit, so the
-RC trigger does not fire on a normal power-up (extracted rail_clamp alone).
+During a 10 us ramp of VDD from 0, the rail clamp draws @@RAMP@@ (extracted
+rail_clamp alone). The coupling capacitor from VDD to the clamp gate, which
+turns the clamp on with the edge of a pulse, lifts the gate during the ramp
+until the driver's NMOS conducts, so the clamp draws tens of microamperes
+where it drew a few before, still well under the 1 mA limit, and the RC
+trigger does not fire on a normal power-up.
 
 ## Start-up
 
@@ -311,16 +324,23 @@ before the boosted cascodes, and were not rerun.
 ![Drawn core](plots/layout.png)
 
 The drawn core (layout/subin_core.tcl over one Magic script per leaf) is
-320.0 um by 542.7 um. The rail clamp sits at the bottom with its VSS stripes
-below its VDD stripes. The two stage columns (esd_pad and esd_line) are
-mirrored about the centre line, each with its rail buses outside it, VDD on
-TopMetal2 and VSS on TopMetal1. The termination, the feedback network, the
-ota and the cmfb stack up the centre line, so the line and summing nodes stay
-short. The two boosters sit either side of the ota, mirrored, with their
-input, reference and output pins in line with the ota's folding-node,
-reference and cascode-gate pins, so those nets are straight Metal4 leads
-of 4 um. The amplifier's supply is its own branch from the clamp's stripes, so
-the pulse current in the stage buses never flows through it.
+382.7 um by 542.7 um. The rail clamp sits at the bottom with its VSS stripes
+below its VDD stripes. Each pad stage sits beside the clamp, its VSS plate
+part of the clamp's top VSS stripe and its VDD plate on two VDD stripes, and
+its node plate runs out to the core's edge, where the bond pad's lead lands.
+Each line stage stays by the termination with its own buses, TopMetal2 over
+TopMetal1, from the clamp's stripes. The stage columns are mirrored about the
+centre line. The termination, the feedback network, the ota and the cmfb
+stack up the centre line, so the line and summing nodes stay short. The two
+boosters sit either side of the ota, mirrored, with their input, reference
+and output pins in line with the ota's folding-node, reference and
+cascode-gate pins, so those nets are straight Metal4 leads of 4 um. The
+amplifier's supply is its own branch from the clamp's stripes, so the pulse
+current in the stage buses never flows through it. The clamp's N+ rows are
+cut into segments with ptap columns between them, so that no N+ lies more
+than 20 um from a tie (the kit's latch-up rule LU.b, which its DRC deck
+checks only as "touches a tie"); the layout scripts of the clamp and the
+stages compute that distance and stop above 20 um.
 
 The bond pads and the line inductors are outside the core. The pads are the
 kit's bondpad cell with an estimated 80 fF, and the inductors are lumped
@@ -357,11 +377,9 @@ the core pass the kit's DRC and an LVS match in their own configurations.
 
 These stand in signoff/pending:
 
-- **Protection at the drawn path's resistance.** The TLP figures carry the
-  clamp's strap resistance but not the rest of each mode's path, only PADP
-  is pulsed, the rail's peak on the 10 ns edge has no row, and the clamp's
-  N+ rows are farther from a tie than the kit's latch-up rule LU.b allows,
-  which its DRC deck does not flag. The kit's sg13_hv model has no drain
-  breakdown, so the pad's voltage in PS (about 5.5 V above VSS) needs the
-  process's ESD data.
-- **3.3 V I/O variant.** Later work, not started.
+- **3.3 V I/O variant.** Later work, not started, with the findings V1 to V6
+  of its review.
+
+Not judged by any bench here: the drain breakdown of the pad stage's
+sg13_hv NMOS in PS (see Transmission-line pulse), which needs the process's
+ESD data.

@@ -15,7 +15,8 @@ Each pad has two protection stages in the distributed arrangement of "On-Chip HB
 | rail_clamp | RT | rhigh, w = 0.5 um, l = 62 um, about 200 kohm | |
 | rail_clamp | CT | cap_cmim 52 um x 52 um, 4.1 pF | |
 | rail_clamp | MDP, MDN | driver, 500 um PMOS and 20 um NMOS | |
-| rail_clamp | MC | 20,000 um, l = 0.45 um, 1000 fingers of 20 um | gate 37 pF when on |
+| rail_clamp | MC | 20,000 um, l = 0.45 um, 1000 fingers of 20 um, drawn in 50 segments of 20 fingers for LU.b | gate 37 pF when on |
+| rail_clamp | CC | fourteen cap_cmim units of 26 um, about 14 pF from VDD to the clamp gate | |
 
 The drawn stages, with their wiring, read 650 fF (esd_pad) and 313 fF (esd_line) at tt as extracted cells, 666 and 321 fF at ss_hot. The stage devices are repeated two-finger units (kit device m = 100 or 50) and not one device with many fingers. The reason is in the next section. The sizes are those of the drawn stages (section "Stage capacitance against its share" below); the first cut's stages were 1800 um (esd_pad) and 1200 um (esd_line), and the TLP table and the match paragraph below were run with those.
 
@@ -108,6 +109,4 @@ outputs. With the 10 um gate clamp (gate-clamp.md) and 0.5 pF on each output,
 
 ## Open items
 
-- In ND, the line node is about 2.1 V below VSS at 1 A, and the ota's gate clamp of w = 0.3 um lets SUMP fall 1.37 V below VSS_A. Our ND deck then reads 2.86 V from VDD_A to SUMP at ss_hot, 2.74 V at ss_cold and 2.65 V at tt. With a gate clamp of w = 10 um, ng = 2 (about 5 fF), the same deck reads 2.37 V at ss_hot. In PS the lift PMOS drain junction holds SUMP at 0.7 V above VDD_A, and SUMP to VSS_A is 2.17 V at ss_hot.
-- The ramp figure is about 0.003 mA, and the sign-off reads a figure that far under its limit as a missing unit prefix. The ramp bench needs `as_printed = ["clamp_peak_ma"]`.
-- The drawn stages must keep the two-finger units as separate devices in the extracted netlist, with drain areas close to the kit's w z2/2 (layout-protection.md, Extracted devices).
+- The kit's sg13_hv_nmos model has no drain breakdown, and the stage NMOS is drawn fully silicided, with no ballast and no salicide block. In PS at 1 A the pad stands about 6.2 V above VSS on its plateau with the path resistance included (the tlp bench's ps_vpad_plateau_v, figures in the datasheet), and 10.6 V at 2 A at ss_hot (tlp-2a.md). Whether a finger snaps back there, and takes the whole current, needs the process's ESD data. No bench here can judge it.
