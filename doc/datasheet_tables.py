@@ -20,7 +20,7 @@ TLP_PULSES = ["ps", "pd", "ns", "nd", "ps_padn", "pd_padn", "ns_padn", "nd_padn"
 PROJECT_ROWS = ["model_bw", "loop_gain", "bandwidth_ibias", "hd3_ibias", "hd3_swing_ibias", "gain_ibias",
                 "pm_dm_ibias", "pm_cm_ibias", "startup_ibias", "offset_ocm", "sine_ocm", "sine_ocm_drift",
                 "sine_ocm_ibias", "sine_ocm_drift_ibias", "booster_pm_dm", "booster_pm_cm",
-                "booster_pm_dm_ibias", "booster_pm_cm_ibias", "peaking", "peaking_ibias", "ac_fold"]
+                "booster_pm_dm_ibias", "booster_pm_cm_ibias", "peaking", "peaking_ibias", "ac_fold", "tlp_rail_peak"]
 
 # where each bench's figure comes from
 SOURCES = {

@@ -326,14 +326,14 @@ def worst_tlp(context):
 
 
 def lv_devices(folder):
-    """The sg13_lv devices of the run's own netlist, through benches/tlp.py's listing in a scratch folder."""
+    """The sg13_lv devices of the run's own netlist (the core as the tlp bench wrapped it), through its listing."""
     with tempfile.TemporaryDirectory() as scratch:
         # The kit's models need its OSDI libraries, which signoff loads for its own runs.
         osdi = kit() / "ngspice" / "osdi"
         if not all((osdi / name).is_file() for name in OSDI):
             raise PlotError(f"{osdi}: the kit's OSDI models are missing")
         Path(scratch, ".spiceinit").write_text("".join(f"osdi {osdi / name}\n" for name in OSDI))
-        listing = tlp.flat_listing(folder / "header.spice", folder / "cells.spice", (ROOT / tlp.TOP).resolve(), scratch)
+        listing = tlp.flat_listing(folder / "header.spice", folder / "tlp_core.spice", (ROOT / tlp.TOP).resolve(), scratch)
     return tlp.lv_devices(listing)
 
 

@@ -43,7 +43,7 @@ ESD Protection Design for RF Applications in 40-nm CMOS Process" (Section II).
 ## Results
 
 Figures from `signoff run signoff/subin.toml` in `.ci/run` on a clean clone
-with an empty HOME, in the run of commit 29c61f7. Every cell is drawn, so every
+with an empty HOME, in the run of commit a19f89c. Every cell is drawn, so every
 whole-input bench simulates the extracted subin_core (Magic, capacitance
 only). The stability bench simulates the extracted leaves, with the core's
 wiring between them added from the extracted core and its couplings between
@@ -54,7 +54,7 @@ alone. The rows after offset are the project's own.
 
 | Row | Limit | tt | Worst, where | Source | Status |
 |---|---|---|---|---|---|
-| s11 | ≤ -12 dB | -21.0 | -17.5, ss_hot | extracted | met |
+| s11 | ≤ -12 dB | -20.9 | -17.4, ss_hot | extracted | met |
 | bandwidth | ≥ 300 MHz | 445.3 | 371.8, ss_hot | extracted | met |
 | pm_dm | ≥ 55 deg | 60.3 | 59.2, ff_cold | extracted leaves | met |
 | pm_cm | ≥ 55 deg | 76.6 | 71.1, ff_hot | extracted leaves | met |
@@ -63,14 +63,15 @@ alone. The rows after offset are the project's own.
 | gain_typ | 1.96 to 2.04 | 2.013 | tt only | extracted | met |
 | gain | 1.9 to 2.1 | 2.013 | 2.024, ss_cold | extracted | met |
 | power | ≤ 7 mW | 3.74 | tt only | extracted | met |
-| tlp_stress | ≤ 2.5 V | 1.95 (PS) | 2.11, ss_cold PS | extracted, with 56 mohm of clamp strap | met |
-| tlp_current | ≥ 1.0 A | 1.026 (least mode) | 1.022, ss_hot | extracted | met |
-| ramp_current | ≤ 1.0 mA | 0.0031 | 0.0036, ff_cold | extracted rail_clamp alone | met |
+| tlp_stress | ≤ 2.5 V | 1.97 (PS) | 2.13, ss_cold PS on PADN | extracted, with the drawn path's resistance | met |
+| tlp_current | ≥ 1.0 A | 1.017 (least pulse) | 1.012, ss_hot | extracted | met |
+| ramp_current | ≤ 1.0 mA | 0.015 | 0.030, ff_hot | extracted rail_clamp alone | met |
 | startup | ≤ 20 mV | 3.9 | 6.0, ff_hot | extracted | met |
 | model_bandwidth | ≤ 10 % | 3.40 | 3.65, ff_cold | model, fitted to extracted | met |
-| cdm_gate (stretch) | ≤ 3.0 V | 2.81 | tt only | extracted | met |
+| cdm_gate (stretch) | ≤ 3.0 V | 2.46 | tt only | extracted | met |
 | cdm_current (stretch) | ≥ 1.4 A | 1.43 | tt only | extracted | met |
-| offset (reported) | none | -36.4 and +45.9 mV, the two 3 sigma figures of 30 samples | tt only | extracted | reported |
+| offset (reported) | none | -63.0 and +54.9 mV, the two 3 sigma figures of 30 samples | tt only | extracted | reported |
+| tlp_rail_peak | ≤ 1.8 V | 1.32 | 1.43, ss_hot ND | extracted, with the drawn path's resistance | met |
 | loop_gain | ≥ 26 dB | 27.8 | 26.1, ff_hot | extracted leaves | met |
 | model_bw | ≥ 300 MHz | 430.1 | 370.1, ss_hot | model, fitted to extracted | met |
 | bandwidth_ibias | ≥ 300 MHz | 432.3 / 456.4 | 363.8, ss_hot at 45 uA | extracted | met |
@@ -88,7 +89,7 @@ alone. The rows after offset are the project's own.
 | ac_fold | ≤ 40 mV | 9.4 | 22.3, ss_hot | extracted | met |
 | sine_ocm, sine_ocm_ibias | 0.59 to 0.61 V | 0.604 | 0.606, ff_hot at 45 uA | extracted | met |
 | sine_ocm_drift, sine_ocm_drift_ibias | -0.5 to 0.5 mV | -0.003 | -0.044, ff_hot at 45 uA | extracted | met |
-| offset_ocm | 0.58 to 0.62 V | 0.594 to 0.615 over 30 samples | tt only | extracted | met |
+| offset_ocm | 0.58 to 0.62 V | 0.596 to 0.612 over 30 samples | tt only | extracted | met |
 | s11, ac, stability _ocm | 0.57 to 0.62 V | 0.604 | 0.606, ff_hot | extracted | met |
 | s11, ac, stability _sum | 0.70 to 0.88 V | 0.784 | 0.767 to 0.796 | extracted | met |
 | s11, ac, stability _cmc | 0.35 to 0.65 V | 0.539 | 0.492 to 0.584 | extracted | met |
@@ -100,7 +101,14 @@ startup, sine_ocm and sine_ocm_drift (50 uA in the specification's rows, 45
 and 55 uA in the _ibias rows). s11, power, loop_gain, ac_fold, the model
 rows, offset, offset_ocm and the operating-point rows run at 50 uA only. tlp
 and cdm pulse the unpowered chip and ramp the clamp alone, so IBIAS plays no
-part in them. The sine bench also prints the least voltage across the PMOS
+part in them. The tlp bench runs PS, PD, NS and ND on each pad, eight pulses
+at every corner, with each block of the 1 A path on rails of its own inside
+the extracted core, joined through the resistance of the drawn path
+(doc/notes/tlp-bench.md). It also prints the pad's plateau voltage in PS,
+with no limit: 5.97 V at tt and 6.29 V at worst (ss_hot). The kit's sg13_hv model has no drain breakdown,
+so that voltage on the stage's silicided, unballasted NMOS needs the
+process's ESD data. At a 2 A plateau (doc/notes/tlp-2a.md, `make tlp-2a`)
+the worst sg13_lv gate voltage is 2.39 V at tt and 2.55 V at ss_hot. The sine bench also prints the least voltage across the PMOS
 cascodes over its record (cascode_min_v), with no row: 0.117 V at worst
 (ss_cold, 50 uA).
 
@@ -115,13 +123,13 @@ Each drawn cell also has its own configuration of kind analog (DRC, LVS,
 extraction and one row at tt, ss_hot and ff_cold): esd_pad, esd_line,
 termination, feedback, cmfb, ota, booster, rail_clamp and subin_core all end
 SIGNOFF PASS (the booster's own DC gain is 21.1 dB at worst, ss_hot, against
-20 dB). The planted faults are caught: the quarter-width input pair
+20 dB, and the clamp alone holds its rail at 1.47 V at worst (ss_cold) on the edge of a 1 A
+pulse, against 1.7 V). The planted faults are caught: the quarter-width input pair
 (bandwidth, the model's own bandwidth model_bw, and ota_gm in
 signoff/ota.toml), the exchanged RC trigger (ramp_current and clamp_ramp),
 the missing clamp gate via (lvs in signoff/rail_clamp.toml), and one
 booster with its input and reference exchanged in the core (ac_fold). The
-whole CI run took 13 min 53 s on 8 cores, with 61 minutes of user and system CPU time
-(doc/notes/ci-time.md).
+whole CI run (a19f89c) took 11 min 29 s on 8 cores, with 65 minutes of user and system CPU time (doc/notes/ci-time.md).
 
 The sign-off ends SIGNOFF PASS. signoff/pending holds the findings of the
 design reviews that wait for later work and the 3.3 V I/O variant. The
@@ -136,7 +144,7 @@ keeps 1.4 degrees over the project's 60 at ss_cold with 45 uA.
 | xschem/ | leaf cells: esd_pad, esd_line, termination, ota, booster, cmfb, feedback, rail_clamp |
 | spice/ | subin_core (the drawn core's connections), subin, line_inductor and bond_pad models |
 | layout/ | one Magic Tcl script per leaf (esd_pad and esd_line draw the same stage from layout/lib/esd_stage.tcl with their own sizes), subin_core.tcl that places and wires them, and the resistor marker step |
-| benches/ | ngspice testbenches and their post-processing |
+| benches/ | ngspice testbenches, their post-processing, and fingers.py, which merges the extracted core's equal sg13_hv fingers for the tlp and model benches |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
 | model/ | the real-number SystemVerilog model (subin.sv), its self-checking testbench, the model bench's tone testbench and the long records |
 | tests/ | tests of the project's own measurement code, and the planted faults |
@@ -168,4 +176,5 @@ datasheet's plots and tables from build/signoff/subin (or `RUN=`).
 configuration in `signoff/` (the drawn cells' own beside the whole input),
 prints each one's wall time and `signoff/pending`, and runs `make test`.
 `make crossings` runs the benches once at the corners outside the five
-(doc/notes/crossings.md).
+(doc/notes/crossings.md), and `make tlp-2a` the tlp bench at a 2 A plateau at
+tt and ss_hot, written to doc/notes/tlp-2a.md with its failures.

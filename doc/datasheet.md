@@ -8,7 +8,7 @@ and 300 MHz or more of closed-loop bandwidth. It runs from 1.2 V (1.08 to
 1.32 V) over -20 to 85 C and draws about 3.7 mW.
 
 Every figure on this page comes from `signoff run signoff/subin.toml` in
-.ci/run on a clean clone, in the run of commit 29c61f7, unless it names another
+.ci/run on a clean clone, in the run of commit a19f89c, unless it names another
 run. Each table says whether a figure comes from the extracted layout, from
 the extracted leaves, or from the real-number model. The corners are tt
 (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_cold
@@ -41,7 +41,7 @@ PMOS cascodes are gain-boosted by a small amplifier each, in an
 inverting gain-of-two loop (Rf over Rin, with Cf across Rf), with a
 resistive-sense common-mode loop that sets the output common mode to VOCM.
 An RC-triggered sg13_hv clamp between VDD and VSS carries the pulse current
-of the PD and NS modes. OUTP moves with PADP.
+of the PS and ND modes. OUTP moves with PADP.
 
 ## Pins
 
@@ -85,44 +85,45 @@ ramp bench. The _ibias rows repeat a row with IBIAS at 45 and 55 uA.
 <!-- generated: electrical -->
 | Row | What | Limit | Typical (tt) | Worst, where | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|
-| s11 | differential S11 from 10 MHz to 2 GHz at the pads, extracted | ≤ -12 | -20.97 | -17.55, ss_hot | dB | extracted core | met |
-| bandwidth | closed-loop -3 dB bandwidth from the pad differential voltage into 0.5 pF per side, extracted | ≥ 300 | 445.3 | 371.8, ss_hot | MHz | extracted core | met |
+| s11 | differential S11 from 10 MHz to 2 GHz at the pads, extracted | ≤ -12 | -20.85 | -17.36, ss_hot | dB | extracted core | met |
+| bandwidth | closed-loop -3 dB bandwidth from the pad differential voltage into 0.5 pF per side, extracted | ≥ 300 | 445.4 | 371.8, ss_hot | MHz | extracted core | met |
 | pm_dm | phase margin of the differential loop | ≥ 55 | 60.32 | 59.24, ff_cold | deg | extracted leaves | met |
 | pm_cm | phase margin of the common-mode loop | ≥ 55 | 76.61 | 71.06, ff_hot | deg | extracted leaves | met |
-| hd3 | third harmonic at 0.6 Vppd differential output and 20 MHz | ≤ -50 | -79.3 | -60.88, ff_hot | dBc | extracted core | met |
+| hd3 | third harmonic at 0.6 Vppd differential output and 20 MHz | ≤ -50 | -79.29 | -60.91, ff_hot | dBc | extracted core | met |
 | hd3_swing | differential output swing at which hd3 is measured | ≥ 0.6 | 0.676 | 0.637, ff_hot | Vppd | extracted core | met |
 | gain_typ | main function at the typical corner: differential gain from the pads, whole circuit | ≥ 1.96 and ≤ 2.04 | 2.013 | 2.013, tt | V/V | extracted core | met |
 | gain | main function at every corner: differential gain from the pads, whole circuit | ≥ 1.9 and ≤ 2.1 | 2.013 | 2.024, ss_cold | V/V | extracted core | met |
 | power | supply power, idle, from a transient | ≤ 7 | 3.739 | 3.739, tt | mW | extracted core | met |
-| tlp_stress | highest gate-to-source, drain or bulk voltage of any sg13_lv device under a 1 A, 100 ns TLP in PS, PD, NS and ND, unpowered, extracted | ≤ 2.5 | 1.946 | 2.112, ss_cold | V | extracted core | met |
-| tlp_current | plateau current of each TLP mode of the tlp_stress row | ≥ 1 | 1.026 | 1.022, ss_hot | A | extracted core | met |
-| ramp_current | rail clamp current during a 10 us supply ramp from 0 | ≤ 1 | 0.0031 | 0.0036, ff_cold | mA | extracted rail_clamp alone | met |
+| tlp_stress | highest gate-to-source, drain or bulk voltage of any sg13_lv device under a 1 A, 100 ns TLP in PS, PD, NS and ND, unpowered, extracted | ≤ 2.5 | 1.966 | 2.127, ss_cold | V | extracted core | met |
+| tlp_current | plateau current of each TLP mode of the tlp_stress row | ≥ 1 | 1.017 | 1.012, ss_hot | A | extracted core | met |
+| ramp_current | rail clamp current during a 10 us supply ramp from 0 | ≤ 1 | 0.015 | 0.0302, ff_hot | mA | extracted rail_clamp alone | met |
 | startup | output common-mode error 2 us after a 10 us supply ramp ends | ≤ 20 | 3.883 | 6.002, ff_hot | mV | extracted core | met |
 | model_bandwidth | closed-loop bandwidth of the real-number model against the transistors | ≤ 10 | 3.4 | 3.65, ff_cold | % | model, fitted to extracted | met |
-| cdm_gate | peak voltage at the amplifier's input gates under a 1.4 A, 200 ps rise, 1 ns pulse, extracted | ≤ 3 | 2.807 | 2.807, tt | V | extracted core | met (stretch) |
-| cdm_current | peak current of the cdm_gate pulse | ≥ 1.4 | 1.429 | 1.429, tt | A | extracted core | met (stretch) |
-| offset | differential output offset from mismatch, 3 sigma, reported without a limit | reported | -36.42 to 45.93 | 45.93, tt, 3sigma of 30 samples | mV | extracted core | reported |
-| model_bw | closed-loop bandwidth of the real-number model with the parameters of the corner | ≥ 300 | 430.1 | 370.1, ss_hot | MHz | model, fitted to extracted | met |
+| cdm_gate | peak voltage at the amplifier's input gates under a 1.4 A, 200 ps rise, 1 ns pulse, extracted | ≤ 3 | 2.463 | 2.463, tt | V | extracted core | met (stretch) |
+| cdm_current | peak current of the cdm_gate pulse | ≥ 1.4 | 1.425 | 1.425, tt | A | extracted core | met (stretch) |
+| offset | differential output offset from mismatch, 3 sigma, reported without a limit | reported | -63.03 to 54.88 | -63.03, tt, 3sigma of 30 samples | mV | extracted core | reported |
+| model_bw | closed-loop bandwidth of the real-number model with the parameters of the corner | ≥ 300 | 430.1 | 370.2, ss_hot | MHz | model, fitted to extracted | met |
 | loop_gain | low-frequency differential loop gain, for a gain that holds over the corners | ≥ 26 | 27.77 | 26.13, ff_hot | dB | extracted leaves | met |
-| bandwidth_ibias | closed-loop bandwidth with IBIAS at 45 and 55 uA | ≥ 300 | 432.3 / 456.4 | 363.8, ss_hot ibias=45u | MHz | extracted core | met |
-| hd3_ibias | third harmonic at 20 MHz with IBIAS at 45 and 55 uA | ≤ -50 | -79.24 / -79.06 | -60.62, ff_hot ibias=45u | dBc | extracted core | met |
-| hd3_swing_ibias | output swing of the hd3_ibias row | ≥ 0.6 | 0.675 / 0.677 | 0.634, ff_hot ibias=45u | Vppd | extracted core | met |
+| bandwidth_ibias | closed-loop bandwidth with IBIAS at 45 and 55 uA | ≥ 300 | 432.4 / 456.5 | 363.8, ss_hot ibias=45u | MHz | extracted core | met |
+| hd3_ibias | third harmonic at 20 MHz with IBIAS at 45 and 55 uA | ≤ -50 | -79.28 / -79.06 | -60.64, ff_hot ibias=45u | dBc | extracted core | met |
+| hd3_swing_ibias | output swing of the hd3_ibias row | ≥ 0.6 | 0.674 / 0.677 | 0.634, ff_hot ibias=45u | Vppd | extracted core | met |
 | gain_ibias | differential gain from the pads with IBIAS at 45 and 55 uA | ≥ 1.9 and ≤ 2.1 | 2.007 / 2.018 | 2.028, ss_cold ibias=55u | V/V | extracted core | met |
 | pm_dm_ibias | phase margin of the differential loop with IBIAS at 45 and 55 uA | ≥ 55 | 60.69 / 60.02 | 58.93, ff_cold ibias=55u | deg | extracted leaves | met |
 | pm_cm_ibias | phase margin of the common-mode loop with IBIAS at 45 and 55 uA | ≥ 55 | 76.41 / 76.79 | 71, ff_cold ibias=45u | deg | extracted leaves | met |
 | startup_ibias | output common-mode error 2 us after a 10 us supply ramp ends, with IBIAS at 45 and 55 uA | ≤ 20 | 3.996 / 3.736 | 6.022, ff_hot ibias=45u | mV | extracted core | met |
-| offset_ocm | output common mode in each mismatch sample, within the 20 mV that the startup row allows | ≥ 0.58 and ≤ 0.62 | 0.594 to 0.615 | 0.615, tt sample 1 | V | extracted core | met |
+| offset_ocm | output common mode in each mismatch sample, within the 20 mV that the startup row allows | ≥ 0.58 and ≤ 0.62 | 0.596 to 0.612 | 0.612, tt sample 30 | V | extracted core | met |
 | sine_ocm | mean output common mode over the sine record: the servo holds it within 5 mV of VOCM = 0.6 V at every corner and bias, and 10 mV off is a servo away from its operating point, worth 1.5 dB of HD3 at ss_hot | ≥ 0.59 and ≤ 0.61 | 0.604 | 0.606, ff_hot | V | extracted core | met |
-| sine_ocm_drift | output common mode's mean over the record's last period less that over its first: a servo still settling reads HD3 about 0.2 dB off per mV of drift at ss_hot, so 0.5 mV costs about 0.1 dB | ≥ -0.5 and ≤ 0.5 | -0.0028 | -0.0394, ff_hot | mV | extracted core | met |
+| sine_ocm_drift | output common mode's mean over the record's last period less that over its first: a servo still settling reads HD3 about 0.2 dB off per mV of drift at ss_hot, so 0.5 mV costs about 0.1 dB | ≥ -0.5 and ≤ 0.5 | -0.0027 | -0.0394, ff_hot | mV | extracted core | met |
 | sine_ocm_ibias | sine_ocm with IBIAS at 45 and 55 uA | ≥ 0.59 and ≤ 0.61 | 0.604 / 0.604 | 0.606, ff_hot ibias=45u | V | extracted core | met |
 | sine_ocm_drift_ibias | sine_ocm_drift with IBIAS at 45 and 55 uA | ≥ -0.5 and ≤ 0.5 | -0.0028 / -0.003 | -0.044, ff_hot ibias=45u | mV | extracted core | met |
 | booster_pm_dm | phase margin of the two boosters' loop, differential | ≥ 60 | 62.95 | 62.06, ss_cold | deg | extracted leaves | met |
 | booster_pm_cm | phase margin of the two boosters' loop, common mode | ≥ 60 | 85.41 | 82.85, ff_cold | deg | extracted leaves | met |
 | booster_pm_dm_ibias | phase margin of the two boosters' loop, differential, with IBIAS at 45 and 55 uA | ≥ 60 | 62.48 / 63.38 | 61.38, ss_cold ibias=45u | deg | extracted leaves | met |
 | booster_pm_cm_ibias | phase margin of the two boosters' loop, common mode, with IBIAS at 45 and 55 uA | ≥ 60 | 84.96 / 85.93 | 82.62, ff_cold ibias=45u | deg | extracted leaves | met |
-| peaking | closed-loop gain's rise above its 1 MHz value, whole circuit: the boosters' doublet and the loop's margin | ≤ 1 | 0.027 | 0.15, ff_cold | dB | extracted core | met |
-| peaking_ibias | closed-loop gain's rise above its 1 MHz value with IBIAS at 45 and 55 uA | ≤ 1 | 0.0288 / 0.0236 | 0.152, ff_hot ibias=55u | dB | extracted core | met |
+| peaking | closed-loop gain's rise above its 1 MHz value, whole circuit: the boosters' doublet and the loop's margin | ≤ 1 | 0.0271 | 0.15, ff_cold | dB | extracted core | met |
+| peaking_ibias | closed-loop gain's rise above its 1 MHz value with IBIAS at 45 and 55 uA | ≤ 1 | 0.029 / 0.0238 | 0.152, ff_hot ibias=55u | dB | extracted core | met |
 | ac_fold | largest distance of a folding node from the boosters' reference at the operating point of the ac bench: both boosters hold their loops (about 25 mV at worst by design, from the booster's finite gain) | ≤ 40 | 9.436 | 22.32, ss_hot | mV | extracted core | met |
+| tlp_rail_peak | largest VDD to VSS at the amplifier's supply over each 1 A TLP run, edges included, in PS, PD, NS and ND on PADP and PADN: the plan's clamp budget (1.7 V) and its rail resistance budget (0.1 V) at 1 A | ≤ 1.8 | 1.322 | 1.434, ss_hot | V | extracted core | met |
 <!-- end generated -->
 
 The project also holds the operating point of each small-signal bench
@@ -170,36 +171,65 @@ tlp_rail_peak holds at 1.8 V, the plan's 1.7 V for the clamp and 0.1 V for
 the rail resistance at 1 A.
 
 <!-- generated: tlp -->
-| Corner | Mode | Pulse, plateau (A) | Pad, extreme (V) | Line, extreme (V) | VDD to VSS, extreme (V) | Worst sg13_lv, extreme (V), terminal |
-|---|---|---|---|---|---|---|
-| tt | PS | 1.032 | 5.34 | 4.78 | 1.92 | 1.95, gate to bulk |
-| tt | PD | 1.031 | 4.08 | 3.55 | 0.52 | 0.77, gate to bulk |
-| tt | NS | 1.026 | -3.01 | -2.55 | -0.11 | 0.88, gate to bulk |
-| tt | ND | 1.028 | -4.27 | -3.77 | 1.93 | 1.94, gate to source |
-| ss_cold | PS | 1.027 | 5.59 | 5.03 | 2.08 | 2.11, gate to bulk |
-| ss_cold | PD | 1.027 | 4.27 | 3.74 | -0.62 | 0.75, gate to bulk |
-| ss_cold | NS | 1.024 | -3.09 | -2.63 | -0.12 | 0.92, gate to bulk |
-| ss_cold | ND | 1.025 | -4.41 | -3.91 | 2.08 | 2.06, gate to bulk |
-| ss_hot | PS | 1.026 | 5.68 | 5.11 | 2.06 | 2.07, gate to bulk |
-| ss_hot | PD | 1.026 | 4.30 | 3.77 | 0.61 | 0.85, gate to bulk |
-| ss_hot | NS | 1.023 | -3.18 | -2.71 | -0.11 | 0.87, gate to bulk |
-| ss_hot | ND | 1.022 | -4.55 | -4.04 | 2.07 | 2.05, gate to bulk |
-| ff_cold | PS | 1.038 | 5.03 | 4.47 | 1.79 | 1.82, gate to bulk |
-| ff_cold | PD | 1.035 | 3.87 | 3.35 | -0.49 | 0.70, gate to bulk |
-| ff_cold | NS | 1.029 | -2.85 | -2.39 | -0.10 | 0.83, gate to bulk |
-| ff_cold | ND | 1.033 | -4.00 | -3.51 | 1.79 | 1.80, gate to source |
-| ff_hot | PS | 1.036 | 5.18 | 4.62 | 1.76 | 1.81, gate to bulk |
-| ff_hot | PD | 1.033 | 3.97 | 3.44 | 0.58 | 0.80, gate to bulk |
-| ff_hot | NS | 1.027 | -2.96 | -2.50 | -0.11 | 0.84, gate to bulk |
-| ff_hot | ND | 1.030 | -4.17 | -3.67 | 1.76 | 1.92, gate to source |
+| Corner | Pulse | Current, plateau (A) | Pad, plateau (V) | Pad, extreme (V) | Line, extreme (V) | VDD to VSS at the amplifier, extreme (V) | Worst sg13_lv, extreme (V), terminal |
+|---|---|---|---|---|---|---|---|
+| tt | PS on PADP | 1.018 | 5.97 | 6.03 | 5.46 | 1.32 | 1.97, gate to bulk |
+| tt | PD on PADP | 1.018 | 4.70 | 4.72 | 4.17 | -0.62 | 0.67, gate to bulk |
+| tt | NS on PADP | 1.017 | -3.47 | -3.49 | -3.00 | -0.09 | 0.92, gate to bulk |
+| tt | ND on PADP | 1.017 | -4.74 | -4.80 | -4.28 | 1.32 | 1.96, gate to source |
+| tt | PS on PADN | 1.018 | 5.97 | 6.03 | 5.46 | 1.32 | 1.97, gate to bulk |
+| tt | PD on PADN | 1.018 | 4.70 | 4.72 | 4.17 | -0.62 | 0.67, gate to bulk |
+| tt | NS on PADN | 1.017 | -3.47 | -3.49 | -3.00 | -0.09 | 0.92, gate to bulk |
+| tt | ND on PADN | 1.017 | -4.74 | -4.80 | -4.28 | 1.32 | 1.96, gate to drain |
+| ss_cold | PS on PADP | 1.014 | 6.21 | 6.27 | 5.71 | 1.40 | 2.13, gate to bulk |
+| ss_cold | PD on PADP | 1.014 | 4.88 | 4.90 | 4.35 | -0.74 | 0.71, gate to bulk |
+| ss_cold | NS on PADP | 1.015 | -3.55 | -3.57 | -3.08 | -0.09 | 0.95, gate to bulk |
+| ss_cold | ND on PADP | 1.014 | -4.89 | -4.94 | -4.43 | 1.42 | 2.04, gate to source |
+| ss_cold | PS on PADN | 1.014 | 6.21 | 6.27 | 5.71 | 1.40 | 2.13, gate to bulk |
+| ss_cold | PD on PADN | 1.014 | 4.88 | 4.90 | 4.35 | -0.74 | 0.71, gate to bulk |
+| ss_cold | NS on PADN | 1.015 | -3.55 | -3.57 | -3.08 | -0.09 | 0.95, gate to bulk |
+| ss_cold | ND on PADN | 1.014 | -4.89 | -4.94 | -4.43 | 1.42 | 2.04, gate to drain |
+| ss_hot | PS on PADP | 1.012 | 6.29 | 6.36 | 5.79 | 1.43 | 2.09, gate to bulk |
+| ss_hot | PD on PADP | 1.014 | 4.91 | 4.94 | 4.38 | -0.60 | 0.74, gate to bulk |
+| ss_hot | NS on PADP | 1.013 | -3.63 | -3.65 | -3.16 | -0.09 | 0.91, gate to bulk |
+| ss_hot | ND on PADP | 1.012 | -5.01 | -5.07 | -4.56 | 1.43 | 2.06, gate to source |
+| ss_hot | PS on PADN | 1.012 | 6.29 | 6.36 | 5.79 | 1.43 | 2.09, gate to bulk |
+| ss_hot | PD on PADN | 1.014 | 4.91 | 4.94 | 4.39 | -0.60 | 0.74, gate to bulk |
+| ss_hot | NS on PADN | 1.013 | -3.63 | -3.65 | -3.16 | -0.09 | 0.91, gate to bulk |
+| ss_hot | ND on PADN | 1.012 | -5.01 | -5.07 | -4.56 | 1.43 | 2.06, gate to drain |
+| ff_cold | PS on PADP | 1.025 | 5.67 | 5.73 | 5.16 | 1.25 | 1.84, gate to bulk |
+| ff_cold | PD on PADP | 1.022 | 4.49 | 4.52 | 3.97 | -0.60 | 0.61, gate to bulk |
+| ff_cold | NS on PADP | 1.020 | -3.31 | -3.33 | -2.84 | -0.09 | 0.88, gate to bulk |
+| ff_cold | ND on PADP | 1.022 | -4.48 | -4.54 | -4.02 | 1.26 | 1.83, gate to source |
+| ff_cold | PS on PADN | 1.025 | 5.67 | 5.73 | 5.16 | 1.25 | 1.84, gate to bulk |
+| ff_cold | PD on PADN | 1.022 | 4.49 | 4.52 | 3.97 | -0.60 | 0.61, gate to bulk |
+| ff_cold | NS on PADN | 1.020 | -3.31 | -3.33 | -2.84 | -0.09 | 0.88, gate to bulk |
+| ff_cold | ND on PADN | 1.022 | -4.48 | -4.54 | -4.02 | 1.26 | 1.83, gate to drain |
+| ff_hot | PS on PADP | 1.022 | 5.81 | 5.88 | 5.30 | 1.26 | 1.83, gate to bulk |
+| ff_hot | PD on PADP | 1.020 | 4.59 | 4.61 | 4.06 | 0.46 | 0.74, gate to bulk |
+| ff_hot | NS on PADP | 1.018 | -3.42 | -3.44 | -2.95 | -0.09 | 0.88, gate to bulk |
+| ff_hot | ND on PADP | 1.019 | -4.65 | -4.70 | -4.18 | 1.26 | 1.95, gate to source |
+| ff_hot | PS on PADN | 1.022 | 5.81 | 5.88 | 5.30 | 1.26 | 1.83, gate to bulk |
+| ff_hot | PD on PADN | 1.020 | 4.59 | 4.61 | 4.06 | 0.46 | 0.74, gate to bulk |
+| ff_hot | NS on PADN | 1.018 | -3.42 | -3.44 | -2.95 | -0.09 | 0.88, gate to bulk |
+| ff_hot | ND on PADN | 1.019 | -4.65 | -4.70 | -4.18 | 1.26 | 1.95, gate to drain |
 <!-- end generated -->
 
-@@TLP_PROSE@@
+PS and ND are the worst modes, within 0.13 V of each other at every corner:
+in PS the current reaches VDD through the stages' PMOS junctions and leaves
+through the rail clamp, in ND it leaves VDD through the clamp and reaches
+the pad through the stages' NMOS junctions, so either way the amplifier sees
+the clamp's voltage on its supply. PS is the worst at ss_cold (2.13 V, gate
+to bulk late in the pulse: the rail on the plateau plus the gate clamp's
+drop), ND at ff_hot. The two pads read within 1.3 mV of each other in every
+mode. The rail's peak on the edge is at most 1.43 V (ND at ss_hot), since
+the clamp's coupling capacitor turns it on with the edge
+(doc/notes/rail-clamp-peak.md). The waveforms of the worst case are below.
 
 ![TLP waveforms of the worst mode](plots/tlp.png)
 
 In PS the pad stage's sg13_hv NMOS holds the pad's whole voltage across its
-drain, @@PS_PAD@@ on the plateau. The kit's model of that device has no
+drain, 5.97 V at tt and 6.29 V at ss_hot on the plateau. The kit's model of that device has no
 drain breakdown, and the stage's NMOS is fully silicided and unballasted (the
 drawn esd_pad has no salicide block), so whether a finger snaps back there
 and takes the whole current is a question for the process's ESD data, which
@@ -220,12 +250,12 @@ specification's stretch row, tt only) raises the amplifier's input gates to
 
 ### Supply ramp
 
-During a 10 us ramp of VDD from 0, the rail clamp draws @@RAMP@@ (extracted
-rail_clamp alone). The coupling capacitor from VDD to the clamp gate, which
-turns the clamp on with the edge of a pulse, lifts the gate during the ramp
-until the driver's NMOS conducts, so the clamp draws tens of microamperes
-where it drew a few before, still well under the 1 mA limit, and the RC
-trigger does not fire on a normal power-up.
+During a 10 us ramp of VDD from 0, the rail clamp draws 0.015 mA at tt and
+0.030 mA at worst (ff_hot), in the ramp bench on the extracted rail_clamp
+alone. The coupling capacitor from VDD to the clamp gate, which turns the
+clamp on with the edge of a pulse, also lifts the gate during the ramp until
+the driver's NMOS conducts. The clamp then draws tens of microamperes, well
+under the 1 mA limit, and the RC trigger does not fire on a normal power-up.
 
 ## Start-up
 
@@ -240,15 +270,17 @@ it back.
 ## Mismatch
 
 Thirty mismatch samples with fixed seeds at tt (extracted core) give a
-differential output offset of -36.4 and +45.9 mV as the two 3 sigma
+differential output offset of -63.0 and +54.9 mV as the two 3 sigma
 figures about the mean. The offsets are untrimmed, and the specification
 reports this figure without a limit. The output common mode stays between
-0.594 and 0.615 V over the same samples. Before the boosters the figures
-were -27.3 and +28.6 mV; each booster's own offset now reaches the output
-as well, and the samples are new draws, so the rise is not split between
-the two. The draws follow the extracted
+0.596 and 0.612 V over the same samples. The draws follow the extracted
 devices' order, so a change to any drawn cell draws new samples, and 30
-samples leave the 3 sigma figure uncertain by about 13 %.
+samples leave the 3 sigma figure uncertain by about 13 %. With 100 samples
+(`signoff sim signoff/subin.toml offset --corner tt --samples 100`, run once
+outside CI) the sigma is 17.2 mV, against 15.5 mV for the same 100-sample run
+on the design before the protection changes (commit 29c61f7), whose 30
+samples had given -36.4 and +45.9 mV. The amplifier is the same in both, so
+the difference is that of the draws.
 
 ## Model
 
@@ -290,11 +322,11 @@ subin #(`SUBIN_PARAMS) xin (.padp(padp), .padn(padn), .vocm(vocm), .outp(outp), 
 <!-- generated: model -->
 | Corner | Transistors (MHz) | Model (MHz) | Error (%) | Gain, transistors | Gain, model | gm (mS) | r_out (kohm) | Output limits (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 445.2 | 430.1 | 3.40 | 2.0212 | 2.0214 | 8.63 | 46.4 | 0.055 to 1.148 |
-| ss_cold | 412.6 | 399.0 | 3.28 | 2.0340 | 2.0342 | 8.92 | 43.9 | 0.131 to 1.053 |
-| ss_hot | 371.7 | 370.1 | 0.42 | 2.0130 | 2.0133 | 7.39 | 38.9 | 0.133 to 1.042 |
-| ff_cold | 519.3 | 500.3 | 3.65 | 2.0192 | 2.0193 | 9.77 | 48.0 | 0.029 to 1.215 |
-| ff_hot | 468.1 | 454.0 | 3.01 | 1.9947 | 1.9947 | 8.17 | 32.6 | 0.042 to 1.219 |
+| tt | 445.3 | 430.1 | 3.40 | 2.0212 | 2.0214 | 8.63 | 46.4 | 0.055 to 1.148 |
+| ss_cold | 412.6 | 399.1 | 3.29 | 2.0340 | 2.0342 | 8.92 | 43.9 | 0.131 to 1.053 |
+| ss_hot | 371.7 | 370.2 | 0.42 | 2.0130 | 2.0133 | 7.39 | 38.9 | 0.133 to 1.042 |
+| ff_cold | 519.4 | 500.4 | 3.65 | 2.0192 | 2.0193 | 9.77 | 48.0 | 0.029 to 1.215 |
+| ff_hot | 468.2 | 454.1 | 3.02 | 1.9947 | 1.9947 | 8.17 | 32.6 | 0.042 to 1.219 |
 <!-- end generated -->
 
 The model reads 0.4 to 3.7 % below the transistors. Its fit takes the
@@ -358,8 +390,10 @@ the core pass the kit's DRC and an LVS match in their own configurations.
 - **Decoupling.** The rail clamp holds VDD during a pulse, not during
   operation, so VDD needs the chip's own decoupling next to the core. The
   clamp's RC trigger has a time constant of 0.5 to 1.3 us over the corners
-  (doc/notes/esd-protection.md) and draws microamperes on a 10 us ramp; a
-  much faster supply ramp would turn the clamp on for its duration.
+  (doc/notes/esd-protection.md), and a capacitor from VDD to the clamp's
+  gate turns it on with the edge of a pulse. It draws tens of microamperes
+  on a 10 us ramp. A much faster supply ramp would turn the clamp on for its
+  duration.
 - **VOCM.** A gate input of the cmfb. Drive it from a 0.6 V reference with an
   output impedance of a few kohm or less (the benches use 1 kohm). The output
   common mode follows it through the common-mode loop, whose -3 dB frequency

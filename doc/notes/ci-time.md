@@ -223,3 +223,31 @@ of the wall time: its four reruns share the cores, and the quarter-width
 pair's model reruns at five corners take most of it. noopiter in the model
 bench's decks was tried and saved 3 % of its closed-loop deck, with output
 files that differ in the last digits, so it was left out.
+
+## Path resistance, both pads and the new clamp
+
+The protection work changed the cost in both directions. The tlp bench runs
+eight pulses at each corner in place of four, and the clamp gained a
+coupling capacitor, tap columns and an edge row of its own (with an ss_cold
+corner) and grew 62.7 um wider, so the clamp's and the core's own
+configurations take longer (DRC, extraction and the new row). Against that,
+both of the project's command benches now merge the extracted core's equal
+sg13_hv fingers into one instance each (benches/fingers.py), which solves the
+same circuit: a tlp run takes 3 s in place of 23 s at tt (tlp-bench.md), and
+the model bench's closed-loop deck 4 s in place of 76 s (model.md).
+
+| Run | Wall | CPU, user and system | subin.toml wall (spec, faults) | subin.toml CPU | rail_clamp.toml | subin_core.toml |
+|---|---|---|---|---|---|---|
+| 29c61f7, before this work | 13 min 53 s | 61 min | 791 s (375 s, 416 s) | 3,171 s | 162 s | 137 s |
+| e4621d6, path, pads, clamp | 16 min 1 s | 71.6 min | 921 s (434 s, 487 s) | 3,649 s | 266 s | 181 s |
+| a19f89c, fingers merged in the model bench | 11 min 29 s | 65.0 min | 646 s (415 s, 230 s) | 3,210 s | 276 s | 182 s |
+
+At e4621d6 the faults' group had grown to 487 s, nearly all of it the
+quarter-width pair's model reruns, whose closed-loop deck solved every
+finger of the protection. With the fingers merged that group takes 230 s,
+and the wall time is now set by the spec group. The rail clamp's and the
+core's configurations then took KLU for their extracted benches, which
+gave the same figures (the clamp's ramp current to seven digits) in 17 to
+40 % less time: the edge deck at ss_cold 14.6 s against 9.5 s, the ramp
+deck at ss_hot 10.4 s against 8.7 s, the core's AC deck at ss_hot 28.1 s
+against 17.0 s of CPU time.

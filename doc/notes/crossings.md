@@ -47,6 +47,8 @@ The first run of these benches, on the schematic netlists before the cells were 
 
 ## All benches on the extracted core
 
+This run predates the boosters and the protection work of the path resistance and the clamp's coupling capacitor. The protection benches' rerun is in the section above.
+
 `make crossings` (`signoff sim benches/crossings.toml s11 ramp tlp cdm ac
 stability sine startup -j 5`, 21 minutes) ran every powered and unpowered
 bench at the six crossings on the extracted subin_core, with the final

@@ -209,26 +209,27 @@ So the pad stage's path in PS, from PADP through MP, its VDD side and its bus, f
 
 ## Sign-off
 
-Each cell has signoff/CELL.toml of kind analog with the corners tt, ss_hot and ff_cold and one row on the cell alone, from `signoff run signoff/CELL.toml -j 2`. Figures are from the extracted layout.
+Each cell has signoff/CELL.toml of kind analog with the corners tt, ss_hot and ff_cold (rail_clamp also ss_cold, where its edge peaks highest) and its rows on the cell alone. The extracted figures are from the CI run of a19f89c, the schematic ones from `signoff sim signoff/CELL.toml BENCH --schematic`.
 
 The stage rows use benches/stage_cap_pad.sp and benches/stage_cap_line.sp, which bias the pad or line node at 0.6 V with VDD at the corner's supply and read the capacitance at 1 GHz from the AC current. The limits come from the match budget in the SUBIN architecture (Budgets, Match). The pad stage may take C1 = 0.8 pF less the 80 fF bond pad and 40 fF of wiring, which is 680 fF. The line stage may take C2 = 0.4 pF less about 20 fF for the termination and Rin and 30 fF of wiring, which is 350 fF.
 
 | Row | Limit | Schematic, tt / ss_hot / ff_cold | Extracted, tt / ss_hot / ff_cold | Status |
 |---|---|---|---|---|
-| pad_stage_cap | 680 fF | 522 / 535 / 512 | 650 / 666 / 636 | met |
-| line_stage_cap | 350 fF | 247 / 253 / 242 | 313 / 321 / 306 | met |
-| clamp_ramp | 1.0 mA | 0.0030 / 0.0025 / 0.0035 | 0.0031 / 0.0026 / 0.0036 | met |
+| pad_stage_cap | 680 fF | 522 / 535 / 512 | 657 / 674 / 643 | met |
+| line_stage_cap | 350 fF | 247 / 253 / 242 | 327 / 335 / 320 | met |
+| clamp_ramp | 1.0 mA | | 0.0150 / 0.0221 / 0.0154, and 0.0182 at ss_cold | met |
+| clamp_edge_peak | 1.7 V | 1.283 / 1.406 / 1.173, and 1.347 at ss_cold | 1.384 / 1.436 / 1.323, and 1.475 at ss_cold | met |
 
 The first drawn stages missed both rows (885 / 909 / 866 fF and 585 / 600 / 573 fF extracted), because they had been sized for the TLP drops with the match's room spent on them. About 130 fF of the pad stage and 65 fF of the line stage lie between the pad strips and the neighbouring gate and rail strips inside the generated devices, where the schematic's model does not see them. The stages were then narrowed to their shares (esd-protection.md, Stage capacitance against its share); the table shows the resized stages. The schematic figures are from `signoff sim signoff/CELL.toml stage_cap --schematic`.
 
-The rail clamp row is the ramp bench (benches/ramp.sp) on the clamp alone, with the schematic figures from esd-protection.md. `signoff run signoff/rail_clamp.toml -j 2` ends SIGNOFF PASS in 3 min 26 s, most of it the two fault reruns. esd_pad and esd_line pass DRC, LVS, extraction and their rows, in about 15 s each. The two planted faults of the clamp:
+The rail clamp's rows are the ramp bench (benches/ramp.sp) and the edge bench (benches/clamp_edge.sp, rail-clamp-peak.md) on the clamp alone. The schematic's ramp figures were not rerun after CC was added. In CI `signoff run signoff/rail_clamp.toml` ends SIGNOFF PASS in 276 s on one core in the CI run of a19f89c, before its benches took KLU. esd_pad and esd_line pass DRC, LVS, extraction and their rows, in about 15 s each. The two planted faults of the clamp:
 
 | Fault | Patch | Build | Caught by |
 |---|---|---|---|
 | via stack on the clamp gate left out | tests/faults/rail_clamp_gate_via.patch | make layout | lvs |
 | R and C of the trigger exchanged, in the schematic and the layout | tests/faults/rail_clamp_rc_exchanged.patch | make netlists layout | spec:clamp_ramp |
 
-With the via stack left out, LVS finds the clamp gates on a net of their own. With R and C exchanged, the clamp draws 161 to 402 mA during the ramp (worst at ff_cold). Both patches rebuild every layout in layout/, so a fault run also depends on the other cells' scripts building.
+With the via stack left out, LVS finds the clamp gates and CC's bottom plates on a net of their own. With R and C exchanged, the clamp draws 148 to 402 mA during the ramp (worst at ff_cold). Both patches rebuild every layout in layout/, so a fault run also depends on the other cells' scripts building.
 
 ## Extracted TLP, first timing
 

@@ -42,6 +42,12 @@ netlists:
   closed-loop response, the inductor current and the line voltage (line
   parameters), VOCM to the output common mode, and a DC sweep of the source
   from -1.8 to 1.8 V (the pads reach +/-0.9 V) for the clipping levels.
+  The extracted core holds 2,260 sg13_hv fingers of the protection, so the
+  bench first merges equal fingers on the same nodes into one instance with
+  m (benches/fingers.py), as the tlp bench does. At tt this deck then takes
+  4.0 s of CPU time in place of 76.4 s. Its AC results agree to 1e-8
+  relative and its swing sweep to 0.2 nV, and the bench printed the same
+  lines at tt as before, every digit.
 
 Capacitances and the transconductor's lag are least-squares fits of the
 imaginary parts from 10 MHz to 1 GHz (2 GHz for the lag). The model is then
