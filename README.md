@@ -120,7 +120,8 @@ stability bench probes each booster's own loop, differential and common
 mode.
 
 Each drawn cell also has its own configuration of kind analog (DRC, LVS,
-extraction and one row at tt, ss_hot and ff_cold): esd_pad, esd_line,
+extraction and its rows at tt, ss_hot and ff_cold, the clamp's also at
+ss_cold): esd_pad, esd_line,
 termination, feedback, cmfb, ota, booster, rail_clamp and subin_core all end
 SIGNOFF PASS (the booster's own DC gain is 21.1 dB at worst, ss_hot, against
 20 dB, and the clamp alone holds its rail at 1.47 V at worst (ss_cold) on the edge of a 1 A
@@ -129,10 +130,11 @@ pulse, against 1.7 V). The planted faults are caught: the quarter-width input pa
 signoff/ota.toml), the exchanged RC trigger (ramp_current and clamp_ramp),
 the missing clamp gate via (lvs in signoff/rail_clamp.toml), and one
 booster with its input and reference exchanged in the core (ac_fold). The
-whole CI run (a19f89c) took 11 min 29 s on 8 cores, with 65 minutes of user and system CPU time (doc/notes/ci-time.md).
+whole CI run took 11 min 9 s on 8 cores, with 61 minutes of user and system CPU
+time, at 0bcb57a, whose figures are those of a19f89c (doc/notes/ci-time.md).
 
-The sign-off ends SIGNOFF PASS. signoff/pending holds the findings of the
-design reviews that wait for later work and the 3.3 V I/O variant. The
+The sign-off ends SIGNOFF PASS. signoff/pending holds the 3.3 V I/O variant
+and the findings of its review. The
 thinnest specification margins are pm_dm at ff_cold with 55 uA (3.9
 degrees) and the swing at ff_hot with 45 uA (0.034 Vppd); the booster loop
 keeps 1.4 degrees over the project's 60 at ss_cold with 45 uA.

@@ -241,6 +241,7 @@ the model bench's closed-loop deck 4 s in place of 76 s (model.md).
 | 29c61f7, before this work | 13 min 53 s | 61 min | 791 s (375 s, 416 s) | 3,171 s | 162 s | 137 s |
 | e4621d6, path, pads, clamp | 16 min 1 s | 71.6 min | 921 s (434 s, 487 s) | 3,649 s | 266 s | 181 s |
 | a19f89c, fingers merged in the model bench | 11 min 29 s | 65.0 min | 646 s (415 s, 230 s) | 3,210 s | 276 s | 182 s |
+| 0bcb57a, KLU in the clamp's and the core's configurations | 11 min 9 s | 61.2 min | 629 s (382 s, 246 s) | 3,047 s | 239 s | 163 s |
 
 At e4621d6 the faults' group had grown to 487 s, nearly all of it the
 quarter-width pair's model reruns, whose closed-loop deck solved every
@@ -250,4 +251,9 @@ core's configurations then took KLU for their extracted benches, which
 gave the same figures (the clamp's ramp current to seven digits) in 17 to
 40 % less time: the edge deck at ss_cold 14.6 s against 9.5 s, the ramp
 deck at ss_hot 10.4 s against 8.7 s, the core's AC deck at ss_hot 28.1 s
-against 17.0 s of CPU time.
+against 17.0 s of CPU time. Every figure of 0bcb57a is that of a19f89c, the
+clamp's ramp current apart, which moved in its seventh digit.
+
+So the whole run is 2 min 44 s shorter than at 29c61f7, with the same CPU
+time (61.2 against 61.0 minutes), while the tlp bench does twice the
+pulses and the clamp has a row and a corner more.

@@ -248,7 +248,7 @@ With esd_pad and rail_clamp drawn, one TLP run was timed on the extracted cells 
 | nd_vpad_v / nd_vline_v | -3.895 / -3.307 V | -3.698 / -3.174 V |
 | nd_rail_v / nd_rail_late_v | 1.403 / 1.335 V | 1.926 / 1.337 V |
 
-The extracted run is about 45 times slower, close to the fifty that the review expected. The pad and line drops fall by 0.1 to 0.4 V, probably because the extracted stage has 400 separate devices in place of two instances with m = 100, and the kit's junction resistance applies per instance. The rail peak during the edge rises by about 0.5 V, while the rail late in the pulse is unchanged, so the extracted clamp turns on later. The likely cause is the extracted gate net, which carries about 2.3 pF of wiring to VDD and VSS on top of the gate itself. R_k is not in these figures.
+The extracted run is about 45 times slower, close to the fifty that the review expected. The pad and line drops fall by 0.1 to 0.4 V, probably because the extracted stage has 400 separate devices in place of two instances with m = 100, and the kit's junction resistance applies per instance. The rail peak during the edge rises by about 0.5 V, while the rail late in the pulse is unchanged, so the extracted clamp turns on later. The likely cause was taken to be the extracted gate net, which carries about 2.3 pF of wiring to VDD and VSS on top of the gate itself. That was wrong: the gap follows the form of the clamp device in the kit's model (rail-clamp-peak.md). R_k is not in these figures.
 
 ## Problems met
 
@@ -259,3 +259,6 @@ The extracted run is about 45 times slower, close to the fifty that the review e
 - The Metal2 pad of RT's VDD end was under the Metal2 minimum area (M2.d) and is enlarged.
 - Whole TopMetal2 halves over the clamp need slits (wider than 30 um), so they are drawn as stripes on a spine.
 - A fault run rebuilds every script in layout/ in its copy of the tree. One such run hung for over ten minutes in another cell's script while that cell was being drawn, and was stopped. The repeated run passed.
+- The wider clamp (223.7 um) met a core script that placed the clamp at a fixed 161 um width, and the stripes that ran out to the buses shorted VDD to VSS. The core now reads the clamp's width from its GDS, and its own width follows (the clamp's plus 159 um), so the pad stages and the buses outside them keep their shapes.
+- With the core widened, the line stages moved with the centre line and the VDD bus between them and the pad stages grew to 57 um, then met the clamp's spine on the right, and both failed the TopMetal1 and TopMetal2 slit rules (Slt.c, 30 um). The VDD bus is now 26 um wide and ends 2 um before the clamp's edge.
+- A layout script that stopped with an error left the previous GDS in build/gds, which the next step took for the new one. The Makefile now removes the GDS before the script runs.
