@@ -222,8 +222,8 @@ the pad through the stages' NMOS junctions, so either way the amplifier sees
 the clamp's voltage on its supply. PS is the worst at ss_cold (2.13 V, gate
 to bulk late in the pulse: the rail on the plateau plus the gate clamp's
 drop), ND at ff_hot. The two pads read within 1.3 mV of each other in every
-mode. The rail's peak on the edge is at most 1.43 V (ND at ss_hot), since
-the clamp's coupling capacitor turns it on with the edge
+mode. The rail's peak over the run, edges included, is at most 1.43 V (ND
+at ss_hot), since the clamp's coupling capacitor turns it on with the edge
 (doc/notes/rail-clamp-peak.md). The waveforms of the worst case are below.
 
 ![TLP waveforms of the worst mode](plots/tlp.png)
