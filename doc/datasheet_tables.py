@@ -158,6 +158,12 @@ def command_log(run, bench, corner):
     return path
 
 
+def pulse_label(key):
+    """A pulse of the tlp bench as the tables name it: ps as PS on PADP, ps_padn as PS on PADN."""
+    mode, _, pad = key.partition("_")
+    return f"{mode.upper()} on {(pad or 'padp').upper()}"
+
+
 def tlp_blocks(path):
     """{pulse: {figure: value}, with the worst device's terminal as 'terminal'} from the tlp bench's command.log."""
     blocks, current = {}, {}
@@ -183,8 +189,7 @@ def tlp(run):
              "|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
         for key, figures in tlp_blocks(command_log(run, "tlp", corner)).items():
-            mode, _, pad = key.partition("_")
-            lines.append(f"| {corner} | {mode.upper()} on {(pad or 'padp').upper()} | {figures['pulse_a']:.3f} | "
+            lines.append(f"| {corner} | {pulse_label(key)} | {figures['pulse_a']:.3f} | "
                          f"{figures['vpad_plateau_v']:.2f} | {figures['vpad_v']:.2f} | {figures['vline_v']:.2f} | "
                          f"{figures['rail_v']:.2f} | {figures['lv_stress_v']:.2f}, gate to {figures['terminal']} |")
     return "\n".join(lines)

@@ -6,19 +6,13 @@ import re
 import sys
 from pathlib import Path
 
-from datasheet_tables import TLP_PULSES, TableError, tlp_blocks
+from datasheet_tables import TLP_PULSES, TableError, pulse_label, tlp_blocks
 
 ROOT = Path(__file__).resolve().parent.parent
 NOTE = ROOT / "doc" / "notes" / "tlp-2a.md"
 CORNERS = ("tt", "ss_hot")
 AMPS = 2.0
 STRESS_LIMIT = 2.5
-
-
-def label(key):
-    """ps as PS on PADP, ps_padn as PS on PADN."""
-    mode, _, pad = key.partition("_")
-    return f"{mode.upper()} on {(pad or 'padp').upper()}"
 
 
 def corner_folder(run, corner):
@@ -63,14 +57,14 @@ def note(run, revision, log_tail):
         for key in TLP_PULSES:
             figures = blocks[key]
             stress = figures["lv_stress_v"]
-            lines.append(f"| {corner} | {label(key)} | {figures['pulse_a']:.3f} | "
+            lines.append(f"| {corner} | {pulse_label(key)} | {figures['pulse_a']:.3f} | "
                          f"{figures['vpad_plateau_v']:.2f} | {figures['rail_v']:.2f} | {stress:.3f} | "
                          f"{STRESS_LIMIT - stress:+.3f} |")
             if worst is None or stress > worst[0]:
                 worst = (stress, corner, key)
     lines.append("")
     if worst:
-        lines.append(f"Worst sg13_lv gate voltage: {worst[0]:.3f} V in {label(worst[2])} at {worst[1]}, "
+        lines.append(f"Worst sg13_lv gate voltage: {worst[0]:.3f} V in {pulse_label(worst[2])} at {worst[1]}, "
                      f"{STRESS_LIMIT - worst[0]:+.3f} V from {STRESS_LIMIT:g} V.")
     if failures:
         lines += ["", "Runs that gave no figures:", ""] + [f"- {failure}" for failure in failures]
