@@ -15,6 +15,10 @@ from fingers import NetlistError, merge_cell
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "subin.sv"
 TONES_BENCH = ROOT / "model" / "subin_tones_tb.sv"
+# An empty parameter macro: the model as shipped, at its own defaults, which
+# are the fit at DEFAULTS_CORNER.
+DEFAULTS = ROOT / "model" / "defaults"
+DEFAULTS_CORNER = "tt"
 INDUCTOR = ROOT / "spice" / "line_inductor.sp"
 PAD = ROOT / "spice" / "bond_pad.sp"
 
@@ -512,14 +516,22 @@ def read_tones(path, freq):
     return table[:, 1] + 1j * table[:, 2]
 
 
-def model_response(values, freq, folder, corner):
-    (folder / "subin_params.svh").write_text(svh(values, corner))
+def tone_response(params, freq, folder):
+    """The model's response at each frequency, run in folder with the subin_params.svh of params."""
+    if not (params / "subin_params.svh").is_file():
+        raise ModelError(f"{params}: no subin_params.svh")
+    folder.mkdir(exist_ok=True)
     (folder / "tones.txt").write_text("".join(f"{value:.9e}\n" for value in freq))
     (folder / "model_tones.txt").unlink(missing_ok=True)
-    run(["iverilog", "-g2012", "-I", ".", "-o", "model_tones.vvp", str(MODEL), str(TONES_BENCH)],
+    run(["iverilog", "-g2012", "-I", str(params.resolve()), "-o", "model_tones.vvp", str(MODEL), str(TONES_BENCH)],
         folder, "iverilog.log")
     run(["vvp", "-n", "model_tones.vvp", "+tones=tones.txt", "+out=model_tones.txt"], folder, "vvp.log")
     return read_tones(folder / "model_tones.txt", freq)
+
+
+def model_response(values, freq, folder, corner):
+    (folder / "subin_params.svh").write_text(svh(values, corner))
+    return tone_response(folder, freq, folder)
 
 
 def positive_gain(response, what):
@@ -553,9 +565,16 @@ def main():
             _, closed_text = (job.result() for job in jobs)
 
         values, freq, transistors = parameters(folder, closed_text)
-        model = model_response(values, freq, folder, corner)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            fitted = pool.submit(model_response, values, freq, folder, corner)
+            shipped = pool.submit(tone_response, DEFAULTS, freq, folder / "defaults") \
+                if corner == DEFAULTS_CORNER else None
+            model = fitted.result()
+            defaults = shipped.result() if shipped else None
         transistor_gain, model_gain = positive_gain(transistors, "transistors'"), positive_gain(model, "model's")
         transistor_bw, model_bw = bandwidth(freq, transistors), bandwidth(freq, model)
+        if defaults is not None:
+            defaults_gain, defaults_bw = positive_gain(defaults, "default model's"), bandwidth(freq, defaults)
     except (ModelError, NetlistError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -565,6 +584,10 @@ def main():
     print(f"bw_error_pct = {error_pct(model_bw, transistor_bw):.2f}")
     print(f"transistor_bw_mhz = {transistor_bw / 1e6:.2f}")
     print(f"transistor_gain = {transistor_gain:.4f}")
+    if defaults is not None:
+        print(f"defaults_bw_mhz = {defaults_bw / 1e6:.2f}")
+        print(f"defaults_gain = {defaults_gain:.4f}")
+        print(f"defaults_bw_error_pct = {error_pct(defaults_bw, transistor_bw):.2f}")
     print(f"gm_ms = {values['gm'] * 1e3:.3f}")
     print(f"gm_limit_ua = {values['gm_limit'] * 1e6:.1f}")
     print(f"r_out_kohm = {values['r_out'] / 1e3:.2f}")

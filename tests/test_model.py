@@ -142,3 +142,20 @@ def test_ac_run_writes_the_columns_that_read_complex_reads():
     assert lines[-2:] == ["alter VAP acmag=0", "alter VAN acmag=0"]
     single = model.ac_run(["VD"], "one.txt", grid="dec 20 100k 1g", cm="v(A)")
     assert single.startswith("alter VD acmag=1\nac dec 20 100k 1g\n")
+
+
+# the model's own tone runs
+
+def test_tones_take_the_named_parameters(tmp_path):
+    low = np.array([1e7])
+    shipped = model.tone_response(model.DEFAULTS, low, tmp_path / "defaults")
+    doubled = model.tone_response(CASES / "model_params_double_rfb", low, tmp_path / "doubled")
+    assert model.positive_gain(shipped, "model's") == pytest.approx(2.0, rel=0.03)
+    assert model.positive_gain(doubled, "model's") == pytest.approx(4.0, rel=0.05)
+
+
+def test_tones_refuse_a_missing_or_garbled_parameter_file(tmp_path):
+    with pytest.raises(ModelError):
+        model.tone_response(tmp_path / "absent", np.array([1e7]), tmp_path / "run")
+    with pytest.raises(ModelError):
+        model.tone_response(CASES / "model_params_garbled", np.array([1e7]), tmp_path / "garbled")
