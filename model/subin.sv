@@ -14,34 +14,34 @@
 
 module subin #(
   // line: series inductor and the shunt admittance at LINEP/LINEN
-  parameter real line_l = 2.5e-9,       // H
-  parameter real line_r = 1.571,        // ohm, inductor loss
-  parameter real line_g = 20.03e-3,     // S, termination and amplifier input
-  parameter real line_c = 353.7e-15,    // F, line stage and wiring
+  parameter real line_l = 2.500000e-09,    // H
+  parameter real line_r = 1.570796e+00,    // ohm, inductor loss
+  parameter real line_g = 2.003568e-02,    // S, termination and amplifier input
+  parameter real line_c = 3.638402e-13,    // F, line stage and wiring
 
   // feedback network, per side
-  parameter real r_in = 3.924e3,        // ohm, LINE to SUM
-  parameter real r_fb = 8.828e3,        // ohm, SUM to OUT
-  parameter real c_fb = 27.39e-15,      // F, across r_fb
+  parameter real r_in = 3.923764e+03,      // ohm, LINE to SUM
+  parameter real r_fb = 8.632306e+03,      // ohm, SUM to OUT
+  parameter real c_fb = 3.459427e-14,      // F, across r_fb
 
   // summing node: ota input, lift and wiring
-  parameter real c_sum = 213.1e-15,     // F
-  parameter real g_sum = 18.74e-6,      // S
+  parameter real c_sum = 2.017525e-13,     // F
+  parameter real g_sum = 2.638099e-05,     // S
 
   // ota
-  parameter real gm = 6.347e-3,         // S, per side for a differential input
-  parameter real gm_limit = 985.1e-6,   // A, current at which gm saturates
-  parameter real gm_tau = 119.9e-12,    // s, folding-node lag of gm
-  parameter real r_out = 27.74e3,       // ohm
-  parameter real g_out3 = 23.59e-6,     // A/V^3, output conductance rising with swing
-  parameter real c_out = 737.1e-15,     // F, with the 0.5 pF load
+  parameter real gm = 8.631419e-03,        // S, per side for a differential input
+  parameter real gm_limit = 8.232947e-04,  // A, current at which gm saturates
+  parameter real gm_tau = 1.352998e-10,    // s, folding-node lag of gm
+  parameter real r_out = 4.642924e+04,     // ohm
+  parameter real g_out3 = 8.548352e-06,    // A/V^3, output conductance rising with swing
+  parameter real c_out = 8.055616e-13,     // F, with the 0.5 pF load
 
   // output stage limits and common mode
-  parameter real out_high = 1.127,      // V, per output
-  parameter real out_low = 64.1e-3,     // V, per output
-  parameter real knee = 6.75,           // sharpness of the clipping
-  parameter real cm_offset = 1.55e-3,   // V, output common mode less VOCM
-  parameter real cm_tau = 2.102e-9      // s, common-mode loop
+  parameter real out_high = 1.148410e+00,  // V, per output
+  parameter real out_low = 5.529482e-02,   // V, per output
+  parameter real knee = 7.250000e+00,      // sharpness of the clipping
+  parameter real cm_offset = 3.882790e-03, // V, output common mode less VOCM
+  parameter real cm_tau = 1.215267e-09     // s, common-mode loop
 ) (
   input  real padp,
   input  real padn,
