@@ -245,8 +245,7 @@ at tt and falls just short of it at ss_hot.
 
 A 1.4 A pulse with a 200 ps rise and 1 ns duration into PADP (the
 specification's stretch row, tt only) raises the amplifier's input gates to
-2.81 V at most, against 3 V, with a peak current of 1.43 A
-(extracted core).
+2.46 V, against 3 V, with a peak current of 1.43 A (extracted core).
 
 ### Supply ramp
 
