@@ -17,7 +17,7 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 TLP_PULSES = ["ps", "pd", "ns", "nd", "ps_padn", "pd_padn", "ns_padn", "nd_padn"]
 
 # rows of the project's own that the electrical table shows (the operating-point rows are summed up below it)
-PROJECT_ROWS = ["model_bw", "loop_gain", "bandwidth_ibias", "hd3_ibias", "hd3_swing_ibias", "gain_ibias",
+PROJECT_ROWS = ["model_bw", "model_defaults", "loop_gain", "bandwidth_ibias", "hd3_ibias", "hd3_swing_ibias", "gain_ibias",
                 "pm_dm_ibias", "pm_cm_ibias", "startup_ibias", "offset_ocm", "sine_ocm", "sine_ocm_drift",
                 "sine_ocm_ibias", "sine_ocm_drift_ibias", "booster_pm_dm", "booster_pm_cm",
                 "booster_pm_dm_ibias", "booster_pm_cm_ibias", "peaking", "peaking_ibias", "ac_fold", "tlp_rail_peak"]

@@ -9,10 +9,12 @@ findings L1 to L5 of the review of the layout phase. D20 to D25 are the
 findings R5 to R8, R10 and R11 of the review of the drawn design, D26 its
 finding R9, D27 to D31 the findings G1 to G5 of the review of the
 amplifier revision, and D32 to D35 the findings R1 to R4 of the review of
-the drawn design. The review of the 3.3 V I/O variant waits for that
-variant and stands in ``signoff/pending``.
+the drawn design. D36 is a fault of the model's shipped defaults. The review
+of the 3.3 V I/O variant waits for that variant and stands in
+``signoff/pending``.
 Each finding
-below was worked as a concrete failing case by hand. The table keeps the
+below was worked as a concrete failing case by hand, D36 by a run of the
+model's tone testbench. The table keeps the
 failing case, its severity, the fix in the design and the test or run that
 covers it. Rows marked *pending* wait for a part that is not built yet and
 stand in ``signoff/pending``.
@@ -411,4 +413,10 @@ stand in ``signoff/pending``.
        allows.
      - The printed ps_vpad_plateau_v, and the 2 A record of
        ``make tlp-2a`` (doc/notes/tlp-2a.md).
-
+   * - D36
+     - model/subin.sv shipped the first fit, made before the boosted
+       cascodes, as its defaults: 12.3 % under the transistors' bandwidth
+       at tt.
+     - serious
+     - The defaults are the bench's tt fit.
+     - Row model_defaults (10 %) at tt.

@@ -302,7 +302,9 @@ steps every 5 ps, 100 steps per period at 2 GHz.
 The model's inputs are the pad voltages themselves and draw no current, so
 a chip-level bench drives them with what the pads see: from a matched 100 ohm
 source, half the source's open-circuit voltage (S11 is below -17 dB at every
-corner). The defaults are the tt fit. The model bench (`model` in signoff/subin.toml,
+corner). The defaults are the tt fit, so the model as shipped is the tt row
+of the table below, and the model_defaults row of the electrical table holds
+it against the transistors. The model bench (`model` in signoff/subin.toml,
 benches/model.py) fits every parameter at each corner from block
 simulations of the extracted leaves (the ota's AC two-port with the loop
 opened in AC only, its large-signal currents, the feedback network's
@@ -340,7 +342,8 @@ frequency and at half and twice it, the clipping levels and the common mode;
 it fails on any non-finite output. `make model-hd3` and `make model-spectrum`
 write the long records doc/model/hd3_swing.md and doc/model/spectrum_20mhz.md
 from the model (at its tt defaults unless `PARAMS=` names a corner's run
-folder). At 0.6 Vppd and 20 MHz the model gave HD3 of -70.7 dBc at tt, where
+folder). At 0.6 Vppd and 20 MHz the model with its former tt defaults (those
+of the first fit) gave HD3 of -70.7 dBc, where
 the extracted core gave -67.3 dBc before the boosters (-79.3 dBc now); the model's HD3 comes from the ota's
 output conductance and its saturating transconductance only, so it is a
 guide to the trend with swing and not a replacement for the sine bench. With
