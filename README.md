@@ -43,7 +43,7 @@ ESD Protection Design for RF Applications in 40-nm CMOS Process" (Section II).
 ## Results
 
 Figures from `signoff run signoff/subin.toml` in `.ci/run` on a clean clone
-with an empty HOME, in the run of commit a19f89c. Every cell is drawn, so every
+with an empty HOME, in the run of commit bc2fde5. Every cell is drawn, so every
 whole-input bench simulates the extracted subin_core (Magic, capacitance
 only). The stability bench simulates the extracted leaves, with the core's
 wiring between them added from the extracted core and its couplings between
@@ -55,7 +55,7 @@ alone. The rows after offset are the project's own.
 | Row | Limit | tt | Worst, where | Source | Status |
 |---|---|---|---|---|---|
 | s11 | ≤ -12 dB | -20.9 | -17.4, ss_hot | extracted | met |
-| bandwidth | ≥ 300 MHz | 445.3 | 371.8, ss_hot | extracted | met |
+| bandwidth | ≥ 300 MHz | 445.4 | 371.8, ss_hot | extracted | met |
 | pm_dm | ≥ 55 deg | 60.3 | 59.2, ff_cold | extracted leaves | met |
 | pm_cm | ≥ 55 deg | 76.6 | 71.1, ff_hot | extracted leaves | met |
 | hd3 | ≤ -50 dBc | -79.3 | -60.9, ff_hot | extracted | met |
@@ -73,9 +73,10 @@ alone. The rows after offset are the project's own.
 | offset (reported) | none | -63.0 and +54.9 mV, the two 3 sigma figures of 30 samples | tt only | extracted | reported |
 | tlp_rail_peak | ≤ 1.8 V | 1.32 | 1.43, ss_hot ND | extracted, with the drawn path's resistance | met |
 | loop_gain | ≥ 26 dB | 27.8 | 26.1, ff_hot | extracted leaves | met |
-| model_bw | ≥ 300 MHz | 430.1 | 370.1, ss_hot | model, fitted to extracted | met |
-| bandwidth_ibias | ≥ 300 MHz | 432.3 / 456.4 | 363.8, ss_hot at 45 uA | extracted | met |
-| hd3_ibias | ≤ -50 dBc | -79.2 / -79.1 | -60.6, ff_hot at 45 uA | extracted | met |
+| model_bw | ≥ 300 MHz | 430.1 | 370.2, ss_hot | model, fitted to extracted | met |
+| model_defaults | ≤ 10 % | 3.40 | tt only | model at its shipped defaults (the tt fit) | met |
+| bandwidth_ibias | ≥ 300 MHz | 432.4 / 456.5 | 363.8, ss_hot at 45 uA | extracted | met |
+| hd3_ibias | ≤ -50 dBc | -79.3 / -79.1 | -60.6, ff_hot at 45 uA | extracted | met |
 | hd3_swing_ibias | ≥ 0.6 Vppd | 0.675 / 0.677 | 0.634, ff_hot at 45 uA | extracted | met |
 | gain_ibias | 1.9 to 2.1 | 2.007 / 2.018 | 2.028, ss_cold at 55 uA | extracted | met |
 | pm_dm_ibias | ≥ 55 deg | 60.7 / 60.0 | 58.9, ff_cold at 55 uA | extracted leaves | met |
@@ -130,8 +131,10 @@ pulse, against 1.7 V). The planted faults are caught: the quarter-width input pa
 signoff/ota.toml), the exchanged RC trigger (ramp_current and clamp_ramp),
 the missing clamp gate via (lvs in signoff/rail_clamp.toml), and one
 booster with its input and reference exchanged in the core (ac_fold). The
-whole CI run took 11 min 9 s on 8 cores, with 61 minutes of user and system CPU
-time, at 0bcb57a, whose figures are those of a19f89c (doc/notes/ci-time.md).
+whole CI run took 11 min 24 s on 8 cores, with 61.6 minutes of user and system
+CPU time (doc/notes/ci-time.md). The datasheet's tables from this run read
+the same as those from the run of a19f89c, which the design notes cite,
+apart from the new row model_defaults.
 
 The sign-off ends SIGNOFF PASS. signoff/pending holds the 3.3 V I/O variant
 and the findings of its review. The

@@ -8,7 +8,7 @@ and 300 MHz or more of closed-loop bandwidth. It runs from 1.2 V (1.08 to
 1.32 V) over -20 to 85 C and draws about 3.7 mW.
 
 Every figure on this page comes from `signoff run signoff/subin.toml` in
-.ci/run on a clean clone, in the run of commit a19f89c, unless it names another
+.ci/run on a clean clone, in the run of commit bc2fde5, unless it names another
 run. Each table says whether a figure comes from the extracted layout, from
 the extracted leaves, or from the real-number model. The corners are tt
 (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_cold
@@ -103,6 +103,7 @@ ramp bench. The _ibias rows repeat a row with IBIAS at 45 and 55 uA.
 | cdm_current | peak current of the cdm_gate pulse | ≥ 1.4 | 1.425 | 1.425, tt | A | extracted core | met (stretch) |
 | offset | differential output offset from mismatch, 3 sigma, reported without a limit | reported | -63.03 to 54.88 | -63.03, tt, 3sigma of 30 samples | mV | extracted core | reported |
 | model_bw | closed-loop bandwidth of the real-number model with the parameters of the corner | ≥ 300 | 430.1 | 370.2, ss_hot | MHz | model, fitted to extracted | met |
+| model_defaults | closed-loop bandwidth of the real-number model at its shipped defaults against the transistors | ≤ 10 | 3.4 | 3.4, tt | % | model, fitted to extracted | met |
 | loop_gain | low-frequency differential loop gain, for a gain that holds over the corners | ≥ 26 | 27.77 | 26.13, ff_hot | dB | extracted leaves | met |
 | bandwidth_ibias | closed-loop bandwidth with IBIAS at 45 and 55 uA | ≥ 300 | 432.4 / 456.5 | 363.8, ss_hot ibias=45u | MHz | extracted core | met |
 | hd3_ibias | third harmonic at 20 MHz with IBIAS at 45 and 55 uA | ≤ -50 | -79.28 / -79.06 | -60.64, ff_hot ibias=45u | dBc | extracted core | met |

@@ -242,6 +242,7 @@ the model bench's closed-loop deck 4 s in place of 76 s (model.md).
 | e4621d6, path, pads, clamp | 16 min 1 s | 71.6 min | 921 s (434 s, 487 s) | 3,649 s | 266 s | 181 s |
 | a19f89c, fingers merged in the model bench | 11 min 29 s | 65.0 min | 646 s (415 s, 230 s) | 3,210 s | 276 s | 182 s |
 | 0bcb57a, KLU in the clamp's and the core's configurations | 11 min 9 s | 61.2 min | 629 s (382 s, 246 s) | 3,047 s | 239 s | 163 s |
+| bc2fde5, the model's shipped defaults at tt | 11 min 24 s | 61.6 min | 637 s (389 s, 247 s) | 3,086 s | 240 s | 151 s |
 
 At e4621d6 the faults' group had grown to 487 s, nearly all of it the
 quarter-width pair's model reruns, whose closed-loop deck solved every
@@ -257,3 +258,8 @@ clamp's ramp current apart, which moved in its seventh digit.
 So the whole run is 2 min 44 s shorter than at 29c61f7, with the same CPU
 time (61.2 against 61.0 minutes), while the tlp bench does twice the
 pulses and the clamp has a row and a corner more.
+
+At bc2fde5 the model bench also runs the tone testbench with the model's
+shipped defaults at tt, beside the fitted model's own run. That adds about
+37 s of Icarus CPU time (one such run timed by hand) to the tt run and to
+the tt rerun of the fault ota_pair_quarter_width_model.

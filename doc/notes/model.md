@@ -56,15 +56,21 @@ and the same -3 dB routine measures both responses.
 
 ## Results
 
-At tt (signoff sim of the model bench while the model was built, extracted
-netlists) the fit gave gm 6.35 mS, gm_limit 985 uA, r_out 27.7 kohm, c_out
-737 fF, c_sum 213 fF and output limits of 0.064 and 1.127 V. The model's
-bandwidth was 390.4 MHz against 374.5 MHz for the transistors (4.2 %), and
-the gains agreed to four digits (2.017). Over the five corners the error was
-3.9 to 5.0 %, with the model always above. The leaves with lumped wiring
-miss the coupling between nets of the extracted core, such as the summing
-node to the opposite output, which adds to Cf; we left that out because the
-error is well inside the 10 %.
+At tt, in the CI run of bc2fde5 (extracted netlists), the fit gives gm
+8.63 mS, gm_limit 823 uA, r_out 46.4 kohm, c_out 806 fF, c_sum 202 fF and
+output limits of 0.055 and 1.148 V. The model's bandwidth is 430.1 MHz
+against 445.3 MHz for the transistors (3.40 %), and the gains agree to four
+digits (2.021). Over the five corners the error is 0.42 to 3.65 %, with
+the model always below. The fit takes the leaves with the core's wiring as
+lumped loads to ground, while the transistors' figure comes from the
+extracted core as a whole. We kept that because the error is well inside
+the 10 %.
+
+model/subin.sv's defaults are that tt fit, every parameter to the digits
+that the bench writes to subin_params.svh. At tt the bench also runs the
+tone testbench with model/defaults, whose SUBIN_PARAMS is empty, so the
+model as a user instantiates it is compared with the transistors too
+(row model_defaults). It gives the fitted model's response exactly.
 
 ## Design failures
 
@@ -88,3 +94,18 @@ resistance falls from 27.6 to 26.4 kohm over +/-0.3 V of differential swing,
 and that cubic current meets only the closed loop's output impedance
 (1/(gm beta), about 0.5 kohm). Fix: the g_out3 v^3 term, which brings the
 model to -70.7 dBc at 0.6 Vppd (doc/model/hd3_swing.md).
+
+**Shipped defaults from the first fit.** The defaults of model/subin.sv
+were written from the first fit, before the boosted PMOS cascodes (gm
+6.35 mS, r_out 27.7 kohm, output limits 0.064 and 1.127 V), and were not
+renewed when the amplifier changed. The model bench fitted and compared
+only each corner's own parameters, and `make model-test` checks the model
+against its own equations, so nothing held the defaults against the
+transistors. A chip-level user instantiating subin as shipped got
+390.4 MHz at tt, 12.3 % under the extracted core, against the
+specification's 10 %. Fix: the bench runs the tone testbench
+with model/defaults at tt and the row model_defaults holds that error at
+10 % or less. It failed on the old defaults (signoff sim of the model
+bench at 087d539). The defaults were then set to the tt fit, and the row
+passed (signoff sim at c65034f). When the transistors or the fit
+change, the defaults must be renewed from the tt subin_params.svh of a run.
