@@ -33,17 +33,22 @@ layout: $(LAYOUTS:%=build/gds/%.gds)
 
 build/gds/subin_core.gds: $(CELLS:%=build/gds/%.gds)
 
-# the two stages and the core's stage wiring follow one script
+# the two stages and the core's stage wiring follow one script, and the
+# clamp's stripes another
 build/gds/esd_pad.gds build/gds/esd_line.gds build/gds/subin_core.gds: layout/lib/esd_stage.tcl
+build/gds/rail_clamp.gds build/gds/subin_core.gds: layout/lib/clamp_stripes.tcl
 
 # A script that stops with an error (a latch-up check, say) writes no GDS, so
-# the old one is removed first and cannot pass for the new one.
-build/gds/%.gds: layout/%.tcl layout/resistor_layers.py
+# the old one is removed first and cannot pass for the new one. A GDS with a
+# TopMetal2 space under TM2.bR, which the kit's deck does not find
+# (layout/tm2_wide_space.py), is removed in the same way.
+build/gds/%.gds: layout/%.tcl layout/resistor_layers.py layout/tm2_wide_space.py
 	@mkdir -p build/gds
 	rm -f $@
 	cd build/gds && timeout 600 magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/gds/$*.log; exit 1; }
 	python3 layout/resistor_layers.py $@
+	python3 layout/tm2_wide_space.py $@ || { rm -f $@; exit 1; }
 
 # the whole input at the typical corner: gain and HD3
 typical: netlists layout

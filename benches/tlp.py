@@ -71,15 +71,15 @@ def stage_path(stage, lead, node_p, node_n, vdd, vss, vdd_bus, vss_bus):
 # The pad stages sit beside the clamp and take its stripes directly. The
 # line stages have buses of their own.
 PATH = (
-    *stage_path("padp", 0.022, 0.593, 0.375, 0.491, 0.366, [("VDD", 0.0049)], [("VSS", 0.0064)]),
-    *stage_path("padn", 0.022, 0.593, 0.375, 0.491, 0.366, [("VDD", 0.0049)], [("VSS", 0.0064)]),
+    *stage_path("padp", 0.022, 0.593, 0.375, 0.491, 0.366, [("VDD", 0.0055)], [("VSS", 0.0069)]),
+    *stage_path("padn", 0.022, 0.593, 0.375, 0.491, 0.366, [("VDD", 0.0055)], [("VSS", 0.0069)]),
     *stage_path("linep", 0.0, 1.015, 0.640, 0.695, 0.506,
-                [("path_vdd_bus_left", 0.0144), ("VDD", 0.042)], [("path_vss_bus_left", 0.062), ("VSS", 0.117)]),
+                [("path_vdd_bus_left", 0.0144), ("VDD", 0.042)], [("path_vss_bus_left", 0.062), ("VSS", 0.118)]),
     *stage_path("linen", 0.0, 1.015, 0.640, 0.695, 0.506,
-                [("path_vdd_bus_right", 0.0144), ("VDD", 0.042)], [("path_vss_bus_right", 0.062), ("VSS", 0.117)]),
+                [("path_vdd_bus_right", 0.0144), ("VDD", 0.042)], [("path_vss_bus_right", 0.062), ("VSS", 0.118)]),
     # the clamp's straps, stripes to fingers
-    ("path_clamp_vdd", "VDD", 0.0267),
-    ("path_clamp_vss", "VSS", 0.0270),
+    ("path_clamp_vdd", "VDD", 0.0271),
+    ("path_clamp_vss", "VSS", 0.0274),
     # The amplifier's own branch from the clamp's stripes: the TopMetal2
     # column and the ota's taps, and the Metal5 riser. The cmfb's tap (0.79
     # ohm) is taken as the ota's, since both carry microamperes in a pulse.

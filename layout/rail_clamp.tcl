@@ -280,20 +280,21 @@ foreach yc $rows {
 }
 
 # TopMetal2: VSS below, VDD above, each as four stripes on a spine at the
-# right edge, since TopMetal2 wider than 30 um needs slits. Every MC strap
-# lands on every stripe of its own net.
+# right edge (layout/lib/clamp_stripes.tcl). Every MC strap lands on every
+# stripe of its own net.
+source [file join [file dirname [info script]] lib clamp_stripes.tcl]
 set spine [expr {$x_left + ($straps - 1) * $pitch}]
 set right [expr {$spine + 8.0}]
-set vss_stripes {{0.0 24.0} {27.3 51.3} {54.6 78.6} {81.9 104.0}}
-set vdd_stripes {{108.0 132.0} {135.3 159.3} {162.6 186.6} {189.9 213.0}}
+set vss_top [lindex [lindex $vss_stripes end] 1]
+set vdd_bottom [lindex [lindex $vdd_stripes 0] 0]
 foreach stripe $vss_stripes {
     rect metal7 0 [lindex $stripe 0] $right [lindex $stripe 1]
 }
 foreach stripe $vdd_stripes {
     rect metal7 0 [lindex $stripe 0] $right [lindex $stripe 1]
 }
-rect metal7 $spine 0.0 $right 104.0
-rect metal7 $spine 108.0 $right 213.0
+rect metal7 $spine 0.0 $right $vss_top
+rect metal7 $spine $vdd_bottom $right 213.0
 for {set s 0} {$s < $straps} {incr s} {
     set x1 [expr {$x_left + $s * $pitch + 0.3}]
     set x2 [expr {$x1 + $width - 0.6}]
@@ -317,8 +318,8 @@ foreach x0 $cc_columns {
         }
     }
 }
-pin VDD metal7 $spine 108.0 $right 213.0
-pin VSS metal7 $spine 0.0 $right 104.0
+pin VDD metal7 $spine $vdd_bottom $right 213.0
+pin VSS metal7 $spine 0.0 $right $vss_top
 puts [format "rail_clamp: %.2f um by 213.00 um" $right]
 
 # LU.b over every NMOS ring

@@ -124,8 +124,7 @@ proc both {layer x1 y1 x2 y2} {
 }
 
 set clamp_x [expr {$centre - $clamp_w / 2.0}]
-set vss_stripes {{0.0 24.0} {27.3 51.3} {54.6 78.6} {81.9 104.0}}
-set vdd_stripes {{108.0 132.0} {135.3 159.3} {162.6 186.6} {189.9 213.0}}
+source [file join [file dirname [info script]] lib clamp_stripes.tcl]
 set tm2_space 2.0
 
 set term_x [expr {$centre - 31.1}]
@@ -268,7 +267,7 @@ rect metal5 $amp_vss_x1 $term_y [expr {$term_x + 4.0}] [expr {$term_y + 6.0}]
 
 set amp_vdd_x1 [expr {$ota_x - 30.0}]
 set amp_vdd_x2 [expr {$ota_x - 20.0}]
-rect metal7 $amp_vdd_x1 189.9 $amp_vdd_x2 [expr {$cmfb_y + 95.0}]
+rect metal7 $amp_vdd_x1 [lindex [lindex $vdd_stripes end] 0] $amp_vdd_x2 [expr {$cmfb_y + 95.0}]
 # ota and boosters: a Metal4 sheet along the boosters' top straps, down the
 # gaps to the ota's top strap, fed by a stack at the left end
 foreach side {left right} {
@@ -370,13 +369,15 @@ foreach {stub lead_y} {7.7 26.3 3.5 8.7} {
     rect metal4 [expr {$x - 0.4}] [expr {$y - 0.3}] $ota_x [expr {$y + 0.3}]
 }
 
-# VOCM and IBIAS rise on TopMetal2 left of the cmfb to the top edge.
+# VOCM and IBIAS rise on 6 um TopMetal2 columns left of the cmfb to the top
+# edge, 5 um apart (TM2.bR: they run side by side for more than 50 um).
 set vocm_x [expr {$cmfb_x + 4.9}]
+set vocm_col [expr {$cmfb_x - 20.5}]
 rect via4 [expr {$vocm_x - 0.4}] [expr {$cmfb_y - 0.2}] [expr {$vocm_x + 0.4}] [expr {$cmfb_y + 1.0}]
 rect metal5 [expr {$vocm_x - 0.5}] [expr {$cmfb_y - 3.5}] [expr {$vocm_x + 0.5}] [expr {$cmfb_y + 1.0}]
-rect metal5 [expr {$cmfb_x - 19.5}] [expr {$cmfb_y - 3.5}] [expr {$vocm_x + 0.5}] [expr {$cmfb_y - 2.0}]
-stack 5 7 [expr {$cmfb_x - 19.5}] [expr {$cmfb_y - 5.5}] [expr {$cmfb_x - 13.5}] [expr {$cmfb_y - 0.5}]
-rect metal7 [expr {$cmfb_x - 19.5}] [expr {$cmfb_y - 5.5}] [expr {$cmfb_x - 13.5}] $top
+rect metal5 $vocm_col [expr {$cmfb_y - 3.5}] [expr {$vocm_x + 0.5}] [expr {$cmfb_y - 2.0}]
+stack 5 7 $vocm_col [expr {$cmfb_y - 5.5}] [expr {$vocm_col + 6.0}] [expr {$cmfb_y - 0.5}]
+rect metal7 $vocm_col [expr {$cmfb_y - 5.5}] [expr {$vocm_col + 6.0}] $top
 
 set bias_x [expr {$cmfb_x + 3.5}]
 set bias_y [expr {$ota_top - 17.5}]
@@ -435,10 +436,12 @@ pin LINEP metal7 $line_x $line_node1 [expr {$line_x + $stage_w}] $line_node2
 pin LINEN metal7 [expr {[mirror $line_x] - $stage_w}] $line_node1 [mirror $line_x] $line_node2
 pin OUTP metal6 [expr {$outp_x - 1.0}] [expr {$top - 2.0}] [expr {$outp_x + 1.0}] $top
 pin OUTN metal7 [expr {$outn_x - 2.0}] [expr {$top - 2.0}] [expr {$outn_x + 2.0}] $top
-pin VOCM metal7 [expr {$cmfb_x - 19.5}] [expr {$top - 2.0}] [expr {$cmfb_x - 13.5}] $top
+pin VOCM metal7 $vocm_col [expr {$top - 2.0}] [expr {$vocm_col + 6.0}] $top
 pin IBIAS metal7 [expr {$cmfb_x - 9.5}] [expr {$top - 2.0}] [expr {$cmfb_x - 3.5}] $top
-pin VDD metal7 $d1 162.6 [expr {$d1 + 12.0}] 186.6
-pin VSS metal7 $clamp_x 0.0 [expr {$clamp_x + 20.0}] 24.0
+lassign [lindex $vdd_stripes 2] y1 y2
+pin VDD metal7 $d1 $y1 [expr {$d1 + 12.0}] $y2
+lassign [lindex $vss_stripes 0] y1 y2
+pin VSS metal7 $clamp_x $y1 [expr {$clamp_x + 20.0}] $y2
 
 gds write subin_core
 quit -noprompt

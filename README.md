@@ -136,6 +136,19 @@ CPU time (doc/notes/ci-time.md). The datasheet's tables from this run read
 the same as those from the run of a19f89c, which the design notes cite,
 apart from the new row model_defaults.
 
+`signoff`'s drc runs the kit's KLayout deck, whose rule TM2.bR (5 um of
+TopMetal2 space beside a line wider than 5 um over a run of more than
+50 um) finds no space at all in these cells: it measures TopMetal2 against
+its own wide part with KLayout's shielding on, and the coincident edges
+shield every pair. So `make layout` measures TM2.bR on every GDS it writes
+with layout/tm2_wide_space.py, the deck's separation with shielding off, and
+removes a GDS that has a space under 5 um. Every leaf and the core read
+none: the clamp's TopMetal2 stripes, and its VSS and VDD, are 5 um apart
+(layout/lib/clamp_stripes.tcl), and so are the core's VOCM and IBIAS
+columns. tests/test_tm2_wide_space.py gives the check known spaces and a
+rail clamp drawn with 3.3 um between its stripes
+(tests/cases/clamp_stripes_narrow_gaps.patch), which it must find.
+
 The sign-off ends SIGNOFF PASS. signoff/pending holds the 3.3 V I/O variant
 and the findings of its review. The
 thinnest specification margins are pm_dm at ff_cold with 55 uA (3.9
@@ -148,7 +161,7 @@ keeps 1.4 degrees over the project's 60 at ss_cold with 45 uA.
 |---|---|
 | xschem/ | leaf cells: esd_pad, esd_line, termination, ota, booster, cmfb, feedback, rail_clamp |
 | spice/ | subin_core (the drawn core's connections), subin, line_inductor and bond_pad models |
-| layout/ | one Magic Tcl script per leaf (esd_pad and esd_line draw the same stage from layout/lib/esd_stage.tcl with their own sizes), subin_core.tcl that places and wires them, and the resistor marker step |
+| layout/ | one Magic Tcl script per leaf (esd_pad and esd_line draw the same stage from layout/lib/esd_stage.tcl with their own sizes, and the clamp's stripes are in layout/lib/clamp_stripes.tcl), subin_core.tcl that places and wires them, the resistor marker step and the TM2.bR check |
 | benches/ | ngspice testbenches, their post-processing, and fingers.py, which merges the extracted core's equal sg13_hv fingers for the tlp and model benches |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
 | model/ | the real-number SystemVerilog model (subin.sv), its self-checking testbench, the model bench's tone testbench and the long records |

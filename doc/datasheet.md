@@ -375,7 +375,12 @@ current in the stage buses never flows through it. The clamp's N+ rows are
 cut into segments with ptap columns between them, so that no N+ lies more
 than 20 um from a tie (the kit's latch-up rule LU.b, which its DRC deck
 checks only as "touches a tie"); the layout scripts of the clamp and the
-stages compute that distance and stop above 20 um.
+stages compute that distance and stop above 20 um. The clamp's TopMetal2
+stripes, and its VSS and VDD, are 5 um apart for the kit's rule TM2.bR
+(5 um beside a line wider than 5 um over a run of more than 50 um), which
+the kit's deck, with KLayout's shielding, does not find; `make layout`
+measures it on every GDS (layout/tm2_wide_space.py) and finds no space
+under 5 um.
 
 The bond pads and the line inductors are outside the core. The pads are the
 kit's bondpad cell with an estimated 80 fF, and the inductors are lumped

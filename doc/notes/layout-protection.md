@@ -37,7 +37,7 @@ The segment width follows the kit's latch-up rule LU.b, which allows no part of 
 
 With segments of 50 fingers the script stops at 21.11 um.
 
-Sixteen TopMetal1 straps of 3.6 um at a 5.5 um pitch from x = 133.2 cover MC, the even ones VSS and the odd ones VDD, each with a via stack on every band of its own net in every row, over the tap columns as well. TopMetal2 is VSS below y = 104 and VDD above y = 108. A TopMetal2 plate wider than 30 um needs slits, so each half is four stripes of 21 to 24 um on an 8 um spine at the right edge (x 215.7 to 223.7), and every strap lands on every stripe of its own net. The cell is 223.7 um by 213.0 um, against 161.0 um by 213.0 um before the segments and CC.
+Sixteen TopMetal1 straps of 3.6 um at a 5.5 um pitch from x = 133.2 cover MC, the even ones VSS and the odd ones VDD, each with a via stack on every band of its own net in every row, over the tap columns as well. TopMetal2 is VSS below y = 104.3 and VDD above y = 109.3. A TopMetal2 plate wider than 30 um needs slits, so each half is four stripes of 20.6 to 23.5 um on an 8 um spine at the right edge (x 215.7 to 223.7), and every strap lands on every stripe of its own net. The stripes of a net, and the two nets, are 5 um apart: TM2.bR asks 5 um beside a line wider than 5 um over a run of more than 50 um, and the stripes run side by side over the clamp's width. Their heights are in layout/lib/clamp_stripes.tcl, which the core's script reads too. The cell is 223.7 um by 213.0 um, against 161.0 um by 213.0 um before the segments and CC.
 
 The driver, the trigger and the coupling capacitor CC sit on the left:
 
@@ -63,8 +63,8 @@ CT is 52 um a side in the first schematic, over the generator's 30 um limit, so 
 | esd_line | 44.0 x 36.8 | LINE | x 0 to 44, y 13.26 to 22.34 | (1.0, 17.8) |
 | | | VDD | x 0 to 44, y 25.34 to 36.8 | (1.0, 31.07) |
 | | | VSS | x 0 to 44, y 0 to 10.26 | (1.0, 5.13) |
-| rail_clamp | 223.7 x 213.0 | VDD | stripes x 0 to 223.7 and spine x 215.7 to 223.7, y 108 to 213 | (219.7, 160.5) |
-| | | VSS | stripes x 0 to 223.7 and spine x 215.7 to 223.7, y 0 to 104 | (219.7, 52.0) |
+| rail_clamp | 223.7 x 213.0 | VDD | stripes x 0 to 223.7 and spine x 215.7 to 223.7, y 109.3 to 213 | (219.7, 161.15) |
+| | | VSS | stripes x 0 to 223.7 and spine x 215.7 to 223.7, y 0 to 104.3 | (219.7, 52.15) |
 
 Every cell has its origin at the lower left. The plates reach both side edges, so the level above can strap to them from either side. The shapes were read from build/gds after `make layout` at the commit that the README's CI run names.
 
@@ -127,7 +127,7 @@ R_k is the resistance from the clamp's VDD and VSS TopMetal2 shapes to the clamp
 | TopVia2, per cut | 1.1 ohm | 2.2 ohm |
 | Contact, per cut | 17 ohm | 22 ohm |
 
-The cut counts are taken from build/gds/rail_clamp.gds of the segmented clamp: 11 TopVia2 cuts per strap on each of the first three stripes of its net and 10 on the last (8 VDD and 8 VSS straps), 30 TopVia1 cuts per VDD stack and 33 per VSS stack, 160 each of Via4 and Via3 per stack (one stack per strap and row, 80 on each side), 20 Via2 and 22 Via1 cuts per strip, and 58 contacts per strip. Every segment has its own two end strips, so a row has 50 drain strips and 55 source strips. The current is taken as 1 A spread evenly over the 1000 fingers, and each term is the mean drop at the fingers divided by 1 A:
+The cut counts are taken from build/gds/rail_clamp.gds of the segmented clamp: 42 TopVia2 cuts per strap on the stripes of its net, 10, 11, 11 and 10 on the VSS stripes from below and 11, 11, 10 and 10 on the VDD stripes (8 VDD and 8 VSS straps), 30 TopVia1 cuts per VDD stack and 33 per VSS stack, 160 each of Via4 and Via3 per stack (one stack per strap and row, 80 on each side), 20 Via2 and 22 Via1 cuts per strip, and 58 contacts per strip. Every segment has its own two end strips, so a row has 50 drain strips and 55 source strips. The current is taken as 1 A spread evenly over the 1000 fingers, and each term is the mean drop at the fingers divided by 1 A:
 
 - TopMetal2: each stripe is fed from the spine and feeds the straps of its net. The VDD straps are spread over 75.2 um from the spine, since the last VDD strap lies under it. The VSS straps are spread over 77 um after 3.7 um that carry the whole current. With stripe height w, R = R_s x (L_0 / w + L / (3 w)) per stripe, four stripes in parallel on each side.
 - TopMetal1: a strap is fed from its own half only, so the current of the five rows in the far half runs along it. With r = R_s / 3.6 um per um, a strap current of 1 A / 8 on each side and one tenth of it taken at each row, the drops at the far rows are summed and averaged over all ten rows.
@@ -136,19 +136,19 @@ The cut counts are taken from build/gds/rail_clamp.gds of the segmented clamp: 1
 
 | Term | VDD, typical | VSS, typical | VDD, high-end | VSS, high-end |
 |---|---|---|---|---|
-| TopMetal2 stripes | 2.90 | 3.43 | 3.95 | 4.68 |
-| TopVia2 | 3.20 | 3.20 | 6.40 | 6.40 |
+| TopMetal2 stripes | 3.11 | 3.62 | 4.24 | 4.93 |
+| TopVia2 | 3.27 | 3.27 | 6.55 | 6.55 |
 | TopMetal1 straps | 5.05 | 5.04 | 5.90 | 5.88 |
 | TopVia1 | 0.92 | 0.83 | 1.67 | 1.52 |
 | Via4 and Via3 | 1.41 | 1.41 | 3.12 | 3.12 |
 | Metal3 bands | 0.07 | 0.07 | 0.08 | 0.08 |
 | Via2 and Via1 | 1.72 | 1.63 | 3.82 | 3.63 |
 | Metal1 strips | 0.81 | 0.77 | 0.99 | 0.94 |
-| R_k, metal and vias | 16.1 | 16.4 | 25.9 | 26.2 |
+| R_k, metal and vias | 16.4 | 16.6 | 26.4 | 26.7 |
 | contacts | 0.59 | 0.56 | 0.76 | 0.72 |
-| R_k with contacts | 16.7 | 16.9 | 26.7 | 27.0 |
+| R_k with contacts | 17.0 | 17.2 | 27.1 | 27.4 |
 
-All figures are in mohm. R_k is 32.5 mohm typical and 52.2 mohm at the high-end resistance corner (33.6 and 53.7 mohm with the contacts), which adds 34 to 54 mV to the stress at 1 A. The single-ring clamp gave 33.9 and 54.5 mohm (35 and 56 mohm with the contacts). The new spine stands as close to the straps as before, the TopVia1 and stack counts grow with the eighth VDD strap, and the extra end strips carry half a strip's current. The same calculation on the single-ring geometry reproduces each earlier term, both sides together, within 0.2 mohm. This assumes that the level above feeds each half along its spine. A strap that lands on one stripe only adds that stripe's own spread and the spine between stripes.
+All figures are in mohm. R_k is 33.0 mohm typical and 53.0 mohm at the high-end resistance corner (34.2 and 54.5 mohm with the contacts), which adds 34 to 54 mV to the stress at 1 A. The single-ring clamp gave 33.9 and 54.5 mohm (35 and 56 mohm with the contacts). The new spine stands as close to the straps as before, the TopVia1 and stack counts grow with the eighth VDD strap, and the extra end strips carry half a strip's current. The same calculation on the single-ring geometry reproduces each earlier term, both sides together, within 0.2 mohm. This assumes that the level above feeds each half along its spine. A strap that lands on one stripe only adds that stripe's own spread and the spine between stripes.
 
 ## Path resistance
 
@@ -158,7 +158,7 @@ The tlp bench gives each block of the 1 A path its own rail nodes and joins them
 
 In each stage the current enters and leaves on its three TopMetal2 plates. Below MN and above MP a 7 um TopMetal1 sheet joins the rail straps and lands on its plate through a grid of 63 to 67 TopVia2 cuts. The node straps (3.0 um in esd_pad, 3.4 um in esd_line) and the rail straps (2.4 um and 4.3 um) reach every row through a via stack whose TopVia1 array runs from 0.05 um off the row centre to the finger end. In esd_line, Via3 and Via4 run 1 um along the band past each strap. Via2 covers the whole Metal2 of every strip, which gives two cuts on an MP strip and four on an MN strip. The Via1 and contacts are the kit generator's.
 
-In subin_core each pad stage sits beside the clamp across the two halves of its stripes. Its VSS plate is part of the top VSS stripe (y 81.9 to 104), and its VDD plate joins two VDD stripes between the stage and the clamp, so the stage is about 10 um from the clamp. Each line stage stays by the termination, upside down, with its VDD plate at the bottom. It has its own buses, each TopMetal2 over TopMetal1 with TopVia2 over their whole area: VSS (22 um wide) from the four VSS stripes up to its VSS plate, and VDD (26 um wide) from the three VDD stripes above the pad stage up to its VDD plate. The pad stage's node plate runs out to the core's edge on TopMetal2, where the bond pad's lead lands, and the VSS bus passes under it on TopMetal1 alone. The amplifier's VSS rises on a 7 um Metal5 riser between the pad stage and the clamp, and its VDD on the 10 um TopMetal2 column from the clamp's top stripe.
+In subin_core each pad stage sits beside the clamp across the two halves of its stripes. Its VSS plate is part of the top VSS stripe (y 83.5 to 104.3), and its VDD plate joins two VDD stripes between the stage and the clamp, so the stage is about 10 um from the clamp. Each line stage stays by the termination, upside down, with its VDD plate at the bottom. It has its own buses, each TopMetal2 over TopMetal1 with TopVia2 over their whole area: VSS (22 um wide) from the four VSS stripes up to its VSS plate, and VDD (26 um wide) from the three VDD stripes above the pad stage up to its VDD plate. The pad stage's node plate runs out to the core's edge on TopMetal2, where the bond pad's lead lands, and the VSS bus passes under it on TopMetal1 alone. The amplifier's VSS rises on a 7 um Metal5 riser between the pad stage and the clamp, and its VDD on the 10 um TopMetal2 column from the clamp's top stripe.
 
 ### Segments
 
@@ -175,9 +175,9 @@ The stage segments run from the plate to the devices. A node segment ends at the
 | R_linep_vdd | MP sources, esd_line VDD plate | sheet with 67 TopVia2 and 8 on four 4.3 um straps, 8 stacks of 8 TopVia1 and 39 to 45 Via4 and Via3, 52 strips of 2 Via2, 2 Via1 and 7 contacts | 354 | 695 |
 | R_linep_vss | MN sources, esd_line VSS plate | sheet with 63 TopVia2 and 4 on the straps, 8 stacks of 8 TopVia1 and 33 to 39 Via4 and Via3, 52 strips of 4 Via2, 4 Via1 and 10 contacts | 263 | 506 |
 | pad lead | PADP at the core's edge, esd_pad node plate | 26 um of 17.6 um TopMetal2 | 16 | 22 |
-| pad VSS | VSS, vss_plate_padp | 9.5 um of the 22.1 um VSS stripe between the stage and the clamp | 4.7 | 6.4 |
-| pad VDD | VDD, vdd_plate_padp | two joints of 4.4 and 7.2 um and 7.5 um of two 24 um VDD stripes | 3.6 | 4.9 |
-| line VSS bus | VSS, vss_bus_left_line | four VSS stripes 68.5 um long into the 22 um bus (1547 TopVia2), 218 um up to the stage's strip, 21.6 um of it on TopMetal1 alone under the pad's lead | 92 | 117 |
+| pad VSS | VSS, vss_plate_padp | 9.5 um of the 20.8 um VSS stripe between the stage and the clamp | 5.0 | 6.9 |
+| pad VDD | VDD, vdd_plate_padp | two joints of 3.9 and 6.0 um and 7.5 um of two 22.5 um VDD stripes | 4.1 | 5.5 |
+| line VSS bus | VSS, vss_bus_left_line | four VSS stripes (89.3 um of height) 68.5 um long into the 22 um bus (1547 TopVia2), 218 um up to the stage's strip, 21.6 um of it on TopMetal1 alone under the pad's lead | 92 | 118 |
 | line VSS strip | vss_bus_left_line, vss_plate_linep | 72 um of 10.3 um TopMetal2 over TopMetal1, in the core of the wider clamp (41 um and 27 / 35 mohm before) | 48 | 62 |
 | line VDD bus | VDD, vdd_bus_left_line | three VDD stripes 42.5 um long into the 26 um bus (962 TopVia2), 84 um up to the stage's strip | 32 | 42 |
 | line VDD strip | vdd_bus_left_line, vdd_plate_linep | 19 um of 11.5 um TopMetal2 over TopMetal1, in the core of the wider clamp (15 um and 8.9 / 11.5 mohm before) | 11.2 | 14.4 |
@@ -185,7 +185,7 @@ The stage segments run from the plate to the devices. A node segment ends at the
 | amplifier VDD column | VDD, vdd_amp_column | 232 um of the 10 um TopMetal2 column from the clamp's top stripe | 255 | 347 |
 | amplifier VDD, ota | vdd_amp_column, vdd_amp_ota | stack of 4 TopVia2, 44 TopVia1 and 168 Via4 onto the Metal4 sheet of the ota and boosters | 379 | 760 |
 | amplifier VDD, cmfb | vdd_amp_column, vdd_amp_cmfb | 98 um more of the column and a stack of 4 TopVia2 and 44 TopVia1 | 433 | 788 |
-| clamp | VDD and VSS stripes, fingers | R_k with the contacts, section "Clamp strap and via resistance": 16.7 and 26.7 mohm on the VDD side, 16.9 and 27.0 mohm on the VSS side | 33.6 | 53.7 |
+| clamp | VDD and VSS stripes, fingers | R_k with the contacts, section "Clamp strap and via resistance": 17.0 and 27.1 mohm on the VDD side, 17.2 and 27.4 mohm on the VSS side | 34.2 | 54.5 |
 
 The rail clamp then grew to 223.7 um for its tap columns and its gate coupling capacitor (Rail clamp, above). The core widens by the same 62.7 um to 382.7 um, so that the pad stages, the clamp's stripes between them and the VSS bus keep their drawn shapes, and the amplifier and the line stages keep their places about the centre line. The line stages' strips to their buses grow (the two rows above, the sheet times the new length over the plate's height). The VDD bus keeps 2 um clear of the clamp, where it now sits, so its feeds from the stripes are shorter than in the calculation of the line VDD bus, whose figure is kept and errs high. The bench's PATH holds the high-end column.
 
@@ -201,8 +201,8 @@ The first drawn path had one Via2 cut per strip, 2.4 um straps, TopVia2 only on 
 | R_padp_vdd / R_padp_vss | 462 / 910, 336 / 670 | 252 / 491, 190 / 366 |
 | R_linep_node through MP / through MN | 753 / 1518, 624 / 1252 | 517 / 1015, 331 / 640 |
 | R_linep_vdd / R_linep_vss | 905 / 1795, 805 / 1613 | 354 / 695, 263 / 506 |
-| pad stage to the clamp, VDD / VSS | 192 / 262, 433 / 562 | 3.6 / 4.9, 4.7 / 6.4 |
-| line stage to the clamp, VDD / VSS | 171 / 233, 563 / 853 | 41 / 53, 120 / 152 |
+| pad stage to the clamp, VDD / VSS | 192 / 262, 433 / 562 | 4.1 / 5.5, 5.0 / 6.9 |
+| line stage to the clamp, VDD / VSS | 171 / 233, 563 / 853 | 41 / 53, 120 / 153 |
 | amplifier VSS | 2685 / 3192 | 2573 / 3060 |
 
 So the pad stage's path in PS, from PADP through MP, its VDD side and its bus, falls from 1.04 to 0.57 ohm typical (1.94 to 1.11 ohm high-end), and in NS from 1.08 to 0.40 ohm. The line stage's path in PS falls from 1.83 to 0.91 ohm. The stages are still the largest terms of the path, and esd_pad has no room left for more metal, since it reads 674 fF at ss_hot against its 680 fF (`signoff run signoff/esd_pad.toml` at dbfa44f, the stages being the same since 9442e18). esd_line reads 335 fF against 350 fF. What remains in each stage is spread over TopVia1, Via3 and Via4, Via2, the generator's Via1 and the contacts, and each of these is bounded by the finger pitch and the band height, which the capacitance sets. The wiring that the core adds to PADP is 10.2 fF and to LINEP 26.9 fF (the sum of the C elements of `signoff extract` on subin_core less the stage's own), against 0.4 fF and 29.6 fF before.
