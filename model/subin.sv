@@ -41,7 +41,7 @@ module subin #(
   parameter real out_low = 5.529482e-02,   // V, per output
   parameter real knee = 7.250000e+00,      // sharpness of the clipping
   parameter real cm_offset = 3.882790e-03, // V, output common mode less VOCM
-  parameter real cm_tau = 1.215267e-09     // s, common-mode loop
+  parameter real cm_tau = 1.221311e-09     // s, common-mode loop
 ) (
   input  real padp,
   input  real padn,

@@ -43,7 +43,7 @@ ESD Protection Design for RF Applications in 40-nm CMOS Process" (Section II).
 ## Results
 
 Figures from `signoff run signoff/subin.toml` in `.ci/run` on a clean clone
-with an empty HOME, in the run of commit bc2fde5. Every cell is drawn, so every
+with an empty HOME, in the run of commit fcd69ce. Every cell is drawn, so every
 whole-input bench simulates the extracted subin_core (Magic, capacitance
 only). The stability bench simulates the extracted leaves, with the core's
 wiring between them added from the extracted core and its couplings between
@@ -70,8 +70,8 @@ alone. The rows after offset are the project's own.
 | model_bandwidth | ≤ 10 % | 3.40 | 3.65, ff_cold | model, fitted to extracted | met |
 | cdm_gate (stretch) | ≤ 3.0 V | 2.46 | tt only | extracted | met |
 | cdm_current (stretch) | ≥ 1.4 A | 1.43 | tt only | extracted | met |
-| offset (reported) | none | -63.0 and +54.9 mV, the two 3 sigma figures of 30 samples | tt only | extracted | reported |
-| tlp_rail_peak | ≤ 1.8 V | 1.32 | 1.43, ss_hot ND | extracted, with the drawn path's resistance | met |
+| offset (reported) | none | -46.4 and +54.0 mV, the two 3 sigma figures of 30 samples | tt only | extracted | reported |
+| tlp_rail_peak | ≤ 1.8 V | 1.32 | 1.44, ss_hot ND | extracted, with the drawn path's resistance | met |
 | loop_gain | ≥ 26 dB | 27.8 | 26.1, ff_hot | extracted leaves | met |
 | model_bw | ≥ 300 MHz | 430.1 | 370.2, ss_hot | model, fitted to extracted | met |
 | model_defaults | ≤ 10 % | 3.40 | tt only | model at its shipped defaults (the tt fit) | met |
@@ -90,7 +90,7 @@ alone. The rows after offset are the project's own.
 | ac_fold | ≤ 40 mV | 9.4 | 22.3, ss_hot | extracted | met |
 | sine_ocm, sine_ocm_ibias | 0.59 to 0.61 V | 0.604 | 0.606, ff_hot at 45 uA | extracted | met |
 | sine_ocm_drift, sine_ocm_drift_ibias | -0.5 to 0.5 mV | -0.003 | -0.044, ff_hot at 45 uA | extracted | met |
-| offset_ocm | 0.58 to 0.62 V | 0.596 to 0.612 over 30 samples | tt only | extracted | met |
+| offset_ocm | 0.58 to 0.62 V | 0.590 to 0.611 over 30 samples | tt only | extracted | met |
 | s11, ac, stability _ocm | 0.57 to 0.62 V | 0.604 | 0.606, ff_hot | extracted | met |
 | s11, ac, stability _sum | 0.70 to 0.88 V | 0.784 | 0.767 to 0.796 | extracted | met |
 | s11, ac, stability _cmc | 0.35 to 0.65 V | 0.539 | 0.492 to 0.584 | extracted | met |
@@ -106,7 +106,7 @@ part in them. The tlp bench runs PS, PD, NS and ND on each pad, eight pulses
 at every corner, with each block of the 1 A path on rails of its own inside
 the extracted core, joined through the resistance of the drawn path
 (doc/notes/tlp-bench.md). It also prints the pad's plateau voltage in PS,
-with no limit: 5.97 V at tt and 6.29 V at worst (ss_hot). The kit's sg13_hv model has no drain breakdown,
+with no limit: 5.97 V at tt and 6.30 V at worst (ss_hot). The kit's sg13_hv model has no drain breakdown,
 so that voltage on the stage's silicided, unballasted NMOS needs the
 process's ESD data. At a 2 A plateau (doc/notes/tlp-2a.md, `make tlp-2a`)
 the worst sg13_lv gate voltage is 2.39 V at tt and 2.55 V at ss_hot. The sine bench also prints the least voltage across the PMOS
@@ -131,10 +131,10 @@ pulse, against 1.7 V). The planted faults are caught: the quarter-width input pa
 signoff/ota.toml), the exchanged RC trigger (ramp_current and clamp_ramp),
 the missing clamp gate via (lvs in signoff/rail_clamp.toml), and one
 booster with its input and reference exchanged in the core (ac_fold). The
-whole CI run took 11 min 24 s on 8 cores, with 61.6 minutes of user and system
-CPU time (doc/notes/ci-time.md). The datasheet's tables from this run read
-the same as those from the run of a19f89c, which the design notes cite,
-apart from the new row model_defaults.
+whole CI run took 8 min 53 s on 8 cores, with 49.0 minutes of user and system
+CPU time (doc/notes/ci-time.md). The design notes cite the CI run of a19f89c
+where this run gives the same figures, and this run where it does not: the
+tlp figures, the rail clamp's own rows and the mismatch samples.
 
 `signoff`'s drc runs the kit's KLayout deck, whose rule TM2.bR (5 um of
 TopMetal2 space beside a line wider than 5 um over a run of more than

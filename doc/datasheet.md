@@ -8,7 +8,7 @@ and 300 MHz or more of closed-loop bandwidth. It runs from 1.2 V (1.08 to
 1.32 V) over -20 to 85 C and draws about 3.7 mW.
 
 Every figure on this page comes from `signoff run signoff/subin.toml` in
-.ci/run on a clean clone, in the run of commit bc2fde5, unless it names another
+.ci/run on a clean clone, in the run of commit fcd69ce, unless it names another
 run. Each table says whether a figure comes from the extracted layout, from
 the extracted leaves, or from the real-number model. The corners are tt
 (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C), ff_cold
@@ -94,14 +94,14 @@ ramp bench. The _ibias rows repeat a row with IBIAS at 45 and 55 uA.
 | gain_typ | main function at the typical corner: differential gain from the pads, whole circuit | ≥ 1.96 and ≤ 2.04 | 2.013 | 2.013, tt | V/V | extracted core | met |
 | gain | main function at every corner: differential gain from the pads, whole circuit | ≥ 1.9 and ≤ 2.1 | 2.013 | 2.024, ss_cold | V/V | extracted core | met |
 | power | supply power, idle, from a transient | ≤ 7 | 3.739 | 3.739, tt | mW | extracted core | met |
-| tlp_stress | highest gate-to-source, drain or bulk voltage of any sg13_lv device under a 1 A, 100 ns TLP in PS, PD, NS and ND, unpowered, extracted | ≤ 2.5 | 1.966 | 2.127, ss_cold | V | extracted core | met |
+| tlp_stress | highest gate-to-source, drain or bulk voltage of any sg13_lv device under a 1 A, 100 ns TLP in PS, PD, NS and ND, unpowered, extracted | ≤ 2.5 | 1.967 | 2.127, ss_cold | V | extracted core | met |
 | tlp_current | plateau current of each TLP mode of the tlp_stress row | ≥ 1 | 1.017 | 1.012, ss_hot | A | extracted core | met |
 | ramp_current | rail clamp current during a 10 us supply ramp from 0 | ≤ 1 | 0.015 | 0.0302, ff_hot | mA | extracted rail_clamp alone | met |
 | startup | output common-mode error 2 us after a 10 us supply ramp ends | ≤ 20 | 3.883 | 6.002, ff_hot | mV | extracted core | met |
 | model_bandwidth | closed-loop bandwidth of the real-number model against the transistors | ≤ 10 | 3.4 | 3.65, ff_cold | % | model, fitted to extracted | met |
 | cdm_gate | peak voltage at the amplifier's input gates under a 1.4 A, 200 ps rise, 1 ns pulse, extracted | ≤ 3 | 2.463 | 2.463, tt | V | extracted core | met (stretch) |
 | cdm_current | peak current of the cdm_gate pulse | ≥ 1.4 | 1.425 | 1.425, tt | A | extracted core | met (stretch) |
-| offset | differential output offset from mismatch, 3 sigma, reported without a limit | reported | -63.03 to 54.88 | -63.03, tt, 3sigma of 30 samples | mV | extracted core | reported |
+| offset | differential output offset from mismatch, 3 sigma, reported without a limit | reported | -46.39 to 54.03 | 54.03, tt, 3sigma of 30 samples | mV | extracted core | reported |
 | model_bw | closed-loop bandwidth of the real-number model with the parameters of the corner | ≥ 300 | 430.1 | 370.2, ss_hot | MHz | model, fitted to extracted | met |
 | model_defaults | closed-loop bandwidth of the real-number model at its shipped defaults against the transistors | ≤ 10 | 3.4 | 3.4, tt | % | model, fitted to extracted | met |
 | loop_gain | low-frequency differential loop gain, for a gain that holds over the corners | ≥ 26 | 27.77 | 26.13, ff_hot | dB | extracted leaves | met |
@@ -112,7 +112,7 @@ ramp bench. The _ibias rows repeat a row with IBIAS at 45 and 55 uA.
 | pm_dm_ibias | phase margin of the differential loop with IBIAS at 45 and 55 uA | ≥ 55 | 60.69 / 60.02 | 58.93, ff_cold ibias=55u | deg | extracted leaves | met |
 | pm_cm_ibias | phase margin of the common-mode loop with IBIAS at 45 and 55 uA | ≥ 55 | 76.41 / 76.79 | 71, ff_cold ibias=45u | deg | extracted leaves | met |
 | startup_ibias | output common-mode error 2 us after a 10 us supply ramp ends, with IBIAS at 45 and 55 uA | ≤ 20 | 3.996 / 3.736 | 6.022, ff_hot ibias=45u | mV | extracted core | met |
-| offset_ocm | output common mode in each mismatch sample, within the 20 mV that the startup row allows | ≥ 0.58 and ≤ 0.62 | 0.596 to 0.612 | 0.612, tt sample 30 | V | extracted core | met |
+| offset_ocm | output common mode in each mismatch sample, within the 20 mV that the startup row allows | ≥ 0.58 and ≤ 0.62 | 0.59 to 0.611 | 0.611, tt sample 8 | V | extracted core | met |
 | sine_ocm | mean output common mode over the sine record: the servo holds it within 5 mV of VOCM = 0.6 V at every corner and bias, and 10 mV off is a servo away from its operating point, worth 1.5 dB of HD3 at ss_hot | ≥ 0.59 and ≤ 0.61 | 0.604 | 0.606, ff_hot | V | extracted core | met |
 | sine_ocm_drift | output common mode's mean over the record's last period less that over its first: a servo still settling reads HD3 about 0.2 dB off per mV of drift at ss_hot, so 0.5 mV costs about 0.1 dB | ≥ -0.5 and ≤ 0.5 | -0.0027 | -0.0394, ff_hot | mV | extracted core | met |
 | sine_ocm_ibias | sine_ocm with IBIAS at 45 and 55 uA | ≥ 0.59 and ≤ 0.61 | 0.604 / 0.604 | 0.606, ff_hot ibias=45u | V | extracted core | met |
@@ -124,7 +124,7 @@ ramp bench. The _ibias rows repeat a row with IBIAS at 45 and 55 uA.
 | peaking | closed-loop gain's rise above its 1 MHz value, whole circuit: the boosters' doublet and the loop's margin | ≤ 1 | 0.0271 | 0.15, ff_cold | dB | extracted core | met |
 | peaking_ibias | closed-loop gain's rise above its 1 MHz value with IBIAS at 45 and 55 uA | ≤ 1 | 0.029 / 0.0238 | 0.152, ff_hot ibias=55u | dB | extracted core | met |
 | ac_fold | largest distance of a folding node from the boosters' reference at the operating point of the ac bench: both boosters hold their loops (about 25 mV at worst by design, from the booster's finite gain) | ≤ 40 | 9.436 | 22.32, ss_hot | mV | extracted core | met |
-| tlp_rail_peak | largest VDD to VSS at the amplifier's supply over each 1 A TLP run, edges included, in PS, PD, NS and ND on PADP and PADN: the plan's clamp budget (1.7 V) and its rail resistance budget (0.1 V) at 1 A | ≤ 1.8 | 1.322 | 1.434, ss_hot | V | extracted core | met |
+| tlp_rail_peak | largest VDD to VSS at the amplifier's supply over each 1 A TLP run, edges included, in PS, PD, NS and ND on PADP and PADN: the plan's clamp budget (1.7 V) and its rail resistance budget (0.1 V) at 1 A | ≤ 1.8 | 1.322 | 1.435, ss_hot | V | extracted core | met |
 <!-- end generated -->
 
 The project also holds the operating point of each small-signal bench
@@ -182,38 +182,38 @@ the rail resistance at 1 A.
 | tt | PD on PADN | 1.018 | 4.70 | 4.72 | 4.17 | -0.62 | 0.67, gate to bulk |
 | tt | NS on PADN | 1.017 | -3.47 | -3.49 | -3.00 | -0.09 | 0.92, gate to bulk |
 | tt | ND on PADN | 1.017 | -4.74 | -4.80 | -4.28 | 1.32 | 1.96, gate to drain |
-| ss_cold | PS on PADP | 1.014 | 6.21 | 6.27 | 5.71 | 1.40 | 2.13, gate to bulk |
+| ss_cold | PS on PADP | 1.014 | 6.22 | 6.27 | 5.71 | 1.40 | 2.13, gate to bulk |
 | ss_cold | PD on PADP | 1.014 | 4.88 | 4.90 | 4.35 | -0.74 | 0.71, gate to bulk |
 | ss_cold | NS on PADP | 1.015 | -3.55 | -3.57 | -3.08 | -0.09 | 0.95, gate to bulk |
 | ss_cold | ND on PADP | 1.014 | -4.89 | -4.94 | -4.43 | 1.42 | 2.04, gate to source |
-| ss_cold | PS on PADN | 1.014 | 6.21 | 6.27 | 5.71 | 1.40 | 2.13, gate to bulk |
+| ss_cold | PS on PADN | 1.014 | 6.22 | 6.27 | 5.71 | 1.40 | 2.13, gate to bulk |
 | ss_cold | PD on PADN | 1.014 | 4.88 | 4.90 | 4.35 | -0.74 | 0.71, gate to bulk |
 | ss_cold | NS on PADN | 1.015 | -3.55 | -3.57 | -3.08 | -0.09 | 0.95, gate to bulk |
 | ss_cold | ND on PADN | 1.014 | -4.89 | -4.94 | -4.43 | 1.42 | 2.04, gate to drain |
-| ss_hot | PS on PADP | 1.012 | 6.29 | 6.36 | 5.79 | 1.43 | 2.09, gate to bulk |
-| ss_hot | PD on PADP | 1.014 | 4.91 | 4.94 | 4.38 | -0.60 | 0.74, gate to bulk |
+| ss_hot | PS on PADP | 1.012 | 6.30 | 6.36 | 5.79 | 1.43 | 2.09, gate to bulk |
+| ss_hot | PD on PADP | 1.014 | 4.91 | 4.94 | 4.39 | -0.60 | 0.74, gate to bulk |
 | ss_hot | NS on PADP | 1.013 | -3.63 | -3.65 | -3.16 | -0.09 | 0.91, gate to bulk |
-| ss_hot | ND on PADP | 1.012 | -5.01 | -5.07 | -4.56 | 1.43 | 2.06, gate to source |
-| ss_hot | PS on PADN | 1.012 | 6.29 | 6.36 | 5.79 | 1.43 | 2.09, gate to bulk |
+| ss_hot | ND on PADP | 1.012 | -5.01 | -5.08 | -4.56 | 1.44 | 2.06, gate to source |
+| ss_hot | PS on PADN | 1.012 | 6.30 | 6.36 | 5.79 | 1.43 | 2.09, gate to bulk |
 | ss_hot | PD on PADN | 1.014 | 4.91 | 4.94 | 4.39 | -0.60 | 0.74, gate to bulk |
 | ss_hot | NS on PADN | 1.013 | -3.63 | -3.65 | -3.16 | -0.09 | 0.91, gate to bulk |
-| ss_hot | ND on PADN | 1.012 | -5.01 | -5.07 | -4.56 | 1.43 | 2.06, gate to drain |
-| ff_cold | PS on PADP | 1.025 | 5.67 | 5.73 | 5.16 | 1.25 | 1.84, gate to bulk |
+| ss_hot | ND on PADN | 1.012 | -5.01 | -5.08 | -4.56 | 1.44 | 2.06, gate to drain |
+| ff_cold | PS on PADP | 1.024 | 5.67 | 5.73 | 5.16 | 1.25 | 1.84, gate to bulk |
 | ff_cold | PD on PADP | 1.022 | 4.49 | 4.52 | 3.97 | -0.60 | 0.61, gate to bulk |
-| ff_cold | NS on PADP | 1.020 | -3.31 | -3.33 | -2.84 | -0.09 | 0.88, gate to bulk |
-| ff_cold | ND on PADP | 1.022 | -4.48 | -4.54 | -4.02 | 1.26 | 1.83, gate to source |
-| ff_cold | PS on PADN | 1.025 | 5.67 | 5.73 | 5.16 | 1.25 | 1.84, gate to bulk |
+| ff_cold | NS on PADP | 1.020 | -3.31 | -3.33 | -2.84 | -0.09 | 0.89, gate to bulk |
+| ff_cold | ND on PADP | 1.022 | -4.49 | -4.54 | -4.02 | 1.26 | 1.83, gate to source |
+| ff_cold | PS on PADN | 1.024 | 5.67 | 5.73 | 5.16 | 1.25 | 1.84, gate to bulk |
 | ff_cold | PD on PADN | 1.022 | 4.49 | 4.52 | 3.97 | -0.60 | 0.61, gate to bulk |
 | ff_cold | NS on PADN | 1.020 | -3.31 | -3.33 | -2.84 | -0.09 | 0.88, gate to bulk |
-| ff_cold | ND on PADN | 1.022 | -4.48 | -4.54 | -4.02 | 1.26 | 1.83, gate to drain |
-| ff_hot | PS on PADP | 1.022 | 5.81 | 5.88 | 5.30 | 1.26 | 1.83, gate to bulk |
+| ff_cold | ND on PADN | 1.022 | -4.49 | -4.54 | -4.02 | 1.26 | 1.83, gate to drain |
+| ff_hot | PS on PADP | 1.022 | 5.82 | 5.88 | 5.30 | 1.26 | 1.83, gate to bulk |
 | ff_hot | PD on PADP | 1.020 | 4.59 | 4.61 | 4.06 | 0.46 | 0.74, gate to bulk |
 | ff_hot | NS on PADP | 1.018 | -3.42 | -3.44 | -2.95 | -0.09 | 0.88, gate to bulk |
-| ff_hot | ND on PADP | 1.019 | -4.65 | -4.70 | -4.18 | 1.26 | 1.95, gate to source |
-| ff_hot | PS on PADN | 1.022 | 5.81 | 5.88 | 5.30 | 1.26 | 1.83, gate to bulk |
+| ff_hot | ND on PADP | 1.019 | -4.65 | -4.70 | -4.19 | 1.26 | 1.95, gate to source |
+| ff_hot | PS on PADN | 1.022 | 5.82 | 5.88 | 5.30 | 1.26 | 1.83, gate to bulk |
 | ff_hot | PD on PADN | 1.020 | 4.59 | 4.61 | 4.06 | 0.46 | 0.74, gate to bulk |
 | ff_hot | NS on PADN | 1.018 | -3.42 | -3.44 | -2.95 | -0.09 | 0.88, gate to bulk |
-| ff_hot | ND on PADN | 1.019 | -4.65 | -4.70 | -4.18 | 1.26 | 1.95, gate to drain |
+| ff_hot | ND on PADN | 1.019 | -4.65 | -4.70 | -4.19 | 1.26 | 1.96, gate to drain |
 <!-- end generated -->
 
 PS and ND are the worst modes, within 0.13 V of each other at every corner:
@@ -223,14 +223,14 @@ the pad through the stages' NMOS junctions, so either way the amplifier sees
 the clamp's voltage on its supply. PS is the worst at ss_cold (2.13 V, gate
 to bulk late in the pulse: the rail on the plateau plus the gate clamp's
 drop), ND at ff_hot. The two pads read within 1.3 mV of each other in every
-mode. The rail's peak over the run, edges included, is at most 1.43 V (ND
+mode. The rail's peak over the run, edges included, is at most 1.44 V (ND
 at ss_hot), since the clamp's coupling capacitor turns it on with the edge
 (doc/notes/rail-clamp-peak.md). The waveforms of the worst case are below.
 
 ![TLP waveforms of the worst mode](plots/tlp.png)
 
 In PS the pad stage's sg13_hv NMOS holds the pad's whole voltage across its
-drain, 5.97 V at tt and 6.29 V at ss_hot on the plateau. The kit's model of that device has no
+drain, 5.97 V at tt and 6.30 V at ss_hot on the plateau. The kit's model of that device has no
 drain breakdown, and the stage's NMOS is fully silicided and unballasted (the
 drawn esd_pad has no salicide block), so whether a finger snaps back there
 and takes the whole current is a question for the process's ESD data, which
@@ -270,10 +270,10 @@ it back.
 ## Mismatch
 
 Thirty mismatch samples with fixed seeds at tt (extracted core) give a
-differential output offset of -63.0 and +54.9 mV as the two 3 sigma
+differential output offset of -46.4 and +54.0 mV as the two 3 sigma
 figures about the mean. The offsets are untrimmed, and the specification
 reports this figure without a limit. The output common mode stays between
-0.596 and 0.612 V over the same samples. The draws follow the extracted
+0.590 and 0.611 V over the same samples. The draws follow the extracted
 devices' order, so a change to any drawn cell draws new samples, and 30
 samples leave the 3 sigma figure uncertain by about 13 %. With 100 samples
 (`signoff sim signoff/subin.toml offset --corner tt --samples 100`, run once

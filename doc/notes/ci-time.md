@@ -243,6 +243,7 @@ the model bench's closed-loop deck 4 s in place of 76 s (model.md).
 | a19f89c, fingers merged in the model bench | 11 min 29 s | 65.0 min | 646 s (415 s, 230 s) | 3,210 s | 276 s | 182 s |
 | 0bcb57a, KLU in the clamp's and the core's configurations | 11 min 9 s | 61.2 min | 629 s (382 s, 246 s) | 3,047 s | 239 s | 163 s |
 | bc2fde5, the model's shipped defaults at tt | 11 min 24 s | 61.6 min | 637 s (389 s, 247 s) | 3,086 s | 240 s | 151 s |
+| fcd69ce, TopMetal2 spaces (TM2.bR) and their check | 8 min 53 s | 49.0 min | 490 s (317 s, 172 s) | 2,463 s | 191 s | 116 s |
 
 At e4621d6 the faults' group had grown to 487 s, nearly all of it the
 quarter-width pair's model reruns, whose closed-loop deck solved every
@@ -263,3 +264,10 @@ At bc2fde5 the model bench also runs the tone testbench with the model's
 shipped defaults at tt, beside the fitted model's own run. That adds about
 37 s of Icarus CPU time (one such run timed by hand) to the tt run and to
 the tt rerun of the fault ota_pair_quarter_width_model.
+
+At fcd69ce the layout script of every cell is followed by the TM2.bR
+check (layout/tm2_wide_space.py, 0.3 s on the core), and the benches are
+those of bc2fde5. subin.toml's two groups and the clamp's and the core's
+configurations took 18 to 30 % less wall time than at bc2fde5, and the
+whole run 20 % less CPU time. Nothing in the change accounts for that, and
+these runs do not show what does.

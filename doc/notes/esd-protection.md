@@ -73,13 +73,13 @@ Fix: finger widths 2.5 um (MP) and 3.8 um (MN) in esd_pad, 2.5 um and 3.5 um in 
 
 Narrower PMOS fingers than 2.5 um leave the node's via stacks too short for a TopVia1 cut, and the extraction then loses the PMOS drains, so 2.5 um is the floor of this layout.
 
-`signoff run signoff/esd_pad.toml` and `signoff/esd_line.toml` then read 636 to 666 fF (ss_hot worst) and 306 to 321 fF, both rows met. On the extracted core (`signoff sim signoff/subin.toml BENCH --corner C`), s11 at ss_hot went from -14.3 dB to -17.5 dB, tlp_stress at ss_cold from 2.08 V to 2.12 V and at ss_hot from 2.07 V to 2.13 V, the cdm gate peak at tt from 2.65 V to 2.55 V, and the bandwidth at ss_hot with 45 uA from 297.8 MHz to 297.3 MHz. The pad then stood 5.5 V above VSS in PS at 1 A and ss_cold (extracted; 6.3 V on the schematic), against 5.1 V before. With the drawn path's resistance in the bench it stands 6.21 V above VSS on the plateau at ss_cold and 6.29 V at ss_hot (Open items, below). The later wider straps, rail sheets and Via2 cover of the path resistance work (layout-protection.md, Path resistance) moved the stages to 674 and 335 fF at ss_hot.
+`signoff run signoff/esd_pad.toml` and `signoff/esd_line.toml` then read 636 to 666 fF (ss_hot worst) and 306 to 321 fF, both rows met. On the extracted core (`signoff sim signoff/subin.toml BENCH --corner C`), s11 at ss_hot went from -14.3 dB to -17.5 dB, tlp_stress at ss_cold from 2.08 V to 2.12 V and at ss_hot from 2.07 V to 2.13 V, the cdm gate peak at tt from 2.65 V to 2.55 V, and the bandwidth at ss_hot with 45 uA from 297.8 MHz to 297.3 MHz. The pad then stood 5.5 V above VSS in PS at 1 A and ss_cold (extracted; 6.3 V on the schematic), against 5.1 V before. With the drawn path's resistance in the bench it stands 6.22 V above VSS on the plateau at ss_cold and 6.30 V at ss_hot (Open items, below; CI run of fcd69ce). The later wider straps, rail sheets and Via2 cover of the path resistance work (layout-protection.md, Path resistance) moved the stages to 674 and 335 fF at ss_hot.
 
 ## Rail clamp
 
 At 1 A the amplifier's rail stands 1.39 V above VSS late in the pulse in PS at ss_hot and 1.34 V at ss_cold, with the drawn path's resistance included (the tlp bench's ps_rail_late_v). We made the clamp 20,000 um rather than 10,000 um because the large stage drops push the ota's gate clamp hard, and every 0.1 V of rail voltage shows up in the PS and ND stress.
 
-The clamp turns on with the edge of the pulse. With the schematic's one clamp device of ng = 1000 the rail peaked at 1.42 V on the 10 ns edge at ss_hot, but the drawn clamp's 1000 separate fingers peaked at 2.07 V, since the kit's model gives the single device a gate resistance that lets its gate-drain capacitance turn it on early, which the drawn fingers do not have. The driver cannot help there: MDP conducts only once VDD exceeds TRIG by a threshold. A capacitor CC of about 14 pF from VDD to the clamp gate lifts the gate with the rail's edge before the driver conducts. The comparison and the attempts are in rail-clamp-peak.md. In the whole input the rail now peaks at 1.43 V at worst (ND at ss_hot) against the row tlp_rail_peak's 1.8 V, and the clamp alone at 1.47 V at ss_cold against its own row's 1.7 V.
+The clamp turns on with the edge of the pulse. With the schematic's one clamp device of ng = 1000 the rail peaked at 1.42 V on the 10 ns edge at ss_hot, but the drawn clamp's 1000 separate fingers peaked at 2.07 V, since the kit's model gives the single device a gate resistance that lets its gate-drain capacitance turn it on early, which the drawn fingers do not have. The driver cannot help there: MDP conducts only once VDD exceeds TRIG by a threshold. A capacitor CC of about 14 pF from VDD to the clamp gate lifts the gate with the rail's edge before the driver conducts. The comparison and the attempts are in rail-clamp-peak.md. In the whole input the rail now peaks at 1.44 V at worst (ND at ss_hot, CI run of fcd69ce) against the row tlp_rail_peak's 1.8 V, and the clamp alone at 1.47 V at ss_cold against its own row's 1.7 V.
 
 The trigger time constant is about 0.84 us at tt. Over the corners it runs from 0.5 us (ff_hot) to 1.29 us (ss_cold), which we read from the trigger's lag at the end of the 10 us ramp (66 mV at ff_hot, 139 mV at ss_cold). At ff_hot the trigger node is only at 0.41 V after 105 ns of TLP, so the clamp stays fully on.
 

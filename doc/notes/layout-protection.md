@@ -209,7 +209,7 @@ So the pad stage's path in PS, from PADP through MP, its VDD side and its bus, f
 
 ## Sign-off
 
-Each cell has signoff/CELL.toml of kind analog with the corners tt, ss_hot and ff_cold (rail_clamp also ss_cold, where its edge peaks highest) and its rows on the cell alone. The extracted figures are from the CI run of a19f89c, the schematic ones from `signoff sim signoff/CELL.toml BENCH --schematic`.
+Each cell has signoff/CELL.toml of kind analog with the corners tt, ss_hot and ff_cold (rail_clamp also ss_cold, where its edge peaks highest) and its rows on the cell alone. The extracted figures are from the CI run of fcd69ce, the schematic ones from `signoff sim signoff/CELL.toml BENCH --schematic`.
 
 The stage rows use benches/stage_cap_pad.sp and benches/stage_cap_line.sp, which bias the pad or line node at 0.6 V with VDD at the corner's supply and read the capacitance at 1 GHz from the AC current. The limits come from the match budget in the SUBIN architecture (Budgets, Match). The pad stage may take C1 = 0.8 pF less the 80 fF bond pad and 40 fF of wiring, which is 680 fF. The line stage may take C2 = 0.4 pF less about 20 fF for the termination and Rin and 30 fF of wiring, which is 350 fF.
 
@@ -217,8 +217,8 @@ The stage rows use benches/stage_cap_pad.sp and benches/stage_cap_line.sp, which
 |---|---|---|---|---|
 | pad_stage_cap | 680 fF | 522 / 535 / 512 | 657 / 674 / 643 | met |
 | line_stage_cap | 350 fF | 247 / 253 / 242 | 327 / 335 / 320 | met |
-| clamp_ramp | 1.0 mA | | 0.0150 / 0.0221 / 0.0154, and 0.0182 at ss_cold | met |
-| clamp_edge_peak | 1.7 V | 1.283 / 1.406 / 1.173, and 1.347 at ss_cold | 1.384 / 1.436 / 1.323, and 1.475 at ss_cold | met |
+| clamp_ramp | 1.0 mA | | 0.0150 / 0.0220 / 0.0154, and 0.0182 at ss_cold | met |
+| clamp_edge_peak | 1.7 V | 1.283 / 1.406 / 1.173, and 1.347 at ss_cold | 1.384 / 1.437 / 1.323, and 1.475 at ss_cold | met |
 
 The first drawn stages missed both rows (885 / 909 / 866 fF and 585 / 600 / 573 fF extracted), because they had been sized for the TLP drops with the match's room spent on them. About 130 fF of the pad stage and 65 fF of the line stage lie between the pad strips and the neighbouring gate and rail strips inside the generated devices, where the schematic's model does not see them. The stages were then narrowed to their shares (esd-protection.md, Stage capacitance against its share); the table shows the resized stages. The schematic figures are from `signoff sim signoff/CELL.toml stage_cap --schematic`.
 
