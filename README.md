@@ -125,7 +125,7 @@ extraction and its rows at tt, ss_hot and ff_cold, the clamp's also at
 ss_cold): esd_pad, esd_line,
 termination, feedback, cmfb, ota, booster, rail_clamp and subin_core all end
 SIGNOFF PASS (the booster's own DC gain is 21.1 dB at worst, ss_hot, against
-20 dB, and the clamp alone holds its rail at 1.47 V at worst (ss_cold) on the edge of a 1 A
+20 dB, and the clamp alone holds its rail at 1.48 V at worst (ss_cold) on the edge of a 1 A
 pulse, against 1.7 V). The planted faults are caught: the quarter-width input pair
 (bandwidth, the model's own bandwidth model_bw, and ota_gm in
 signoff/ota.toml), the exchanged RC trigger (ramp_current and clamp_ramp),

@@ -79,7 +79,7 @@ Narrower PMOS fingers than 2.5 um leave the node's via stacks too short for a To
 
 At 1 A the amplifier's rail stands 1.39 V above VSS late in the pulse in PS at ss_hot and 1.34 V at ss_cold, with the drawn path's resistance included (the tlp bench's ps_rail_late_v). We made the clamp 20,000 um rather than 10,000 um because the large stage drops push the ota's gate clamp hard, and every 0.1 V of rail voltage shows up in the PS and ND stress.
 
-The clamp turns on with the edge of the pulse. With the schematic's one clamp device of ng = 1000 the rail peaked at 1.42 V on the 10 ns edge at ss_hot, but the drawn clamp's 1000 separate fingers peaked at 2.07 V, since the kit's model gives the single device a gate resistance that lets its gate-drain capacitance turn it on early, which the drawn fingers do not have. The driver cannot help there: MDP conducts only once VDD exceeds TRIG by a threshold. A capacitor CC of about 14 pF from VDD to the clamp gate lifts the gate with the rail's edge before the driver conducts. The comparison and the attempts are in rail-clamp-peak.md. In the whole input the rail now peaks at 1.44 V at worst (ND at ss_hot, CI run of fcd69ce) against the row tlp_rail_peak's 1.8 V, and the clamp alone at 1.47 V at ss_cold against its own row's 1.7 V.
+The clamp turns on with the edge of the pulse. With the schematic's one clamp device of ng = 1000 the rail peaked at 1.42 V on the 10 ns edge at ss_hot, but the drawn clamp's 1000 separate fingers peaked at 2.07 V, since the kit's model gives the single device a gate resistance that lets its gate-drain capacitance turn it on early, which the drawn fingers do not have. The driver cannot help there: MDP conducts only once VDD exceeds TRIG by a threshold. A capacitor CC of about 14 pF from VDD to the clamp gate lifts the gate with the rail's edge before the driver conducts. The comparison and the attempts are in rail-clamp-peak.md. In the whole input the rail now peaks at 1.44 V at worst (ND at ss_hot, CI run of fcd69ce) against the row tlp_rail_peak's 1.8 V, and the clamp alone at 1.48 V at ss_cold against its own row's 1.7 V.
 
 The trigger time constant is about 0.84 us at tt. Over the corners it runs from 0.5 us (ff_hot) to 1.29 us (ss_cold), which we read from the trigger's lag at the end of the 10 us ramp (66 mV at ff_hot, 139 mV at ss_cold). At ff_hot the trigger node is only at 0.41 V after 105 ns of TLP, so the clamp stays fully on.
 
