@@ -40,8 +40,9 @@ build/gds/rail_clamp.gds build/gds/subin_core.gds: layout/lib/clamp_stripes.tcl
 
 # A script that stops with an error (a latch-up check, say) writes no GDS, so
 # the old one is removed first and cannot pass for the new one. A GDS with a
-# TopMetal2 space under TM2.bR, which the kit's deck does not find
-# (layout/tm2_wide_space.py), is removed in the same way.
+# TopMetal2 space under TM2.bR, which the kit's deck misses between wide
+# lines and inside a polygon (layout/tm2_wide_space.py), is removed in the
+# same way.
 build/gds/%.gds: layout/%.tcl layout/resistor_layers.py layout/tm2_wide_space.py
 	@mkdir -p build/gds
 	rm -f $@

@@ -5,15 +5,16 @@ TM2.bR: where at least one TopMetal2 line is wider than 5.0 um and the
 parallel run is more than 50.0 um, the space is at least 5.0 um. The kit's
 deck (rule_decks/beol/5_25_topmetal2.drc) measures the separation of
 TopMetal2 from its own part wider than 5.0 um, with KLayout's default
-shielding. The wide part's edges lie on TopMetal2's own, and these shield
-every pair, so the deck finds no space at all, between polygons or inside
+shielding. TopMetal2's edges lie on the wide part's, and shield pairs: in
+KLayout 0.30 the deck's check misses a space between two wide lines and a
+slot inside one polygon, and finds a wide line beside a separate narrow
 one. Here the same separation is measured with shielding off.
 
     python3 layout/tm2_wide_space.py CELL.gds
 
-prints each space found, once, and exits 1 if there is one, 2 if the file
-can't be read or has no single top cell. A GDS with no TopMetal2 has no
-space to measure.
+prints each space found (once where it is found from both sides) and exits
+1 if there is one, 2 if the file can't be read or has no single top cell.
+A GDS with no TopMetal2 has no space to measure.
 """
 import sys
 

@@ -138,9 +138,11 @@ tlp figures, the rail clamp's own rows and the mismatch samples.
 
 `signoff`'s drc runs the kit's KLayout deck, whose rule TM2.bR (5 um of
 TopMetal2 space beside a line wider than 5 um over a run of more than
-50 um) finds no space at all in these cells: it measures TopMetal2 against
-its own wide part with KLayout's shielding on, and the coincident edges
-shield every pair. So `make layout` measures TM2.bR on every GDS it writes
+50 um) measures TopMetal2 against its own wide part with KLayout's
+shielding on. The coincident edges shield pairs, so the deck misses a
+space between two wide lines and a slot inside one polygon (it finds a wide
+line beside a separate narrow one), which is where such spaces lie in these
+cells. So `make layout` measures TM2.bR on every GDS it writes
 with layout/tm2_wide_space.py, the deck's separation with shielding off, and
 removes a GDS that has a space under 5 um. Every leaf and the core read
 none: the clamp's TopMetal2 stripes, and its VSS and VDD, are 5 um apart

@@ -378,7 +378,8 @@ checks only as "touches a tie"); the layout scripts of the clamp and the
 stages compute that distance and stop above 20 um. The clamp's TopMetal2
 stripes, and its VSS and VDD, are 5 um apart for the kit's rule TM2.bR
 (5 um beside a line wider than 5 um over a run of more than 50 um), which
-the kit's deck, with KLayout's shielding, does not find; `make layout`
+the kit's deck, with KLayout's shielding, does not find between two wide
+lines or inside one polygon; `make layout`
 measures it on every GDS (layout/tm2_wide_space.py) and finds no space
 under 5 um.
 
