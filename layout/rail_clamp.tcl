@@ -287,6 +287,7 @@ set spine [expr {$x_left + ($straps - 1) * $pitch}]
 set right [expr {$spine + 8.0}]
 set vss_top [lindex [lindex $vss_stripes end] 1]
 set vdd_bottom [lindex [lindex $vdd_stripes 0] 0]
+set vdd_top [lindex [lindex $vdd_stripes end] 1]
 foreach stripe $vss_stripes {
     rect metal7 0 [lindex $stripe 0] $right [lindex $stripe 1]
 }
@@ -294,7 +295,7 @@ foreach stripe $vdd_stripes {
     rect metal7 0 [lindex $stripe 0] $right [lindex $stripe 1]
 }
 rect metal7 $spine 0.0 $right $vss_top
-rect metal7 $spine $vdd_bottom $right 213.0
+rect metal7 $spine $vdd_bottom $right $vdd_top
 for {set s 0} {$s < $straps} {incr s} {
     set x1 [expr {$x_left + $s * $pitch + 0.3}]
     set x2 [expr {$x1 + $width - 0.6}]
@@ -318,9 +319,9 @@ foreach x0 $cc_columns {
         }
     }
 }
-pin VDD metal7 $spine $vdd_bottom $right 213.0
+pin VDD metal7 $spine $vdd_bottom $right $vdd_top
 pin VSS metal7 $spine 0.0 $right $vss_top
-puts [format "rail_clamp: %.2f um by 213.00 um" $right]
+puts [format "rail_clamp: %.2f um by %.2f um" $right $vdd_top]
 
 # LU.b over every NMOS ring
 foreach ring $lu_rings {

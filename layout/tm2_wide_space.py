@@ -28,7 +28,8 @@ RUN = 50.0          # um, over a parallel run longer than this
 
 def spaces(layout, cell):
     """[(x, y, space)] in um: the middle of each short space and its size."""
-    um = lambda value: int(round(value / layout.dbu))
+    dbu = layout.dbu
+    um = lambda value: int(round(value / dbu))
     index = layout.find_layer(*TOPMETAL2)
     if index is None:
         return []
@@ -44,7 +45,6 @@ def spaces(layout, cell):
     for pair in pairs.each():
         box = pair.bbox()
         found[(box.left, box.bottom, box.right, box.top)] = pair.distance()
-    dbu = layout.dbu
     return sorted(((left + right) / 2 * dbu, (bottom + top) / 2 * dbu, distance * dbu)
                   for (left, bottom, right, top), distance in found.items())
 
